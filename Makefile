@@ -1,0 +1,46 @@
+# ---------------------------------------------------------------------------
+# Makefile    set-up, lane run, tests and sign-off
+# ---------------------------------------------------------------------------
+
+PYTHON  ?= python3
+export OPENBLAS_NUM_THREADS := 1
+CORNER  ?= tt_025C_1v80
+CONFIG  := signoff/toulane.toml
+
+.PHONY: setup channel lane test pytest signoff plots clean
+
+# Set-up
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+# Channel ladder
+channel: build/channel/channel.spice
+
+build/channel/channel.spice: setup channel/rlgc.toml toulane/channel.py
+	$(PYTHON) -m toulane.channel
+
+# One lane at one corner
+lane: setup channel
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Tests and sign-off
+test: pytest signoff
+
+pytest: setup channel
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup channel
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+
+# Plots
+plots: setup channel
+	$(PYTHON) scripts/plot_channel.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,259 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    review findings and their tests
+.. ---------------------------------------------------------------------------
+
+=====================
+toulane design review
+=====================
+
+1. Findings on the first plan
+=============================
+
+The plan was reviewed before design work by reviewers who had no part in
+it. Their findings R1 to R11 are kept below with the case that failed, the
+fix taken into the design, and the test or run that covers each. A test
+marked "not yet" belongs to a part that is not built, and the part is listed
+in the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R1
+     - A pass window of 4 to 12 ones in 16 after trim failed every
+       noiseless sampler, because a 3 mV step leaves a residual far above
+       the input noise.
+     - high
+     - Calibration fails only when the search ends on code 0 or 31 and the
+       count there still points beyond the range. The final count is
+       reported, not judged.
+     - Logic bench with noiseless, 0.5 mV and 2 mV model samplers and
+       offsets across the range, and offsets of 60 mV flagged.
+     - not yet
+   * - R2
+     - With cal high, twelve switches tied the pad to vref while the
+       partner's driver held the pad at a rail through about 50 ohm, which
+       pulled vref far outside the trim range.
+     - high
+     - A series transmission gate between inp and the comparator's gate
+       opens on cal, and only the gate side is tied to vref.
+     - Sampler calibration deck with inp at 0 V, at VDD and with PRBS7
+       through 51 ohm, printing the vref shift and the trim codes found.
+     - yes
+   * - R3
+     - The word hand-off into the serialiser sampled eight bits at eight
+       instants, leaving a window of about 0.3 ns against a launch delay
+       that spreads from 1.0 to 2.4 ns over corners.
+     - high
+     - tx_ser2 registers the whole word on one clk250 edge.
+     - Serialiser deck sweeping the launch delay from 0.9 to 2.4 ns at the
+       three corners, and the lane deck launching with the Liberty delay of
+       its corner.
+     - yes
+   * - R4
+     - The vote and four-vote filter hunt off centre when the eye is under
+       about 0.7 UI, with error rates up to 1.5e-2 at 0.5 UI in a model.
+     - high
+     - The channel and receiver are designed for at least 0.8 UI at the
+       sampler input at the slow corner, with 0.5 UI as the floor.
+     - Lane bench eye width at the slow corner, and the model bench skew
+       sweep with the stated jitter.
+     - lane yes, model not yet
+   * - R5
+     - A pick on the crossing drew balanced votes and never moved, and a
+       pick near a bit edge wrapped and slipped bits after alignment.
+     - high
+     - LOCK starts from an edge histogram, the pick re-frames only in
+       LOCK, and tracking is clamped after ALIGN (widened by the change
+       C1 in Section 2).
+     - RTL cases in the pick testbench, one starting on the crossing, and
+       the model bench skew sweep.
+     - RTL yes, model not yet
+   * - R6
+     - The 3-bit sideband could not carry a repair map, and its bits could
+       be seen changing one at a time.
+     - high
+     - A held request qualified by one synchronised toggle, an acknowledge
+       toggle, and CHECK run again after REPAIR.
+     - Logic bench with lane 5 dead and the sideband delay swept.
+     - not yet
+   * - R7
+     - Per-lane dividers released at an arbitrary time could start in
+       opposite phases.
+     - medium
+     - One tx_clkdiv and one rx_clkdiv per slice, each releasing the /2
+       through two flops on its own phase.
+     - Divider decks releasing rstb at twenty offsets across one period at
+       the three corners.
+     - yes
+   * - R8
+     - With the registers and time-outs on the received word clock, a dead
+       clock lane hung APB accesses and stopped every time-out.
+     - medium
+     - Registers and time-outs run on the APB clock, and a missing
+       rx_clk250 is reported as a failure of CAL.
+     - Logic bench case with rx_clk250 stopped.
+     - not yet
+   * - R9
+     - The trim range covered the kit's mismatch only for larger devices
+       than the plan asked for.
+     - medium
+     - Input pair at least 8/0.15, latch pairs at least 2/0.15, trim range
+       at least 45 mV each way.
+     - Sampler deck for range and step, and the sampler mismatch bench
+       with the untrimmed offset and final codes.
+     - deck yes, mismatch not yet
+   * - R10
+     - Kickback of twelve samplers through 500 ohm moved vref by 15 to
+       20 mV during the decision.
+     - medium
+     - rx_vrefcap places at least 2 pF of MIM on vref beside the samplers.
+     - Vref ripple printed by the lane bench and by the sampler
+       calibration deck.
+     - yes
+   * - R11
+     - The CPU budget left out most of the load of the benches.
+     - medium
+     - The lane bench trains only its own lane, mismatch seeds decide
+       once per step, and the budget is kept in CPU-minutes.
+     - The CPU time of each bench, measured in CI and recorded in the
+       datasheet.
+     - partly
+
+2. Cases from the second reading of the plan
+============================================
+
+A second reading of the plan found five cases, numbered here S1 to S5. Each
+is stated in the project's words with the change it led to. The changes were
+written up as C1 to C5 and reviewed as Section 3 describes before the parts
+they touch were designed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 26 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Change
+     - Test or run
+     - Exists
+   * - S1
+     - With the crossings on the middle sample of a bit, the eye centre lies
+       between pick 2 and the next bit's pick 0. Votes at either pick push
+       against the clamp, nothing clears the count, and rare jitter takes
+       the lane out of ACTIVE during user data.
+     - high
+     - C1: the pick is an offset p from the bit's centre sample. LOCK
+       chooses p in -1 to 1, tracking moves it within -2 to 2, and only
+       votes further out at -2 or 2 count against the clamp.
+     - RTL pick testbench case with the crossings on that sample over 2,000
+       words with rare jitter.
+     - yes
+   * - S2
+     - Two lanes 1 UI apart across a word boundary train error-free with
+       rotations 0 and 15 and deliver their words one word clock apart. A
+       repeated alignment word gives the rotation only modulo 16.
+     - high
+     - C2, corrected by finding F1: rotations are unwrapped against one
+       passing reference lane and the early lanes are delayed to the
+       latest one.
+     - Logic bench with a marker word on all lanes, the word start swept
+       over 16 bit positions and skews on both sides of the wrap.
+     - not yet
+   * - S3
+     - An open data trace times out LOCK or ALIGN, so REPAIR is never
+       reached and the spare stays unused.
+     - high
+     - C3, corrected by finding F2: a lane flagged in CAL, LOCK or ALIGN is
+       masked, the other lanes finish training, and REPAIR follows CHECK.
+       A flagged spare disables repair.
+     - Logic bench with lanes 0, 5, 15 and the spare open in turn.
+     - not yet
+   * - S4
+     - With the acknowledge wire open or the partner in reset, each state
+       waits for an acknowledge that never comes and training hangs with no
+       report.
+     - high
+     - C4, corrected by finding F3: every request starts an acknowledge
+       time-out on the APB clock, and only an acknowledge edge seen after
+       the request is accepted.
+     - Logic bench with the partner held in reset over three training
+       restarts.
+     - not yet
+   * - S5
+     - rx_demux retimed s6 to s11 of one cycle together with s0 to s5 of
+       the next, so bit pairs left the demultiplexer out of time order.
+     - high
+     - C5: s0 to s5 pass a second ph9 register, so s0 to s11 of one cycle
+       leave together and d0 to d23 are in time order.
+     - Demultiplexer deck counting order errors over corners and over the
+       clk250 delay after ph9.
+     - yes
+
+3. Review of the changes C1 to C5
+=================================
+
+The changes were reviewed by a reviewer with no part in them, who had the
+specification, the plan and the changes. Cases were worked by hand and in
+small behavioural models of the pick loop, the aligner and the sideband,
+with fixed seeds. No circuit was simulated. C1 and C5 held for their own
+cases. The findings below were taken into the design or, for parts not yet
+built, into their description and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - F1
+     - Aligning lanes to the median rotation fails when rotations straddle
+       the wrap. With the zero-skew lane at rotation 15 and lanes at 0, +1,
+       -1, +2, -2 and 1.9 UI, the late-wrapped lanes are delayed a second
+       word. A behavioural sweep gave 3,018 of 32,000 configurations
+       misaligned.
+     - high
+     - Unwrap each rotation against a passing reference lane, delay each
+       lane by the difference to the latest word, and leave flagged lanes
+       out. The same sweep then gave none misaligned.
+     - Logic bench with a marker word, as for S2, with 17 lanes and with 16
+       after a repair.
+     - not yet
+   * - F2
+     - A dead spare is the only flagged lane, so REPAIR shifts logical lane
+       15 onto it and a slice with sixteen good lanes reports failure.
+     - medium
+     - A flagged spare disables repair and sets a status bit. A flagged data
+       lane is masked and REPAIR follows CHECK.
+     - Logic bench with the spare open.
+     - not yet
+   * - F3
+     - After an acknowledge time-out the request and acknowledge toggles are
+       out of step, so the next attempt is acknowledged at once, before the
+       TX has seen the request.
+     - medium
+     - Accept only an acknowledge edge seen after the request is issued,
+       and hold new requests until the sideband is resynchronised.
+     - Logic bench with the acknowledge stuck over three restarts.
+     - not yet
+   * - F4
+     - Numbering bit b's centre as sample 3b+1 makes p = +2 read sample 48
+       of the next word, adding 4 to 8 ns to a latency budget that C2's
+       wait already brings to 43 to 47 ns.
+     - medium
+     - Bit b uses sample 3b-1+p, so no sample of the next word is needed.
+       The framing offset is absorbed by the aligner's rotation.
+     - Lane bench latency, and a logic bench case with p forced to -2 and
+       +2.
+     - lane yes, logic not yet
