@@ -1,0 +1,221 @@
+rx_sampler block deck: decision time, trim, input load and energy
+* ---------------------------------------------------------------------------
+* rx_sampler.sp    sampler decision time, trim and loads
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+
+vsup     vdd   0     {vdd}
+vmid     mid   0     {vdd/2}
+rref     mid   vref  500
+xcap     vref  0     rx_vrefcap
+
+* ---------------------------------------------------------------------------
+* Data input
+* ---------------------------------------------------------------------------
+
+* vofs is moved by the threshold search; vsq adds +10 mV for the first
+* decision and then toggles +-10 mV in mid precharge
+vofs     ofs   mid   dc 0
+vsq      inx   ofs   pulse(0.01 -0.01 1.6n 30p 30p 1.97n 4n)
+rin      inx   inp   51
+
+* ---------------------------------------------------------------------------
+* Clock, controls and loads
+* ---------------------------------------------------------------------------
+
+vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
+rclk     clkx  clk   100
+vcal     cal   0     0
+vt0      t0    0     0
+vt1      t1    0     0
+vt2      t2    0     0
+vt3      t3    0     0
+vt4      t4    0     0
+
+xdut     inp vref clk cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sampler
+
+* demux input copies
+cq       q     0     5f
+cqb      qb    0     5f
+
+* ---------------------------------------------------------------------------
+* Copy for the small-signal input load
+* ---------------------------------------------------------------------------
+
+vmid2    vref2 0     {vdd/2}
+vin2     in2x  vref2 dc 0 ac 1
+rin2     in2x  inp2  51
+vclk2    clk2  0     0
+xload    inp2 vref2 clk2 0 0 0 0 0 vdd q2 qb2 vdd 0 rx_sampler
+cq2      q2    0     5f
+cqb2     qb2   0     5f
+
+.control
+set num_threads=1
+let vd = @vsup[dc]
+let vh = vd/2
+let cin = vector(2)
+
+* ---------------------------------------------------------------------------
+* Threshold per code
+* ---------------------------------------------------------------------------
+
+* One decision per run, so each search step costs 1.2 ns of transient. The
+* found vofs is offset by the +10 mV of vsq during the first decision.
+let th = vector(32)
+let clipped = 0
+let code = 0
+while code < 32
+  let rest = code
+  let bit0 = rest - 2*floor(rest/2)
+  let rest = floor(rest/2)
+  let bit1 = rest - 2*floor(rest/2)
+  let rest = floor(rest/2)
+  let bit2 = rest - 2*floor(rest/2)
+  let rest = floor(rest/2)
+  let bit3 = rest - 2*floor(rest/2)
+  let bit4 = floor(rest/2)
+  let level = bit0*vd
+  alter vt0 dc = $&level
+  let level = bit1*vd
+  alter vt1 dc = $&level
+  let level = bit2*vd
+  alter vt2 dc = $&level
+  let level = bit3*vd
+  alter vt3 dc = $&level
+  let level = bit4*vd
+  alter vt4 dc = $&level
+  let lo = -0.16
+  let hi = 0.14
+  let step = 0
+  while step < 14
+    let probe = (lo + hi)/2
+    alter vofs dc = $&probe
+    tran 5p 1.2n
+    let last = length(v(q)) - 1
+    if v(q)[last] > v(qb)[last]
+      let hi = probe
+    else
+      let lo = probe
+    end
+    destroy all
+    let step = step + 1
+  end
+  let found = (lo + hi)/2
+  if found < -0.159
+    let clipped = clipped + 1
+  end
+  if found > 0.139
+    let clipped = clipped + 1
+  end
+  let th[code] = (found + 0.01)*1000
+  let code = code + 1
+end
+
+* range against the mid code, largest and smallest step
+let range_low  = th[0] - th[16]
+let range_high = th[16] - th[31]
+let trim_range_mv = range_low
+if range_high < range_low
+  let trim_range_mv = range_high
+end
+let trim_step_mv = 0
+let trim_step_min_mv = 1000
+let trim_reversals = 0
+let code = 0
+while code < 31
+  let delta = th[code] - th[code+1]
+  if delta > trim_step_mv
+    let trim_step_mv = delta
+  end
+  if delta < trim_step_min_mv
+    let trim_step_min_mv = delta
+  end
+  if delta <= 0
+    let trim_reversals = trim_reversals + 1
+  end
+  let code = code + 1
+end
+
+* A clipped search means the threshold lies outside the window, so the
+* range and step are not known and are printed as failing values.
+if clipped > 0
+  let trim_range_mv = 0
+  let trim_step_mv = 1000
+end
+let sampler_mid_code_offset_mv = th[16]
+print th
+echo "trim_range_mv = $&trim_range_mv"
+echo "trim_step_mv = $&trim_step_mv"
+echo "trim_step_min_mv = $&trim_step_min_mv"
+echo "trim_reversals = $&trim_reversals"
+echo "trim_clipped_searches = $&clipped"
+echo "sampler_mid_code_offset_mv = $&sampler_mid_code_offset_mv"
+
+* ---------------------------------------------------------------------------
+* Decision time at 10 mV about the mid-code threshold
+* ---------------------------------------------------------------------------
+
+let level = vd
+alter vt4 dc = $&level
+let level = 0
+alter vt0 dc = $&level
+alter vt1 dc = $&level
+alter vt2 dc = $&level
+alter vt3 dc = $&level
+let centre = th[16]/1000
+alter vofs dc = $&centre
+tran 1p 7.3n
+meas tran dneg1 trig v(clk) val=$&vh rise=2 targ v(qb) val=$&vh rise=1 td=2.2n
+meas tran dpos  trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.2n
+meas tran dneg2 trig v(clk) val=$&vh rise=4 targ v(qb) val=$&vh rise=1 td=6.2n
+meas tran qrise trig v(q) val=0.36 rise=1 td=4.2n targ v(q) val=1.44 rise=1 td=4.2n
+meas tran isup integ i(vsup) from=2.2n to=6.2n
+meas tran iclk integ i(vclk) from=2.2n to=3.2n
+let dneg = dneg1
+if dneg2 > dneg
+  let dneg = dneg2
+end
+let sampler_decision_ps = dpos*1e12
+if dneg*1e12 > sampler_decision_ps
+  let sampler_decision_ps = dneg*1e12
+end
+let sampler_decision_pos_ps = dpos*1e12
+let sampler_decision_neg_ps = dneg*1e12
+let sampler_q_rise_ps = qrise*1e12*1.8/vd
+let sampler_energy_fj = -isup*vd/2*1e15
+let sampler_clk_cin_ff = -iclk/vd*1e15
+echo "sampler_decision_ps = $&sampler_decision_ps"
+echo "sampler_decision_pos_ps = $&sampler_decision_pos_ps"
+echo "sampler_decision_neg_ps = $&sampler_decision_neg_ps"
+echo "sampler_q_rise_ps = $&sampler_q_rise_ps"
+echo "sampler_energy_fj = $&sampler_energy_fj"
+echo "sampler_clk_cin_ff = $&sampler_clk_cin_ff"
+destroy all
+
+* ---------------------------------------------------------------------------
+* Input load at inp, precharge and evaluate
+* ---------------------------------------------------------------------------
+
+ac lin 1 100meg 100meg
+let iin = vin2#branch
+let cin[0] = abs(imag(iin))/6.283185e8*1e15
+alter vclk2 dc = $&vd
+ac lin 1 100meg 100meg
+let iin = vin2#branch
+let cin[1] = abs(imag(iin))/6.283185e8*1e15
+let sampler_cin_ff = cin[0]
+if cin[1] > cin[0]
+  let sampler_cin_ff = cin[1]
+end
+let sampler_cin_precharge_ff = cin[0]
+let sampler_cin_evaluate_ff = cin[1]
+echo "sampler_cin_precharge_ff = $&sampler_cin_precharge_ff"
+echo "sampler_cin_evaluate_ff = $&sampler_cin_evaluate_ff"
+echo "sampler_cin_ff = $&sampler_cin_ff"
+.endc
+
+.end

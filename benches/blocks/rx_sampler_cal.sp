@@ -1,0 +1,182 @@
+rx_sampler calibration switch deck
+* ---------------------------------------------------------------------------
+* rx_sampler_cal.sp    cal switch isolation and cal codes
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Shared sources
+* ---------------------------------------------------------------------------
+
+vsup     vdd   0     {vdd}
+vmid     mid   0     {vdd/2}
+vlow     low   0     0
+vcal     cal   0     {vdd}
+
+* PRBS7 (x^7 + x^6 + 1, register all ones) at 2 Gb/s with 30 ps edges
+vprbs    prbs  0     pwl(
++ 0 {vdd} 3.700n {vdd} 3.730n 0 6.700n 0 6.730n {vdd} 7.200n {vdd} 7.230n 0
++ 9.700n 0 9.730n {vdd} 10.700n {vdd} 10.730n 0 12.700n 0 12.730n {vdd}
++ 13.200n {vdd} 13.230n 0 13.700n 0 13.730n {vdd} 14.200n {vdd} 14.230n 0
++ 15.700n 0 15.730n {vdd} 17.700n {vdd} 17.730n 0 18.700n 0 18.730n {vdd}
++ 19.200n {vdd} 19.230n 0 20.700n 0 20.730n {vdd} 21.200n {vdd} 21.230n 0
++ 21.700n 0 21.730n {vdd} 22.700n {vdd} 22.730n 0 23.700n 0 23.730n {vdd}
++ 25.200n {vdd} 25.230n 0 25.700n 0 25.730n {vdd} 26.200n {vdd} 26.230n 0
++ 26.700n 0 26.730n {vdd} 27.200n {vdd} 27.230n 0 28.200n 0 28.230n {vdd} )
+
+* one clock for the cal copies, edge 40 ps, rising at 0.3 ns and every 2 ns
+vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
+
+* ---------------------------------------------------------------------------
+* Cal copies: twelve samplers in parallel (m=12) on one vref network each
+* ---------------------------------------------------------------------------
+
+* All twelve share one clock phase here, which puts their kickback on
+* vref in step and is harsher than the lane, where the phases spread it.
+
+* inp at vref (reference), at 0 V, at vdd and with PRBS7, each through 51 ohm
+rina     mid   inpa  51
+rinb     low   inpb  51
+rinc     vdd   inpc  51
+rind     prbs  inpd  51
+
+rrefa    mid   vrefa 500
+rrefb    mid   vrefb 500
+rrefc    mid   vrefc 500
+rrefd    mid   vrefd 500
+xcapa    vrefa 0     rx_vrefcap
+xcapb    vrefb 0     rx_vrefcap
+xcapc    vrefc 0     rx_vrefcap
+xcapd    vrefd 0     rx_vrefcap
+
+* clock source resistance 100 ohm per sampler
+rclka    clkx  clka  8.33
+rclkb    clkx  clkb  8.33
+rclkc    clkx  clkc  8.33
+rclkd    clkx  clkd  8.33
+
+* trim codes, moved by the search
+vta0 ta0 0 0
+vta1 ta1 0 0
+vta2 ta2 0 0
+vta3 ta3 0 0
+vta4 ta4 0 0
+vtb0 tb0 0 0
+vtb1 tb1 0 0
+vtb2 tb2 0 0
+vtb3 tb3 0 0
+vtb4 tb4 0 0
+vtc0 tc0 0 0
+vtc1 tc1 0 0
+vtc2 tc2 0 0
+vtc3 tc3 0 0
+vtc4 tc4 0 0
+vtd0 td0 0 0
+vtd1 td1 0 0
+vtd2 td2 0 0
+vtd3 td3 0 0
+vtd4 td4 0 0
+
+xcala    inpa vrefa clka cal ta0 ta1 ta2 ta3 ta4 qa qba vdd 0 rx_sampler m=12
+xcalb    inpb vrefb clkb cal tb0 tb1 tb2 tb3 tb4 qb qbb vdd 0 rx_sampler m=12
+xcalc    inpc vrefc clkc cal tc0 tc1 tc2 tc3 tc4 qc qbc vdd 0 rx_sampler m=12
+xcald    inpd vrefd clkd cal td0 td1 td2 td3 td4 qd qbd vdd 0 rx_sampler m=12
+
+* demux input copies, 5 fF per sampler
+cqa      qa    0     60f
+cqba     qba   0     60f
+cqb      qb    0     60f
+cqbb     qbb   0     60f
+cqc      qc    0     60f
+cqbc     qbc   0     60f
+cqd      qd    0     60f
+cqbd     qbd   0     60f
+
+.control
+set num_threads=1
+let vd = @vsup[dc]
+let vh = vd/2
+let codes = vector(4)
+let codes = codes*0
+let trial = codes
+
+* ---------------------------------------------------------------------------
+* Successive approximation with cal high
+* ---------------------------------------------------------------------------
+
+* One decision per step, on the second clock edge (2.3 ns), while the
+* PRBS copy is in its pattern. q high means the threshold lies
+* below vref, so the bit under test is cleared again.
+let bit = 4
+while bit >= 0
+  let trial = codes + 2^bit
+  let j = 0
+  foreach copy a b c d
+    let k = 0
+    while k < 5
+      let level = vd*(floor(trial[j]/2^k) - 2*floor(trial[j]/2^(k+1)))
+      alter vt$copy$&k dc = $&level
+      let k = k + 1
+    end
+    let j = j + 1
+  end
+  tran 5p 3.2n
+  let last = length(v(qa)) - 1
+  let high = vector(4)
+  let high[0] = v(qa)[last] > v(qba)[last]
+  let high[1] = v(qb)[last] > v(qbb)[last]
+  let high[2] = v(qc)[last] > v(qbc)[last]
+  let high[3] = v(qd)[last] > v(qbd)[last]
+  let codes = trial - high*2^bit
+  destroy all
+  let bit = bit - 1
+end
+
+let code_ref   = codes[0]
+let code_low   = codes[1]
+let code_high  = codes[2]
+let code_prbs  = codes[3]
+let cal_code_spread = floor(vecmax(codes) - vecmin(codes) + 0.5)
+let cal_codes_at_limit = 0
+let j = 0
+while j < 4
+  if codes[j] < 0.5
+    let cal_codes_at_limit = cal_codes_at_limit + 1
+  end
+  if codes[j] > 30.5
+    let cal_codes_at_limit = cal_codes_at_limit + 1
+  end
+  let j = j + 1
+end
+echo "cal_code_ref = $&code_ref"
+echo "cal_code_inp_low = $&code_low"
+echo "cal_code_inp_high = $&code_high"
+echo "cal_code_inp_prbs = $&code_prbs"
+echo "cal_code_spread = $&cal_code_spread"
+echo "cal_codes_at_limit = $&cal_codes_at_limit"
+
+* ---------------------------------------------------------------------------
+* vref movement with the found codes
+* ---------------------------------------------------------------------------
+
+tran 2p 20n
+let span = time ge 4n
+let shift_low  = vecmax(abs(v(vrefb) - v(vrefa))*span)
+let shift_high = vecmax(abs(v(vrefc) - v(vrefa))*span)
+let shift_prbs = vecmax(abs(v(vrefd) - v(vrefa))*span)
+let cal_vref_shift_mv = 1000*shift_low
+if shift_high > shift_low
+  let cal_vref_shift_mv = 1000*shift_high
+end
+if 1000*shift_prbs > cal_vref_shift_mv
+  let cal_vref_shift_mv = 1000*shift_prbs
+end
+let cal_vref_shift_low_mv  = 1000*shift_low
+let cal_vref_shift_high_mv = 1000*shift_high
+let cal_vref_shift_prbs_mv = 1000*shift_prbs
+echo "cal_vref_shift_low_mv = $&cal_vref_shift_low_mv"
+echo "cal_vref_shift_high_mv = $&cal_vref_shift_high_mv"
+echo "cal_vref_shift_prbs_mv = $&cal_vref_shift_prbs_mv"
+echo "cal_vref_shift_mv = $&cal_vref_shift_mv"
+.endc
+
+.end

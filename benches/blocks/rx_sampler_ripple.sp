@@ -1,0 +1,104 @@
+rx_sampler vref ripple deck, twelve phases with cal low
+* ---------------------------------------------------------------------------
+* rx_sampler_ripple.sp    vref ripple from twelve clocked samplers
+* ---------------------------------------------------------------------------
+
+vsup     vdd   0     {vdd}
+vmid     mid   0     {vdd/2}
+
+* PRBS7 (x^7 + x^6 + 1, register all ones) at 2 Gb/s with 30 ps edges
+vprbs    prbs  0     pwl(
++ 0 {vdd} 3.700n {vdd} 3.730n 0 6.700n 0 6.730n {vdd} 7.200n {vdd} 7.230n 0
++ 9.700n 0 9.730n {vdd} 10.700n {vdd} 10.730n 0 12.700n 0 12.730n {vdd}
++ 13.200n {vdd} 13.230n 0 13.700n 0 13.730n {vdd} 14.200n {vdd} 14.230n 0
++ 15.700n 0 15.730n {vdd} 17.700n {vdd} 17.730n 0 18.700n 0 18.730n {vdd}
++ 19.200n {vdd} 19.230n 0 20.700n 0 20.730n {vdd} 21.200n {vdd} 21.230n 0
++ 21.700n 0 21.730n {vdd} 22.700n {vdd} 22.730n 0 23.700n 0 23.730n {vdd}
++ 25.200n {vdd} 25.230n 0 25.700n 0 25.730n {vdd} 26.200n {vdd} 26.230n 0
++ 26.700n 0 26.730n {vdd} 27.200n {vdd} 27.230n 0 28.200n 0 28.230n {vdd} )
+
+* ---------------------------------------------------------------------------
+* Ripple lane: twelve samplers on twelve phases, cal low, PRBS at the pad
+* ---------------------------------------------------------------------------
+
+rinr     prbs  inpr  51
+rrefr    mid   vrefr 500
+xcapr    vrefr 0     rx_vrefcap
+
+* phases T/12 apart, each through its own 100 ohm
+vph0  p0  0 pulse(0 {vdd} {0.3n+0*166.67p}  40p 40p 0.96n 2n)
+vph1  p1  0 pulse(0 {vdd} {0.3n+1*166.67p}  40p 40p 0.96n 2n)
+vph2  p2  0 pulse(0 {vdd} {0.3n+2*166.67p}  40p 40p 0.96n 2n)
+vph3  p3  0 pulse(0 {vdd} {0.3n+3*166.67p}  40p 40p 0.96n 2n)
+vph4  p4  0 pulse(0 {vdd} {0.3n+4*166.67p}  40p 40p 0.96n 2n)
+vph5  p5  0 pulse(0 {vdd} {0.3n+5*166.67p}  40p 40p 0.96n 2n)
+vph6  p6  0 pulse(0 {vdd} {0.3n+6*166.67p}  40p 40p 0.96n 2n)
+vph7  p7  0 pulse(0 {vdd} {0.3n+7*166.67p}  40p 40p 0.96n 2n)
+vph8  p8  0 pulse(0 {vdd} {0.3n+8*166.67p}  40p 40p 0.96n 2n)
+vph9  p9  0 pulse(0 {vdd} {0.3n+9*166.67p}  40p 40p 0.96n 2n)
+vph10 p10 0 pulse(0 {vdd} {0.3n+10*166.67p} 40p 40p 0.96n 2n)
+vph11 p11 0 pulse(0 {vdd} {0.3n+11*166.67p} 40p 40p 0.96n 2n)
+rph0  p0  ph0  100
+rph1  p1  ph1  100
+rph2  p2  ph2  100
+rph3  p3  ph3  100
+rph4  p4  ph4  100
+rph5  p5  ph5  100
+rph6  p6  ph6  100
+rph7  p7  ph7  100
+rph8  p8  ph8  100
+rph9  p9  ph9  100
+rph10 p10 ph10 100
+rph11 p11 ph11 100
+
+* code 16 on every sampler
+xs0   inpr vrefr ph0  0 0 0 0 0 vdd s0  sb0  vdd 0 rx_sampler
+xs1   inpr vrefr ph1  0 0 0 0 0 vdd s1  sb1  vdd 0 rx_sampler
+xs2   inpr vrefr ph2  0 0 0 0 0 vdd s2  sb2  vdd 0 rx_sampler
+xs3   inpr vrefr ph3  0 0 0 0 0 vdd s3  sb3  vdd 0 rx_sampler
+xs4   inpr vrefr ph4  0 0 0 0 0 vdd s4  sb4  vdd 0 rx_sampler
+xs5   inpr vrefr ph5  0 0 0 0 0 vdd s5  sb5  vdd 0 rx_sampler
+xs6   inpr vrefr ph6  0 0 0 0 0 vdd s6  sb6  vdd 0 rx_sampler
+xs7   inpr vrefr ph7  0 0 0 0 0 vdd s7  sb7  vdd 0 rx_sampler
+xs8   inpr vrefr ph8  0 0 0 0 0 vdd s8  sb8  vdd 0 rx_sampler
+xs9   inpr vrefr ph9  0 0 0 0 0 vdd s9  sb9  vdd 0 rx_sampler
+xs10  inpr vrefr ph10 0 0 0 0 0 vdd s10 sb10 vdd 0 rx_sampler
+xs11  inpr vrefr ph11 0 0 0 0 0 vdd s11 sb11 vdd 0 rx_sampler
+cs0   s0  0 5f
+cs1   s1  0 5f
+cs2   s2  0 5f
+cs3   s3  0 5f
+cs4   s4  0 5f
+cs5   s5  0 5f
+cs6   s6  0 5f
+cs7   s7  0 5f
+cs8   s8  0 5f
+cs9   s9  0 5f
+cs10  s10 0 5f
+cs11  s11 0 5f
+csb0  sb0  0 5f
+csb1  sb1  0 5f
+csb2  sb2  0 5f
+csb3  sb3  0 5f
+csb4  sb4  0 5f
+csb5  sb5  0 5f
+csb6  sb6  0 5f
+csb7  sb7  0 5f
+csb8  sb8  0 5f
+csb9  sb9  0 5f
+csb10 sb10 0 5f
+csb11 sb11 0 5f
+
+.control
+set num_threads=1
+let vd = @vsup[dc]
+let vh = vd/2
+tran 2p 24n
+let span = time ge 6n
+let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)
+let vref_mean_shift_mv = 1000*(mean(v(vrefr)*span)/mean(span) - vh)
+echo "vref_ripple_mv = $&vref_ripple_mv"
+echo "vref_mean_shift_mv = $&vref_mean_shift_mv"
+.endc
+
+.end

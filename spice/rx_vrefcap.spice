@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* rx_vrefcap.spice    MIM decoupling on the lane's vref
+* ---------------------------------------------------------------------------
+
+.subckt rx_vrefcap vref vss
+
+* Top plate on vref, bottom plate on vss, so the met3 plate's own
+* parasitic to substrate is shorted and adds nothing to vref.
+xcap     vref vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=4   $ 2.3 pF at the low corner
+
+.ends rx_vrefcap
