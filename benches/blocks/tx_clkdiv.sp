@@ -40,48 +40,105 @@ Cload clk250 0 100f
 set num_threads=1
 run
 
-* thresholds
+* ---------------------------------------------------------------------------
+* References
+* ---------------------------------------------------------------------------
+* A failed meas keeps its old value, so every measure is preset to -1e30 and
+* checked. A failed measure on which the slip count rests counts as a slip,
+* and a figure whose measures failed stays at -1e30 and is not printed.
+let clkdiv_delay_ps        = -1e30
+let clk250_phase_spread_ps = -1e30
+let clk250_phase_slips     = -1e30
+let clk250_rise_ps         = -1e30
+let clk250_fall_ps         = -1e30
+let clk250_duty_pct        = -1e30
+let clkdiv_ck0_cin_ff      = -1e30
+let clkdiv_ck180_cin_ff    = -1e30
+let clkdiv_rstb_cin_ff     = -1e30
+let slips = 0
+let lost  = 0
+
+let vsup   = -1e30
+let tck    = -1e30
+let tck180 = -1e30
 meas tran vsup find v(vdd) at=1n
 let vmid = vsup/2
 let v20  = 0.2*vsup
 let v80  = 0.8*vsup
+meas tran tck    when v(ck0)=$&vmid rise=1
+meas tran tck180 when v(ck180)=$&vmid rise=1
+if vsup lt -1e29 | tck lt -1e29 | tck180 lt -1e29
+  let slips = slips + 1
+  let lost  = 1
+  echo reference edges not found
+end
 
 * ---------------------------------------------------------------------------
-* Phase of the first clk250 edge after each release
+* First clk250 edge after each release
 * ---------------------------------------------------------------------------
-* The phase is the lag behind the last rising ck0 edge. A lag over 1 ns
-* (the edge follows ck180), a phase off the first release by more than
-* 250 ps, or a first period other than 4 ns counts as a slip.
-meas tran tck when v(ck0)=$&vmid rise=1
+* The latency is counted in ck180 edges from the release to the first clk250
+* edge. The design takes two, one for each synchroniser flop, and the toggle
+* then fires on the ck0 edge 1 ns after the second. A release within 50 ps
+* of a ck180 edge may be taken by either edge, so it passes when two edges
+* are counted from some point up to 50 ps either side of it. Any other
+* latency or a failed measure counts as a slip.
 let phases  = vector(20)
 let periods = vector(20)
+let faults  = 0*phases
 let idx = 0
 while idx lt 20
   let tfrom = 2n + 14.1n*idx
   let tto   = tfrom + 10.9n
-  let tfirst  = 0
-  let tsecond = 0
+  let tr      = -1e30
+  let tfirst  = -1e30
+  let tsecond = -1e30
+  meas tran tr      when v(rstb)=$&vmid   rise=1 from=$&tfrom to=$&tto
   meas tran tfirst  when v(clk250)=$&vmid rise=1 from=$&tfrom to=$&tto
   meas tran tsecond when v(clk250)=$&vmid rise=2 from=$&tfrom to=$&tto
-  let lag = tfirst - tck
-  let phases[idx]  = lag - 2n*floor(lag/2n)
-  let periods[idx] = tsecond - tfirst
+  if tr lt -1e29 | tfirst lt -1e29 | tsecond lt -1e29
+    let slips = slips + 1
+    let lost  = 1
+    let faults[idx] = 1
+    echo release $&idx edges not found
+  else
+    let lag = tfirst - tck
+    let phases[idx]  = lag - 2n*floor(lag/2n)
+    let periods[idx] = tsecond - tfirst
+    let last    = floor((tfirst-tck180)/2n)
+    let latency = last - ceil((tr-tck180)/2n) + 1
+    let most    = last - ceil((tr-50p-tck180)/2n) + 1
+    let least   = last - ceil((tr+50p-tck180)/2n) + 1
+    if least gt 2 | most lt 2
+      let slips = slips + 1
+      let faults[idx] = 1
+    end
+    let offset_ps = ((tr-tck180) - 2n*floor((tr-tck180)/2n))*1e12
+    let phase_ps  = phases[idx]*1e12
+    echo release $&idx at $&offset_ps ps after ck180 latency $&latency edges phase $&phase_ps ps
+  end
   let idx = idx + 1
 end
 
-let slips = 0
+* ---------------------------------------------------------------------------
+* Phase of the first clk250 edge
+* ---------------------------------------------------------------------------
+* The phase is the lag behind the last rising ck0 edge. A lag over 1 ns
+* (the edge follows ck180), a phase off the first release by more than
+* 250 ps, or a first period other than 4 ns counts as a slip.
 let phmax = phases[0]
 let phmin = phases[0]
 let idx = 0
 while idx lt 20
-  if phases[idx] gt 1n
-    let slips = slips + 1
-  else
-    if abs(phases[idx] - phases[0]) gt 0.25n
+  if faults[idx] eq 0
+    if phases[idx] gt 1n
       let slips = slips + 1
     else
-      if abs(periods[idx] - 4n) gt 0.05n
+      if abs(phases[idx] - phases[0]) gt 0.25n
         let slips = slips + 1
+      else
+        if abs(periods[idx] - 4n) gt 0.05n
+          let slips = slips + 1
+        end
       end
     end
   end
@@ -94,9 +151,21 @@ while idx lt 20
   let idx = idx + 1
 end
 
+let clk250_phase_slips = slips
+if lost eq 0
+  let clkdiv_delay_ps        = phases[0]*1e12
+  let clk250_phase_spread_ps = (phmax - phmin)*1e12
+end
+
 * ---------------------------------------------------------------------------
 * Edges at 100 fF, duty and pin charge
 * ---------------------------------------------------------------------------
+let trise  = -1e30
+let tfall  = -1e30
+let thigh  = -1e30
+let qck0   = -1e30
+let qck180 = -1e30
+let qrst   = -1e30
 meas tran trise trig v(clk250) val=$&v20  rise=2 targ v(clk250) val=$&v80  rise=2
 meas tran tfall trig v(clk250) val=$&v80  fall=2 targ v(clk250) val=$&v20  fall=2
 meas tran thigh trig v(clk250) val=$&vmid rise=2 targ v(clk250) val=$&vmid fall=2
@@ -104,18 +173,24 @@ meas tran qck0   integ i(Vick0)   from=9.9n  to=10.6n
 meas tran qck180 integ i(Vick180) from=10.9n to=11.6n
 meas tran qrst   integ i(Virst)   from=1.9n  to=2.6n
 
-let clkdiv_delay_ps        = phases[0]*1e12
-let clk250_phase_spread_ps = (phmax - phmin)*1e12
-let clk250_phase_slips     = slips
-let clk250_rise_ps         = trise*1e12
-let clk250_fall_ps         = tfall*1e12
-let clk250_duty_pct        = thigh/4n*100
-let clkdiv_ck0_cin_ff      = qck0*1e15/vsup
-let clkdiv_ck180_cin_ff    = qck180*1e15/vsup
-let clkdiv_rstb_cin_ff     = qrst*1e15/vsup
-print clkdiv_delay_ps clk250_phase_spread_ps clk250_phase_slips
-print clk250_rise_ps clk250_fall_ps clk250_duty_pct
-print clkdiv_ck0_cin_ff clkdiv_ck180_cin_ff clkdiv_rstb_cin_ff
+if trise gt -1e29 & tfall gt -1e29 & thigh gt -1e29
+  let clk250_rise_ps  = trise*1e12
+  let clk250_fall_ps  = tfall*1e12
+  let clk250_duty_pct = thigh/4n*100
+end
+if vsup gt -1e29 & qck0 gt -1e29 & qck180 gt -1e29 & qrst gt -1e29
+  let clkdiv_ck0_cin_ff   = qck0*1e15/vsup
+  let clkdiv_ck180_cin_ff = qck180*1e15/vsup
+  let clkdiv_rstb_cin_ff  = qrst*1e15/vsup
+end
+
+foreach figure clkdiv_delay_ps clk250_phase_spread_ps clk250_phase_slips clk250_rise_ps clk250_fall_ps clk250_duty_pct clkdiv_ck0_cin_ff clkdiv_ck180_cin_ff clkdiv_rstb_cin_ff
+  if $figure lt -1e29
+    echo $figure not measured
+  else
+    print $figure
+  end
+end
 .endc
 
 .end

@@ -1,0 +1,266 @@
+# ---------------------------------------------------------------------------
+# test_decks.py    known answers for the block deck measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+import deckrun
+from deckrun import DeckError, cell, standin
+
+
+def parallel(a, b):
+    return a * b / (a + b)
+
+
+def replace_exact(*changes):
+    """Edit for a copy of a deck, each (old, new, times) found exactly."""
+    def edit(text):
+        for old, new, times in changes:
+            if text.count(old) != times:
+                raise DeckError(f"deck text {old!r} not found {times} times")
+            text = text.replace(old, new)
+        return text
+    return edit
+
+
+def replace_once(*pairs):
+    return replace_exact(*[(old, new, 1) for old, new in pairs])
+
+
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    """Run a deck once per set of cells, parameters and edits."""
+    runs = {}
+
+    def run(name, cells, params=None, edit=None, key=None):
+        if edit is not None and key is None:
+            raise DeckError("an edited deck needs its own key")
+        index = (name, tuple(map(str, cells)), tuple(sorted((params or {}).items())), key)
+        if index not in runs:
+            folder = tmp_path_factory.mktemp(name)
+            runs[index] = deckrun.run(name, cells, folder, params=params, edit=edit)
+        return runs[index]
+    return run
+
+
+# ---------------------------------------------------------------------------
+# tx_driver.sp
+# ---------------------------------------------------------------------------
+
+PAD_C = 200e-15
+LINE_C = 200e-15 + 55e-12 / 50 + 200e-15
+
+
+def driver(deck, rpu, rpd):
+    params = dict(standin_rpu=rpu, standin_rpd=rpd, standin_cin=5e-15, standin_cown=100e-15)
+    return deck("tx_driver", [standin("tx_driver")], params)
+
+
+@pytest.mark.parametrize("rpu, rpd, worse", [
+    (60, 45, "pu"),
+    (45, 60, "pd"),
+    (52, 35, "pd"),
+    (35, 52, "pu"),
+])
+def test_driver_rout(deck, rpu, rpd, worse):
+    run = driver(deck, rpu, rpd)
+    assert run.figure("rout_pu_ohm") == pytest.approx(rpu, rel=0.02)
+    assert run.figure("rout_pd_ohm") == pytest.approx(rpd, rel=0.02)
+    expected = rpu if worse == "pu" else rpd
+    assert run.figure("rout_ohm") == pytest.approx(expected, rel=0.02)
+
+
+def test_driver_rout_doubled_resistor(deck):
+    run = driver(deck, 120, 45)
+    assert run.figure("rout_pu_ohm") == pytest.approx(120, rel=0.02)
+    assert run.figure("rout_pu_ohm") != pytest.approx(60, rel=0.1)
+    assert run.figure("rout_ohm") == pytest.approx(120, rel=0.02)
+
+
+@pytest.mark.parametrize("rpu, rpd", [(60, 45), (45, 60)])
+def test_driver_edges(deck, rpu, rpd):
+    run = driver(deck, rpu, rpd)
+    rise = math.log(4) * parallel(rpu, 50) * PAD_C * 1e12
+    fall = math.log(4) * parallel(rpd, 50) * PAD_C * 1e12
+    assert run.figure("rise_ps") == pytest.approx(rise, rel=0.05)
+    assert run.figure("fall_ps") == pytest.approx(fall, rel=0.05)
+    assert run.figure("edge_ps") == pytest.approx(max(rise, fall), rel=0.05)
+
+
+def test_driver_delay(deck):
+    # The input edges of the kit inverters differ a little between rise and
+    # fall, so the known part is taken from both orders of the two resistors.
+    def half_crossing(tau_side, r_on, r_off):
+        return tau_side * math.log(1 + (r_on + 50) / (r_off + 50))
+
+    rise = half_crossing(parallel(60, 50) * PAD_C, 60, 45)
+    fall = half_crossing(parallel(45, 50) * PAD_C, 45, 60)
+    first = driver(deck, 60, 45)
+    second = driver(deck, 45, 60)
+    skew_first = first.figure("delay_rise_ps") - first.figure("delay_fall_ps")
+    skew_second = second.figure("delay_rise_ps") - second.figure("delay_fall_ps")
+    assert (skew_first - skew_second) / 2 == pytest.approx((rise - fall) * 1e12, rel=0.25)
+    for run in (first, second):
+        worse = max(run.figure("delay_rise_ps"), run.figure("delay_fall_ps"))
+        assert run.figure("delay_ps") == pytest.approx(worse, abs=0.01)
+
+
+def test_driver_energy_and_input(deck):
+    run = driver(deck, 60, 45)
+    assert run.figure("energy_load_pj") == pytest.approx(LINE_C * 1.8**2 / 2 * 1e12, rel=0.03)
+    assert run.figure("energy_own_pj") == pytest.approx(100e-15 * 1.8**2 / 2 * 1e12, rel=0.1)
+    total = run.figure("energy_load_pj") + run.figure("energy_own_pj")
+    assert run.figure("energy_total_pj") == pytest.approx(total, rel=0.01)
+    assert run.figure("cin_ff") == pytest.approx(5.0, rel=0.05)
+    assert abs(run.figure("crowbar_ma")) < 1e-3
+
+
+# ---------------------------------------------------------------------------
+# tx_clkbuf.sp
+# ---------------------------------------------------------------------------
+
+# The stand-in follows a 50 ps linear input ramp across standin_vth, so the
+# high time grows by 50 ps x (1 - 2 vth / vdd).
+RAMP_PS = 50.0
+
+
+def clkbuf(deck, vth, cin=1e-18):
+    return deck("tx_clkbuf", [standin("tx_clkbuf")], dict(standin_vth=vth, standin_cin=cin))
+
+
+@pytest.mark.parametrize("vth", [0.36, 1.44, 0.9])
+def test_clkbuf_dcd(deck, vth):
+    run = clkbuf(deck, vth)
+    stretch = RAMP_PS * (1 - 2 * vth / 1.8)
+    if stretch:
+        assert run.figure("dcd_ps") == pytest.approx(abs(stretch), rel=0.2)
+    else:
+        assert run.figure("dcd_ps") < 2
+    assert run.figure("duty_pct") == pytest.approx(50 + 100 * stretch / 2000, abs=0.2)
+
+
+@pytest.mark.parametrize("vth", [0.36, 1.44])
+def test_clkbuf_delay(deck, vth):
+    run = clkbuf(deck, vth)
+    skew = run.figure("delay_rise_ps") - run.figure("delay_fall_ps")
+    assert skew == pytest.approx(-RAMP_PS * (1 - 2 * vth / 1.8), rel=0.1)
+    worse = max(run.figure("delay_rise_ps"), run.figure("delay_fall_ps"))
+    assert run.figure("delay_ps") == pytest.approx(worse, abs=0.01)
+
+
+def test_clkbuf_input_capacitance(deck):
+    run = clkbuf(deck, 0.9, cin=5e-15)
+    assert run.figure("cin_ff") == pytest.approx(5.0, rel=0.05)
+
+
+# ---------------------------------------------------------------------------
+# tx_clkdiv.sp
+# ---------------------------------------------------------------------------
+
+def test_tx_clkdiv_real_cell(deck):
+    run = deck("tx_clkdiv", [cell("tx_clkdiv")])
+    assert run.figure("clk250_phase_slips") == 0
+
+
+# Five releases are enough when every release slips.
+TX_RELEASES = 5
+tx_short = replace_exact((".tran 20p 286n", f".tran 20p {2 + 14.1 * TX_RELEASES:.1f}n", 1),
+                         ("vector(20)", f"vector({TX_RELEASES})", 2),
+                         ("while idx lt 20", f"while idx lt {TX_RELEASES}", 2))
+
+
+def test_tx_clkdiv_clocks_swapped(deck):
+    run = deck("tx_clkdiv", [standin("tx_clkdiv_swapped")], edit=tx_short, key="short")
+    assert run.figure("clk250_phase_slips") == TX_RELEASES
+    assert run.figure("clkdiv_delay_ps") > 1000
+
+
+def test_tx_clkdiv_without_synchroniser(deck):
+    run = deck("tx_clkdiv", [standin("tx_clkdiv_nosync")])
+    assert run.figure("clk250_phase_slips") > 0
+
+
+def test_tx_clkdiv_dead_output(deck):
+    run = deck("tx_clkdiv", [standin("tx_clkdiv_dead")])
+    assert run.figures.get("clk250_phase_slips") != 0
+    with pytest.raises(DeckError):
+        run.figure("clk250_phase_slips")
+
+
+# ---------------------------------------------------------------------------
+# rx_clkdiv.sp
+# ---------------------------------------------------------------------------
+
+# Six releases and no bisection keep each run near 10 CPU s. Every release
+# of a one-flop synchroniser starts clk250 one ph9 edge early.
+RX_RELEASES = 6
+rx_short = replace_once(("while const.k < 20", f"while const.k < {RX_RELEASES}"),
+                        ("while const.step < 6", "while const.step < 0"))
+
+
+def rx_clkdiv(deck, divider):
+    return deck("rx_clkdiv", [cell("rx_clkbuf"), divider], edit=rx_short, key="short")
+
+
+def test_rx_clkdiv_real_cell(deck):
+    run = rx_clkdiv(deck, cell("rx_clkdiv"))
+    assert run.figure("clkdiv_phase_slips") == 0
+    assert run.figure("clkdiv_release_margin_ps") == pytest.approx(50, abs=2)
+
+
+def test_rx_clkdiv_one_synchroniser_flop(deck):
+    run = rx_clkdiv(deck, standin("rx_clkdiv_onestage"))
+    assert run.figure("clkdiv_phase_slips") == RX_RELEASES
+
+
+def test_rx_clkdiv_dead_output(deck):
+    run = rx_clkdiv(deck, standin("rx_clkdiv_dead"))
+    assert run.figures.get("clkdiv_phase_slips") != 0
+    assert run.figures.get("clkdiv_delay_ps") != 0
+
+
+# ---------------------------------------------------------------------------
+# Missing and garbled input
+# ---------------------------------------------------------------------------
+
+def test_missing_cell_file(deck):
+    run = deck("tx_clkbuf", [deckrun.STANDINS / "absent.spice"], dict(standin_vth=0.9, standin_cin=1e-18))
+    assert run.failed
+    assert "dcd_ps" not in run.figures
+    with pytest.raises(DeckError):
+        run.figure("dcd_ps")
+
+
+def test_cell_file_without_the_cell(deck):
+    run = deck("tx_clkbuf", [standin("tx_driver")],
+               dict(standin_rpu=50, standin_rpd=50, standin_cin=1e-18, standin_cown=1e-18))
+    assert run.failed
+    with pytest.raises(DeckError):
+        run.figure("dcd_ps")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("PULSE(0 {vdd} 0.5n", "PULSE(0 {vdd 0.5n"),
+    ("let dcd_ps = abs(hout - hin)*1e12", "let dcd_ps = abs(hout - hin*1e12"),
+    ("meas tran hout trig v(out)", "meas tran hout trig v(otu)"),
+], ids=["netlist", "expression", "node"])
+def test_garbled_deck_line(deck, old, new):
+    run = deck("tx_clkbuf", [standin("tx_clkbuf")], dict(standin_vth=0.36, standin_cin=1e-18),
+               edit=replace_once((old, new)), key=new)
+    assert run.failed
+    assert run.figures.get("dcd_ps") is None
+    with pytest.raises(DeckError):
+        run.figure("dcd_ps")
+
+
+def test_parse_known_lines():
+    figures, errors = deckrun.parse(
+        "rout_ohm = 4.9311447817e+01\n"
+        "df                  =  2.1e-10 targ=  3.7e-09 trig=  3.5e-09\n"
+        "clk250_phase_slips = 0.000000e+00\n"
+        "rise_ps = 3.4e\n"
+        "Error: measure  tc1  when(WHEN) : out of interval\n")
+    assert figures == {"rout_ohm": pytest.approx(49.311447817), "clk250_phase_slips": 0.0}
+    assert errors == ["Error: measure  tc1  when(WHEN) : out of interval"]
