@@ -13,12 +13,14 @@ xcal_n   calb cal   vss  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=
 xcal_p   calb cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ logic only
 
 * series gate, open while cal is high
-xsw_n    inp  calb  gp   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ about 1 kohm with the pfet
+xsw_n    inp  calb  gp   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ about 6 kohm at mid-rail with the pfet
 xsw_p    inp  cal   gp   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ flat resistance near the rails
 
-* gate side tied to vref while cal is high
-xtie_n   vref cal   gp   vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, a DC tie only
-xtie_p   vref calb  gp   vdd sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, a DC tie only
+* Gate side tied to vref while cal is high. The tie is as strong as the
+* series gate, so gp recovers from its kick as fast as gn does. A minimum
+* tie put the cal code two codes further from the code found with cal low.
+xtie_n   vref cal   gp   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ matches xsw_n
+xtie_p   vref calb  gp   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches xsw_p
 
 * Copy of the series gate, always on, so the vref input sees the same
 * source resistance and kickback path as the data input.
@@ -50,43 +52,50 @@ xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0
 * Trim DAC
 * ---------------------------------------------------------------------------
 
-* Each leg is two stacked devices gated by vref, so its current follows the
-* input pair at short length and comes to about 3 mV of threshold per unit
-* at ss. Legs on x1 are switched by the code, the copy on x2 is fixed at
-* code 16, so code 16 is balanced and code 31 lowers the threshold.
+* The legs draw about 50 fC through their gates on each rising clock edge,
+* because their sources follow the tail. Their gates sit on vb, a copy of
+* vref behind xrb and xcb, so that charge dips vb by about 20 mV instead of
+* moving the shared vref. vb carries no DC current and settles to vref.
+xrb      vref vb    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=30   $ about 220 kohm, passes only the ripple
+xcb      vss  vb    vss  vss sky130_fd_pr__nfet_01v8 w=5     l=5    m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3 pF, four times the MIM density, vb is in inversion at every corner
+
+* Each leg is two stacked devices on vb, so its current follows the input
+* pair, about 3 mV per unit at ss and 5 mV at tt. Legs on x1 follow the
+* code, the copy on x2 is fixed at code 16, so code 16 is balanced and
+* code 31 lowers the threshold.
 
 * legs on x1
-xleg0a_t x1   vref  n0a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ unit, short length tracks the pair
-xleg0a_b n0a  vref  m0a  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ stacked to cut the leg current
-xleg0a_s m0a  trim0 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
-xleg1a_t x1   vref  n1a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 2 units
-xleg1a_b n1a  vref  m1a  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg1a_s m1a  trim1 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg2a_t x1   vref  n2a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 4 units
-xleg2a_b n2a  vref  m2a  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg2a_s m2a  trim2 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg3a_t x1   vref  n3a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 8 units
-xleg3a_b n3a  vref  m3a  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg3a_s m3a  trim3 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg4a_t x1   vref  n4a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 16 units
-xleg4a_b n4a  vref  m4a  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
+xleg0a_t x1   vb    n0a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ unit, 0.64 um or wider tracks the pair
+xleg0a_b n0a  vb    m0a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=1  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ stacked to cut the leg current
+xleg0a_s m0a  trim0 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
+xleg1a_t x1   vb    n1a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 2 units
+xleg1a_b n1a  vb    m1a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=2  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 2 units
+xleg1a_s m1a  trim1 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
+xleg2a_t x1   vb    n2a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 4 units
+xleg2a_b n2a  vb    m2a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=4  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 4 units
+xleg2a_s m2a  trim2 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
+xleg3a_t x1   vb    n3a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 8 units
+xleg3a_b n3a  vb    m3a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=8  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 8 units
+xleg3a_s m3a  trim3 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
+xleg4a_t x1   vb    n4a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 16 units
+xleg4a_b n4a  vb    m4a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=16 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 16 units
 xleg4a_s m4a  trim4 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
 
 * fixed copy on x2, bit 4 on and the rest off
-xleg0b_t x2   vref  n0b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ unit, short length tracks the pair
-xleg0b_b n0b  vref  m0b  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ stacked to cut the leg current
-xleg0b_s m0b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
-xleg1b_t x2   vref  n1b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 2 units
-xleg1b_b n1b  vref  m1b  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg1b_s m1b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg2b_t x2   vref  n2b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 4 units
-xleg2b_b n2b  vref  m2b  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg2b_s m2b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg3b_t x2   vref  n3b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 8 units
-xleg3b_b n3b  vref  m3b  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg3b_s m3b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg4b_t x2   vref  n4b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 ad=0.186 as=0.186 pd=1.86 ps=1.86   $ 16 units
-xleg4b_b n4b  vref  m4b  vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
+xleg0b_t x2   vb    n0b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ unit, 0.64 um or wider tracks the pair
+xleg0b_b n0b  vb    m0b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=1  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ stacked to cut the leg current
+xleg0b_s m0b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
+xleg1b_t x2   vb    n1b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 2 units
+xleg1b_b n1b  vb    m1b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=2  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 2 units
+xleg1b_s m1b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
+xleg2b_t x2   vb    n2b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 4 units
+xleg2b_b n2b  vb    m2b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=4  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 4 units
+xleg2b_s m2b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
+xleg3b_t x2   vb    n3b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 8 units
+xleg3b_b n3b  vb    m3b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=8  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 8 units
+xleg3b_s m3b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
+xleg4b_t x2   vb    n4b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 16 units
+xleg4b_b n4b  vb    m4b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=16 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 16 units
 xleg4b_s m4b  vdd   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
 
 * ---------------------------------------------------------------------------

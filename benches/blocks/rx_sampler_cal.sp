@@ -27,11 +27,14 @@ vprbs    prbs  0     pwl(
 vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
 
 * ---------------------------------------------------------------------------
-* Cal copies: twelve samplers in parallel (m=12) on one vref network each
+* Cal copies: one sampler standing for twelve on one phase
 * ---------------------------------------------------------------------------
 
-* All twelve share one clock phase here, which puts their kickback on
-* vref in step and is harsher than the lane, where the phases spread it.
+* Twelve identical samplers on one clock phase act as one sampler with the
+* vref source resistance and decoupling scaled by twelve. One sampler is
+* used because ngspice drops the sampler's own device multipliers (m) when
+* the sampler itself is placed with m. All twelve kicking in step is harsher
+* than the lane, where the phases spread the kicks.
 
 * inp at vref (reference), at 0 V, at vdd and with PRBS7, each through 51 ohm
 rina     mid   inpa  51
@@ -39,20 +42,21 @@ rinb     low   inpb  51
 rinc     vdd   inpc  51
 rind     prbs  inpd  51
 
-rrefa    mid   vrefa 500
-rrefb    mid   vrefb 500
-rrefc    mid   vrefc 500
-rrefd    mid   vrefd 500
-xcapa    vrefa 0     rx_vrefcap
-xcapb    vrefb 0     rx_vrefcap
-xcapc    vrefc 0     rx_vrefcap
-xcapd    vrefd 0     rx_vrefcap
+* 12 x 500 ohm, and one twelfth of the lane MIM decoupling
+rrefa    mid   vrefa 6k
+rrefb    mid   vrefb 6k
+rrefc    mid   vrefc 6k
+rrefd    mid   vrefd 6k
+xcapa    vrefa 0     sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcapb    vrefb 0     sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcapc    vrefc 0     sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcapd    vrefd 0     sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 
 * clock source resistance 100 ohm per sampler
-rclka    clkx  clka  8.33
-rclkb    clkx  clkb  8.33
-rclkc    clkx  clkc  8.33
-rclkd    clkx  clkd  8.33
+rclka    clkx  clka  100
+rclkb    clkx  clkb  100
+rclkc    clkx  clkc  100
+rclkd    clkx  clkd  100
 
 * trim codes, moved by the search
 vta0 ta0 0 0
@@ -76,20 +80,20 @@ vtd2 td2 0 0
 vtd3 td3 0 0
 vtd4 td4 0 0
 
-xcala    inpa vrefa clka cal ta0 ta1 ta2 ta3 ta4 qa qba vdd 0 rx_sampler m=12
-xcalb    inpb vrefb clkb cal tb0 tb1 tb2 tb3 tb4 qb qbb vdd 0 rx_sampler m=12
-xcalc    inpc vrefc clkc cal tc0 tc1 tc2 tc3 tc4 qc qbc vdd 0 rx_sampler m=12
-xcald    inpd vrefd clkd cal td0 td1 td2 td3 td4 qd qbd vdd 0 rx_sampler m=12
+xcala    inpa vrefa clka cal ta0 ta1 ta2 ta3 ta4 qa qba vdd 0 rx_sampler
+xcalb    inpb vrefb clkb cal tb0 tb1 tb2 tb3 tb4 qb qbb vdd 0 rx_sampler
+xcalc    inpc vrefc clkc cal tc0 tc1 tc2 tc3 tc4 qc qbc vdd 0 rx_sampler
+xcald    inpd vrefd clkd cal td0 td1 td2 td3 td4 qd qbd vdd 0 rx_sampler
 
-* demux input copies, 5 fF per sampler
-cqa      qa    0     60f
-cqba     qba   0     60f
-cqb      qb    0     60f
-cqbb     qbb   0     60f
-cqc      qc    0     60f
-cqbc     qbc   0     60f
-cqd      qd    0     60f
-cqbd     qbd   0     60f
+* demux input copies
+cqa      qa    0     5f
+cqba     qba   0     5f
+cqb      qb    0     5f
+cqbb     qbb   0     5f
+cqc      qc    0     5f
+cqbc     qbc   0     5f
+cqd      qd    0     5f
+cqbd     qbd   0     5f
 
 .control
 set num_threads=1
@@ -103,9 +107,10 @@ let trial = codes
 * Successive approximation with cal high
 * ---------------------------------------------------------------------------
 
-* One decision per step, on the second clock edge (2.3 ns), while the
-* PRBS copy is in its pattern. q high means the threshold lies
-* below vref, so the bit under test is cleared again.
+* One decision per step, on the fifth clock edge (8.3 ns), because the
+* first decisions after the operating point lie up to two codes away from
+* later ones. q high means the threshold lies below vref, so the bit under
+* test is cleared again.
 let bit = 4
 while bit >= 0
   let trial = codes + 2^bit
@@ -119,13 +124,24 @@ while bit >= 0
     end
     let j = j + 1
   end
-  tran 5p 3.2n
+  tran 5p 9.2n
+
+  * ngspice takes > on a let line as output redirection, so each decision
+  * is turned into 0 or 1 by an if.
   let last = length(v(qa)) - 1
-  let high = vector(4)
-  let high[0] = v(qa)[last] > v(qba)[last]
-  let high[1] = v(qb)[last] > v(qbb)[last]
-  let high[2] = v(qc)[last] > v(qbc)[last]
-  let high[3] = v(qd)[last] > v(qbd)[last]
+  let high = vector(4)*0
+  if v(qa)[last] > v(qba)[last]
+    let high[0] = 1
+  end
+  if v(qb)[last] > v(qbb)[last]
+    let high[1] = 1
+  end
+  if v(qc)[last] > v(qbc)[last]
+    let high[2] = 1
+  end
+  if v(qd)[last] > v(qbd)[last]
+    let high[3] = 1
+  end
   let codes = trial - high*2^bit
   destroy all
   let bit = bit - 1

@@ -93,7 +93,7 @@ csb11 sb11 0 5f
 set num_threads=1
 let vd = @vsup[dc]
 let vh = vd/2
-tran 2p 24n
+tran 5p 24n
 let span = time ge 6n
 let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)
 let vref_mean_shift_mv = 1000*(mean(v(vrefr)*span)/mean(span) - vh)
