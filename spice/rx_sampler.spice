@@ -45,8 +45,8 @@ xlat_p2  o2   o1    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0
 * precharge
 xpre_o1  o1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
 xpre_o2  o2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
-xpre_x1  x1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clears the last decision
-xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ clears the last decision
+xpre_x1  x1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ x leads o in precharge, else the latch nfet pulls the high o down
+xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ x leads o in precharge, else the latch nfet pulls the high o down
 
 * ---------------------------------------------------------------------------
 * Trim DAC
