@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# lane.py    lane bench: transient, capture, bit check and eye
+# ---------------------------------------------------------------------------
+
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from toulane import liberty, measure, prbs  # noqa: E402
+
+DECK = ROOT / "benches/lane/lane.sp"
+CHANNEL = ROOT / "build/channel/channel.spice"
+LEVELS = ["spice/lane_data.spice", "spice/lane_clock.spice", "spice/slice.spice"]
+RX_BENCH = ROOT / "benches/lane/lane_rx_tb.sv"
+
+UI = 0.5e-9
+TSTOP = 200e-9
+TOTAL_BITS = 400
+LOCK_BITS = 176
+FOLD_SKIP_BITS = 16
+ENERGY_BITS = 127
+CAPTURE_SKIP_EDGES = 2
+AGGRESSOR_START_NS = 8.25
+AGGRESSOR_EDGE_NS = 0.1
+AGGRESSOR_SEEDS = (0x1FF, 0x0A5)
+MID_CODE = 16
+
+GROUPS = ["txser", "txdrv", "txclk", "rxclk", "samp", "demux",
+          "ckser", "ckdrv", "ckclk", "clkrx", "txdiv", "rxdiv"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# ---------------------------------------------------------------------------
+# Include files
+# ---------------------------------------------------------------------------
+
+def channel_file():
+    if not CHANNEL.is_file():
+        result = subprocess.run([sys.executable, "-m", "toulane.channel"], cwd=ROOT,
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not CHANNEL.is_file():
+            raise BenchError(f"toulane.channel did not write {CHANNEL}: {result.stderr.strip()}")
+    return CHANNEL
+
+
+def write_setup(run, header, netlist, launch_ns):
+    lines = [f".include {header}", f".include {netlist}", f".include {channel_file()}"]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines.append(f".param launch_ns = {launch_ns:.4f}")
+    (run / "lane_setup.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_trims(run, codes, vdd):
+    lines = ["* cal low, trim codes per sampler", "Vcal cals 0 0", "Rcal cals cal 1k"]
+    for k, code in enumerate(codes):
+        if not 0 <= code <= 31:
+            raise BenchError(f"trim code {code} out of range")
+        lines.append(f"* sampler {k}, code {code}")
+        for b in range(5):
+            level = vdd if (code >> b) & 1 else 0.0
+            lines.append(f"Vtrim{k}_{b} trims{k}_{b} 0 {level}")
+            lines.append(f"Rtrim{k}_{b} trims{k}_{b} trim{k}_{b} 1k")
+    (run / "trims.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_aggressors(run, vdd):
+    lines = ["* aggressor PRBS9 patterns on the victim's UI grid"]
+    for n, seed in enumerate(AGGRESSOR_SEEDS, start=1):
+        bits = prbs.prbs9(TOTAL_BITS, seed)
+        points = prbs.bits_pwl(bits, UI * 1e9, AGGRESSOR_START_NS, AGGRESSOR_EDGE_NS, 0.0, vdd)
+        body = " ".join(f"{t:.4f}n {v:.4g}" for t, v in points)
+        lines.append(f"Vagg{n} agg{n}s 0 PWL({body})")
+    (run / "aggressors.spice").write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Receive side
+# ---------------------------------------------------------------------------
+
+def fold_bits(t, x, pattern):
+    """Centre of sent bit 0 at the sampler input, and the PRBS bits to fold.
+
+    The match of waveform to bits gives a first centre, which then moves to
+    the middle between crossings. The height is flat across an open eye, so
+    its maximum would land near one edge and cut the width.
+    """
+    last = int((t[-1] - 10e-9) / UI)
+    t0 = measure.bit_phase(t, x, pattern.bits, UI, FOLD_SKIP_BITS, min(last, 200), 0.0, 20e-9, 2e-12)
+    centre = measure.eye_centre(t, x, UI, t0 + FOLD_SKIP_BITS * UI, t[-1])
+    t0 += (centre - t0 % UI + UI / 2) % UI - UI / 2
+    last = int((t[-1] - t0 - UI / 2) / UI)
+    fold = [n for n in range(FOLD_SKIP_BITS, last)
+            if n < pattern.align_start or n >= pattern.check_start]
+    return t0, fold
+
+
+def run_rtl(run, cycles):
+    """RX logic in Icarus on samples.hex; returns its words and summary."""
+    sources = [str(RX_BENCH)] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(run / "lane_rx.vvp")] + sources,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
+    sim = subprocess.run(["vvp", "-n", str(run / "lane_rx.vvp"), f"+samples={run / 'samples.hex'}",
+                          f"+cycles={cycles}"], capture_output=True, text=True, cwd=run)
+    (run / "lane_rx.log").write_text(sim.stdout + sim.stderr)
+    words, summary = [], {}
+    for line in sim.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "word":
+            words.append((int(fields[1]), int(fields[2], 16)))
+        elif len(fields) == 3 and fields[1] == "=":
+            summary[fields[0]] = int(fields[2])
+    failed = sim.returncode != 0 or "done" not in sim.stdout.split()
+    return words, summary, failed
+
+
+def main():
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+    for path in (header, netlist, DECK, RX_BENCH):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+
+    # launch delay and pattern
+    launch_ns, lib_name = liberty.corner_launch_delay(corner)
+    pattern = prbs.tx_pattern(TOTAL_BITS, LOCK_BITS)
+    (run / "words.state").write_text(prbs.state_file(pattern.words()))
+    write_setup(run, header, netlist, launch_ns)
+    write_trims(run, [MID_CODE] * 12, vdd)
+    write_aggressors(run, vdd)
+    shutil.copy(DECK, run / "lane.sp")
+
+    # transient
+    raw = run / "lane.raw"
+    if raw.exists():
+        raw.unlink()
+    with open(run / "lane.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    text = (run / "lane.log").read_text(errors="replace")
+    if (result.returncode != 0 or "lane_run_done = 1" not in text or "aborted" in text
+            or not raw.is_file()):
+        raise BenchError(f"ngspice failed (exit {result.returncode}), see {run / 'lane.log'}")
+    figures = measure_run(run, pattern, vdd)
+
+    # report
+    figure("launch_delay_ns", launch_ns)
+    print(f"# launch delay from {lib_name}")
+    for name, value in figures:
+        figure(name, value)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("lane_cpu_s", used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime)
+
+
+def check_rtl(run, pattern, edges, t0, cycles):
+    """RX logic on the captured samples, then an own comparison of its words.
+
+    A word's latency runs from the start of its first bit's UI at the RX pad
+    (half a UI before that bit's eye centre) to the rx clk250 edge that loads
+    the word into the aligner's output register.
+    """
+    words, summary, failed = run_rtl(run, cycles)
+    out = [(f"rtl_{key}", value) for key, value in summary.items()]
+    if failed or "align_cycle" not in summary:
+        print(f"# RX logic failed, see {run / 'lane_rx.log'}")
+        return out + [("rtl_failed", 1), ("bits_compared", 0)]
+    aligned = [(cycle, word) for cycle, word in words if cycle >= summary["align_cycle"]]
+    if len(aligned) < 4:
+        return out + [("rtl_failed", 1), ("bits_compared", 0)]
+    stream = np.concatenate([prbs.word_bits(word) for _, word in aligned])
+    offset, errors, compared = measure.align(stream, pattern.bits, 0)
+    out += [("bit_errors", errors), ("bits_compared", compared)]
+
+    # latency of every aligned word whose bits were all sent
+    arrivals, loads = [], []
+    for k, (cycle, _) in enumerate(aligned):
+        first = offset + 16 * k
+        if first < 0 or first + 16 > len(pattern.bits) or cycle >= len(edges):
+            continue
+        arrivals.append(t0 + (first + np.arange(16) - 0.5) * UI)
+        loads.append(edges[cycle])
+    latency = measure.word_latency(arrivals, loads)
+    out.append(("latency_ns", float(latency.max()) * 1e9))
+    return out
+
+
+def measure_run(run, pattern, vdd):
+    vectors = measure.read_raw(run / "lane.raw")
+    t = measure.vector(vectors, "time")
+    if t[-1] < TSTOP * 0.999:
+        raise BenchError(f"transient ended at {t[-1]:.3e} s")
+    half = vdd / 2
+    out = [("bits_simulated", int(round(t[-1] / UI)))]
+
+    # capture on rx clk250
+    clock = measure.vector(vectors, "v(rclk250)")
+    bus = [measure.vector(vectors, f"v(dout{i})") for i in range(24)]
+    edges = measure.crossings(t, clock, half, +1)[CAPTURE_SKIP_EDGES:]
+    if len(edges) < 20:
+        raise BenchError(f"only {len(edges)} rx clk250 edges after start-up")
+    words = measure.capture(t, bus, edges, half)
+    setup, hold = measure.bus_margins(t, bus, edges, half)
+    out += [("dbus_setup_margin_ns", setup * 1e9), ("dbus_hold_margin_ns", hold * 1e9)]
+    with open(run / "samples.hex", "w") as f:
+        for row in words:
+            f.write(f"{int(sum(int(b) << i for i, b in enumerate(row))):06x}\n")
+
+    # eye at the sampler input about vref, and each bit's centre there
+    x = measure.vector(vectors, "v(rxpad)") - measure.vector(vectors, "v(vref)")
+    t0, fold = fold_bits(t, x, pattern)
+    height, width, *_ = measure.eye(t, x, pattern.bits, t0, UI, fold)
+    out += [("eye_height_mv", height * 1e3), ("eye_width_ui", width)]
+    out.append(("rx_bit0_centre_ns", t0 * 1e9))
+
+    # received bits from the RX logic
+    out += check_rtl(run, pattern, edges, t0, len(words))
+
+    # energy over one PRBS7 period of the checked part, at the RX pad's timing
+    start = t0 + (pattern.check_start - 0.5) * UI
+    stop = start + ENERGY_BITS * UI
+    total = 0.0
+    for group in GROUPS:
+        joules = measure.supply_energy(t, measure.vector(vectors, f"i(v{group})"), vdd, start, stop)
+        total += joules
+        out.append((f"energy_{group}_pj_per_bit", joules / ENERGY_BITS * 1e12))
+    out.append(("energy_pj_per_bit", total / ENERGY_BITS * 1e12))
+
+    # vref over the PRBS part
+    out.append(("vref_ripple_mv", measure.ripple(t, measure.vector(vectors, "v(vref)"),
+                                                 t0 + FOLD_SKIP_BITS * UI, t[-1]) * 1e3))
+    return out
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, liberty.LibertyError, ValueError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
