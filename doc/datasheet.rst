@@ -689,5 +689,9 @@ shared clocks (460 to 190 and 1,186 to 628 devices), and the deck runs KLU
 at a relative tolerance of 2e-3. In a pair of typical-corner lane runs made
 before the last sampler change, 2e-3 against 1e-3 moved the eye height by
 2.5 mV, the eye width by under 0.01 UI and the energy by 0.1 %, and cut the
-CPU time from 1,266 s to 986 s. ``.ci/run`` prints its wall time at the end
-of every run.
+CPU time from 1,266 s to 986 s.
+
+``.ci/run`` prints its wall time at the end of every run. A run of it on a
+clean clone with an empty HOME, on the eight-core machine, took 1,276 s,
+of which signoff's spec check took 1,215 s with the three lane runs side by
+side. This is within the 30 minutes that CI aims at.
