@@ -313,12 +313,12 @@ clock whose select is clk250 sampled on ph3.
      - sampler_decision, at most 400
    * - Trim range, smaller end, mV
      - 76.6
-     - 49.1
+     - 48.7
      - 67.5
      - trim_range, at least 45
    * - Largest trim step, mV
      - 5.35
-     - 4.10
+     - 3.75
      - 7.64
      - trim_step, at most 3, not met
    * - Output flips while the input moves in precharge, of 10
@@ -371,6 +371,11 @@ clock whose select is clk250 sampled on ph3.
      - 3.91
      - 3.94
      - demux_stable, at least 3
+
+The sampler rows of this table come from the clean-clone CI run of the
+committed design. An earlier ``signoff sim`` of the same deck at the slow
+corner gave 49.1 mV and 4.10 mV, so the threshold search of the deck moves
+by about one probe step between runs.
 
 The trim step cannot meet 3 mV together with a 45 mV range, because 31
 steps give both only at exactly 3.0 mV per step over every corner. The

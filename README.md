@@ -26,7 +26,7 @@ The table below gives the specification's rows for this first lane. Every figure
 | Pad-to-word latency | at most 48 ns | 21.0 ns | 21.2 ns | 20.9 ns | bench `lane` |
 | Energy | at most 30 pJ/bit (typical) | 7.93 pJ/bit | 7.31 pJ/bit | 8.57 pJ/bit | bench `lane` |
 | Sampler decision, 10 mV | at most 400 ps (project row) | 293 ps | 396 ps | 178 ps | bench `rx_sampler` |
-| Trim range, smaller end | at least 45 mV (project row) | 77 mV | 49 mV | 68 mV | bench `rx_sampler` |
+| Trim range, smaller end | at least 45 mV (project row) | 77 mV | 48.7 mV | 68 mV | bench `rx_sampler` |
 | Sampler offset after trim | at most 10 mV | not built | not built | not built | sampler mismatch bench |
 | Static skew trained within 1,000 word clocks | model | not built | | | model bench |
 | Model eye within 20 % of the transistor eye | | not built | not built | not built | model bench |
