@@ -16,7 +16,7 @@ This first lane builds one data lane and the forwarded-clock lane in hand-writte
 
 ## Results
 
-The table below gives the specification's rows for this first lane. Every figure comes from the schematic with estimated wire loads (no block is drawn yet), through `signoff sim` of the named bench on the committed design. The lane's bit counts come from a 400-UI transient and prove no error rate.
+The table below gives the specification's rows for this first lane. Every figure comes from the schematic with estimated wire loads (no block is drawn yet), through `signoff sim` or the clean-clone `signoff run` of the named bench on the committed design. The lane's bit counts come from a 400-UI transient and prove no error rate.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run |
 |---|---|---|---|---|---|
