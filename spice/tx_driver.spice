@@ -33,12 +33,12 @@ Xno  dn gn vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58   as=58   pd=400.5
 * Each side has its own series resistor, so the two sides are matched to 50 ohm
 * separately and the crowbar current also passes through both resistors.
 Xrp1 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59  $ four strips, 26 ohm with heads
-Xrp2 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59
-Xrp3 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59
-Xrp4 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59
+Xrp2 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59  $ same strip as Xrp1
+Xrp3 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59  $ same strip as Xrp1
+Xrp4 dp pad vss sky130_fd_pr__res_high_po w=5.73 l=0.59  $ same strip as Xrp1
 Xrn1 dn pad vss sky130_fd_pr__res_high_po w=5.73 l=1.12  $ three strips, 45 ohm with heads
-Xrn2 dn pad vss sky130_fd_pr__res_high_po w=5.73 l=1.12
-Xrn3 dn pad vss sky130_fd_pr__res_high_po w=5.73 l=1.12
+Xrn2 dn pad vss sky130_fd_pr__res_high_po w=5.73 l=1.12  $ same strip as Xrn1
+Xrn3 dn pad vss sky130_fd_pr__res_high_po w=5.73 l=1.12  $ same strip as Xrn1
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

@@ -138,31 +138,8 @@ def test_bus_margins_need_edges():
 
 
 # ---------------------------------------------------------------------------
-# Pick and bit comparison
+# Bit comparison
 # ---------------------------------------------------------------------------
-
-def late_samples(bits, late_position):
-    """Three samples per bit; the sample at late_position already sees the next bit."""
-    out = []
-    for n in range(len(bits) - 1):
-        for k in range(3):
-            out.append(bits[n + 1] if k == late_position else bits[n])
-    return np.array(out, dtype=np.uint8)
-
-
-@pytest.mark.parametrize("late, pick", [(2, 0), (0, 1), (1, 2)])
-def test_middle_pick_opposite_busiest_edge(late, pick):
-    bits = prbs.prbs7(200)
-    samples = late_samples(bits, late)
-    chosen, counts = measure.middle_pick(samples)
-    assert chosen == pick
-    assert np.array_equal(samples[chosen::3], bits[: len(samples) // 3]) or chosen != pick
-
-
-def test_middle_pick_flat_fails():
-    with pytest.raises(measure.MeasureError):
-        measure.middle_pick(np.zeros(60, dtype=np.uint8))
-
 
 def test_align_finds_offset_and_errors():
     sent = prbs.tx_pattern(400).bits

@@ -125,29 +125,8 @@ def bus_margins(t, signals, edges, level):
 
 
 # ---------------------------------------------------------------------------
-# Samples and bits
+# Bit comparison
 # ---------------------------------------------------------------------------
-
-def sample_stream(words):
-    """Samples in time order from captured words (bit i = d_i)."""
-    return np.asarray(words, dtype=np.uint8).reshape(-1)
-
-
-def middle_pick(samples, oversample=3):
-    """Bring-up pick: the sample opposite the busiest edge position.
-
-    Returns the pick (0..oversample-1) and the edge count at each position.
-    """
-    samples = np.asarray(samples, dtype=np.uint8)
-    if samples.size < 4 * oversample:
-        raise MeasureError("too few samples to pick a phase")
-    edges = samples[1:] != samples[:-1]
-    counts = np.array([edges[p::oversample].sum() for p in range(oversample)])
-    if counts.sum() == 0:
-        raise MeasureError("the samples never change")
-    busiest = int(np.argmax(counts))
-    return (busiest + 1 + oversample // 2) % oversample, counts
-
 
 def align(received, sent, first_sent):
     """Place received bits against sent ones and count errors from first_sent on.
