@@ -589,8 +589,9 @@ checker, the aligner at all sixteen rotations, the histogram start at 48
 skews per UI, a pick started on the crossing, a skew sweep from -2 to +2 UI
 in UI/48 steps with an eye of 0.8 UI and rare jitter, and the case of
 crossings midway between two picks over 2,000 words. They run from
-``tests/test_rtl.py`` and passed 50 of 50 in the run that closed this
-lane. Yosys maps the three modules to 2,205 generic cells with no latch.
+``tests/test_rtl.py`` and passed 50 of 50 in the clean-clone CI runs. A
+generic Yosys synthesis run made while the logic was written mapped the
+three modules to 2,205 cells with no latch. It is not part of CI.
 
 7. Parts not built yet
 ======================
@@ -696,7 +697,7 @@ before the last sampler change, 2e-3 against 1e-3 moved the eye height by
 2.5 mV, the eye width by under 0.01 UI and the energy by 0.1 %, and cut the
 CPU time from 1,266 s to 986 s.
 
-``.ci/run`` prints its wall time at the end of every run. A run of it on a
-clean clone with an empty HOME, on the eight-core machine, took 1,276 s,
-of which signoff's spec check took 1,215 s with the three lane runs side by
-side. This is within the 30 minutes that CI aims at.
+``.ci/run`` prints its wall time at the end of every run. Runs of it on a
+clean clone with an empty HOME, on the eight-core machine, took 1,081 to
+1,276 s, of which signoff's spec check took 1,026 to 1,215 s with the three
+lane runs side by side. This is within the 30 minutes that CI aims at.
