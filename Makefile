@@ -2,7 +2,9 @@
 # Makefile    set-up, lane run, tests and sign-off
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
+BASE_PYTHON ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
@@ -12,9 +14,12 @@ CONFIG  := signoff/toulane.toml
 # Set-up
 setup: build/.setup
 
+# The packages go into a virtual environment under build/, because a
+# system Python refuses pip installs into its own site-packages.
 build/.setup: requirements.txt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # Channel ladder
