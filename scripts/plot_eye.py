@@ -30,7 +30,7 @@ def main():
     vectors = measure.read_raw(args.run / "lane.raw")
     t = measure.vector(vectors, "time")
     x = measure.vector(vectors, "v(rxpad)") - measure.vector(vectors, "v(vref)")
-    pattern = prbs.tx_pattern(lane.TOTAL_BITS, lane.LOCK_BITS)
+    pattern = prbs.tx_pattern(lane.TOTAL_BITS, lane.PREAMBLE_BITS)
     t0, fold = lane.fold_bits(t, x, pattern)
     height, width, u, low_one, high_zero = measure.eye(t, x, pattern.bits, t0, lane.UI, fold)
 

@@ -23,9 +23,9 @@ LEVELS = ["spice/lane_data.spice", "spice/lane_clock.spice", "spice/slice.spice"
 RX_BENCH = ROOT / "benches/lane/lane_rx_tb.sv"
 
 UI = 0.5e-9
-TSTOP = 200e-9
-TOTAL_BITS = 400
-LOCK_BITS = 176
+TSTOP = 140e-9
+TOTAL_BITS = 280
+PREAMBLE_BITS = 32
 FOLD_SKIP_BITS = 16
 ENERGY_BITS = 127
 CAPTURE_SKIP_EDGES = 2
@@ -117,15 +117,15 @@ def fold_bits(t, x, pattern):
     return t0, fold
 
 
-def run_rtl(run, cycles):
-    """RX logic in Icarus on samples.hex; returns its words and summary."""
+def run_rtl(run, cycles, pick):
+    """RX logic in Icarus on samples.hex with a loaded pick; returns its words and summary."""
     sources = [str(RX_BENCH)] + sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     build = subprocess.run(["iverilog", "-g2012", "-o", str(run / "lane_rx.vvp")] + sources,
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed: {build.stderr.strip()[:400]}")
     sim = subprocess.run(["vvp", "-n", str(run / "lane_rx.vvp"), f"+samples={run / 'samples.hex'}",
-                          f"+cycles={cycles}"], capture_output=True, text=True, cwd=run)
+                          f"+cycles={cycles}", f"+pick={pick}"], capture_output=True, text=True, cwd=run)
     (run / "lane_rx.log").write_text(sim.stdout + sim.stderr)
     words, summary = [], {}
     for line in sim.stdout.splitlines():
@@ -150,10 +150,11 @@ def main():
 
     # launch delay and pattern
     launch_ns, lib_name = liberty.corner_launch_delay(corner)
-    pattern = prbs.tx_pattern(TOTAL_BITS, LOCK_BITS)
+    pattern = prbs.tx_pattern(TOTAL_BITS, PREAMBLE_BITS)
     (run / "words.state").write_text(prbs.state_file(pattern.words()))
     write_setup(run, header, netlist, launch_ns)
-    write_trims(run, [MID_CODE] * 12, vdd)
+    pick, codes = 0, [MID_CODE] * 12
+    write_trims(run, codes, vdd)
     write_aggressors(run, vdd)
     shutil.copy(DECK, run / "lane.sp")
 
@@ -167,7 +168,7 @@ def main():
     if (result.returncode != 0 or "lane_run_done = 1" not in text or "aborted" in text
             or not raw.is_file()):
         raise BenchError(f"ngspice failed (exit {result.returncode}), see {run / 'lane.log'}")
-    figures = measure_run(run, pattern, vdd)
+    figures = measure_run(run, pattern, vdd, pick)
 
     # report
     figure("launch_delay_ns", launch_ns)
@@ -178,14 +179,14 @@ def main():
     figure("lane_cpu_s", used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime)
 
 
-def check_rtl(run, pattern, edges, t0, cycles):
+def check_rtl(run, pattern, edges, t0, cycles, pick):
     """RX logic on the captured samples, then an own comparison of its words.
 
     A word's latency runs from the start of its first bit's UI at the RX pad
     (half a UI before that bit's eye centre) to the rx clk250 edge that loads
     the word into the aligner's output register.
     """
-    words, summary, failed = run_rtl(run, cycles)
+    words, summary, failed = run_rtl(run, cycles, pick)
     out = [(f"rtl_{key}", value) for key, value in summary.items()]
     if failed or "align_cycle" not in summary:
         print(f"# RX logic failed, see {run / 'lane_rx.log'}")
@@ -210,7 +211,7 @@ def check_rtl(run, pattern, edges, t0, cycles):
     return out
 
 
-def measure_run(run, pattern, vdd):
+def measure_run(run, pattern, vdd, pick):
     vectors = measure.read_raw(run / "lane.raw")
     t = measure.vector(vectors, "time")
     if t[-1] < TSTOP * 0.999:
@@ -238,8 +239,15 @@ def measure_run(run, pattern, vdd):
     out += [("eye_height_mv", height * 1e3), ("eye_width_ui", width)]
     out.append(("rx_bit0_centre_ns", t0 * 1e9))
 
+    # eye where sampler 0 decides, behind its series calibration gate
+    gate = measure.vector(vectors, "v(xdata.xsmp0.gp)") - measure.vector(vectors, "v(xdata.xsmp0.gn)")
+    gate_t0, gate_fold = fold_bits(t, gate, pattern)
+    gate_height, gate_width, *_ = measure.eye(t, gate, pattern.bits, gate_t0, UI, gate_fold)
+    out += [("gate_eye_height_mv", gate_height * 1e3), ("gate_eye_width_ui", gate_width),
+            ("gate_delay_ps", (gate_t0 - t0) * 1e12)]
+
     # received bits from the RX logic
-    out += check_rtl(run, pattern, edges, t0, len(words))
+    out += check_rtl(run, pattern, edges, t0, len(words), pick)
 
     # energy over one PRBS7 period of the checked part, at the RX pad's timing
     start = t0 + (pattern.check_start - 0.5) * UI

@@ -3,15 +3,15 @@ toulane lane: one data lane and the forwarded clock through the channel
 * lane.sp    data lane and clock lane through the package channel
 * ---------------------------------------------------------------------------
 
-* Timeline at 0.5 ns per UI, 400 UI in all
+* Timeline at 0.5 ns per UI, 280 UI in all
 *   0 ns       TX phases start, tx rstb low
 *   1 ns       tx rstb released, tx_clkdiv starts on ck0 two ck180 edges later
 *   first clk250 edge    TX word 0 registered, one word per edge after it
-*   words 0-21           PRBS7 from seed 7f, 176 bits for the pick's lock
-*   words 22-27          alignment word 0f35 three times, bit 0 first
-*   words 28 on          PRBS7 from seed 55 to the end, the checked part
+*   words 0-3            PRBS7 from seed 7f, a preamble while the RX starts
+*   words 4-9            alignment word 0f35 three times, bit 0 first
+*   words 10 on          PRBS7 from seed 55 to the end, the checked part
 *   12 ns      rx rstb released, rx_clkdiv starts two ph9 edges later
-*   200 ns     end
+*   140 ns     end
 
 * corner, cells, channel, levels and launch delay, written by lane.py
 .include lane_setup.spice
@@ -225,12 +225,13 @@ Crclk   rclk250 0 20f
 set num_threads=1
 set filetype=binary
 save v(rxpad) v(vref) v(rclk250) v(txpad) v(ckrxpad) v(ckrx) v(tclk250)
+save v(xdata.xsmp0.gp) v(xdata.xsmp0.gn)
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 save v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23)
 save i(vtxser) i(vtxdrv) i(vtxclk) i(vrxclk) i(vsamp) i(vdemux)
 save i(vckser) i(vckdrv) i(vckclk) i(vclkrx) i(vtxdiv) i(vrxdiv)
-tran 20p 200n 0 50p
+tran 20p 140n 0 50p
 write lane.raw
 echo lane_run_done = 1
 quit

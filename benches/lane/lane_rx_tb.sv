@@ -29,6 +29,10 @@ module lane_rx_tb;
   logic [LINE_BITS-1:0] samples = '0;
   logic                 lock = 1'b1;
   logic                 align_enable = 1'b0;
+  logic                 pick_load = 1'b0;
+  logic signed [2:0]    pick_value = 3'sd0;
+  int                   loaded_pick;
+  logic                 pick_given = 1'b0;
   logic                 check_enable = 1'b0;
 
   logic [WORD_BITS-1:0] bits, word;
@@ -46,8 +50,8 @@ module lane_rx_tb;
     .samples      (samples),
     .lock         (lock),
     .sticky_clear (1'b0),
-    .pick_load    (1'b0),
-    .pick_value   (3'sd0),
+    .pick_load    (pick_load),
+    .pick_value   (pick_value),
     .bits         (bits),
     .bits_valid   (bits_valid),
     .pick         (pick),
@@ -121,6 +125,17 @@ module lane_rx_tb;
       fail($sformatf("+cycles=%0d out of range", cycles));
     $readmemh(samples_file, lines, 0, cycles - 1);
 
+    // A pick found elsewhere is loaded at reset, and the lane skips LOCK
+    if ($value$plusargs("pick=%d", loaded_pick)) begin
+      if (loaded_pick < -2 || loaded_pick > 2)
+        fail($sformatf("+pick=%0d out of range", loaded_pick));
+      pick_given   = 1'b1;
+      pick_value   = 3'(loaded_pick);
+      lock         = 1'b0;
+      align_enable = 1'b1;
+      pick_load    = 1'b1;
+    end
+
     for (int i = 0; i < cycles; i++)
       if ($isunknown(lines[i]))
         fail($sformatf("sample line %0d of %s is missing or not hex", i, samples_file));
@@ -142,6 +157,7 @@ module lane_rx_tb;
     if (wraps_after_lock > 0)
       fail($sformatf("pick wrapped %0d times after LOCK", wraps_after_lock));
 
+    $display("pick_loaded = %0d", pick_given);
     $display("lock_cycle = %0d", lock_cycle);
     $display("align_cycle = %0d", align_cycle);
     $display("pick = %0d", pick);
@@ -155,6 +171,7 @@ module lane_rx_tb;
   // Next line at each falling edge, zeros past the end
   always @(negedge clk) begin
     cycle   <= cycle + 1;
+    pick_load <= 1'b0;
     samples <= cycle + 1 < cycles ? lines[cycle + 1] : '0;
   end
 
@@ -173,7 +190,7 @@ module lane_rx_tb;
         lock_cycle   = cycle;
         settle_cycle = cycle + 2 * SETTLE_WORDS;
       end
-      if (lock && settle_cycle >= 0 && cycle >= settle_cycle) begin
+      if (!pick_given && lock && settle_cycle >= 0 && cycle >= settle_cycle) begin
         lock         = 1'b0;
         align_enable = 1'b1;
       end
