@@ -234,3 +234,32 @@ def test_channel_rejects_bad_taps(channel_image, tmp_path, fault):
     assert result.returncode != 0, result.stdout
     assert "channel error" in result.stdout
     assert "channel_tb done" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+
+def figures(text):
+    return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (-?\d+)$", text, re.M)}
+
+
+def test_reset_test_finds_unknown_bits(tmp_path):
+    image = compile_icarus([CASES / "reset_unknown_top.sv", LOGIC / "reset_tb.sv"], tmp_path / "reset.vvp")
+    result = run_vvp(image, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["reset_output_bits"] == 1705
+    assert values["reset_unknown_bits"] == 5
+    for port in ("rx_data", "sb_req_index", "tx_word", "lane_fail"):
+        assert re.search(rf"^{port}: \d+ of \d+ bits unknown", result.stdout, re.M), port
+
+
+def test_reset_test_of_the_slice_runs(tmp_path):
+    image = compile_icarus([*sorted((ROOT / "rtl").glob("toulane_*.sv")), LOGIC / "reset_tb.sv"],
+                           tmp_path / "reset.vvp")
+    result = run_vvp(image, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["reset_output_bits"] == 1705
+    assert "reset_unknown_bits" in values
