@@ -9,7 +9,7 @@ export OPENBLAS_NUM_THREADS := 1
 CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
 
-.PHONY: setup channel lane test pytest signoff plots clean
+.PHONY: setup channel lane test pytest signoff plots corners clean
 
 # Set-up
 setup: build/.setup
@@ -46,6 +46,10 @@ signoff: setup channel
 # Plots
 plots: setup channel
 	$(PYTHON) scripts/plot_channel.py
+
+# Block decks at the crossed corners, two runs at a time
+corners: setup
+	benches/corners/sweep.sh
 
 clean:
 	rm -rf build
