@@ -48,6 +48,7 @@ module model_channel #(
   int    chunk_sum   [LANES*SOURCES*3*CHUNKS*256];
 
   logic  dead        [LANES];
+  int    chunks_used;
   int    noise_seed;
   bit    loaded;
 
@@ -306,7 +307,8 @@ module model_channel #(
     void'($value$plusargs("noise_seed=%d", noise_seed));
     read_file(file_path);
     build_tables();
-    loaded = 1;
+    chunks_used = (cursors + 7) / 8;
+    loaded      = 1;
     $display("channel: %s, %0d lanes, %0d cursors, lead %0d, noise %0d uV, trim step %0d uV",
              corner, LANES, cursors, lead, noise_uv, trim_step_uv);
   end
@@ -352,67 +354,70 @@ module model_channel #(
   // Sample values
   // ---------------------------------------------------------------------------
 
-  // Bits before word 0 read 0, which is the idle low line.
-  function automatic logic [63:0] span(input int lane, input int source, input longint first_word);
-    logic [63:0] bits;
-    bits = '0;
-    for (int w = 0; w < 8; w++) begin
-      longint word;
-      word = first_word + w;
-      if (word >= 0)
-        bits[w*8 +: 8] = ring[(lane * SOURCES + source) * RING + int'(word % RING)];
-    end
-    return bits;
-  endfunction
+  // The loops are written out flat because Icarus spends most of the bench
+  // in function calls otherwise. Bits before word 0 read 0, the idle low
+  // line.
+  int          values [LINE_BITS];
+  logic [63:0] bits;
 
-  int values [LINE_BITS];
-
-  function automatic void line_values(input int lane, input longint line);
+  task automatic line_values(input int lane, input longint line);
     longint low;
     longint first_word;
-    int     shift;
-    logic [63:0] bits;
+    longint word;
+    int     start;
+    int     base;
     logic [MAX_CURSORS-1:0] window;
 
     low        = line * WORD_BITS + lead - cursors + 1;
     first_word = low >>> 3;
+    start      = int'(low - first_word * 8);
     for (int i = 0; i < LINE_BITS; i++)
       values[i] = 0;
     for (int source = 0; source < SOURCES; source++) begin
-      bits = span(lane, source, first_word);
-      for (int i = 0; i < LINE_BITS; i++) begin
-        shift  = int'(low - first_word * 8) + i / 3;
-        window = MAX_CURSORS'(bits >> shift);
-        for (int chunk = 0; chunk < CHUNKS; chunk++)
-          values[i] += chunk_sum[table_index(lane, source, i % 3, chunk, int'(window[chunk*8 +: 8]))];
+      bits = '0;
+      for (int w = 0; w < 8; w++) begin
+        word = first_word + w;
+        if (word >= 0)
+          bits[w*8 +: 8] = ring[(lane * SOURCES + source) * RING + int'(word % RING)];
+      end
+      base = (lane * SOURCES + source) * 3 * CHUNKS * 256;
+      for (int u = 0; u < WORD_BITS; u++) begin
+        window = MAX_CURSORS'(bits >> (start + u));
+        for (int r = 0; r < 3; r++)
+          for (int chunk = 0; chunk < chunks_used; chunk++)
+            values[3*u + r] += chunk_sum[base + (r * CHUNKS + chunk) * 256 + int'(window[chunk*8 +: 8])];
       end
     end
-  endfunction
+  endtask
 
   // ---------------------------------------------------------------------------
   // Noise
   // ---------------------------------------------------------------------------
 
-  // xorshift32 and Box-Muller, one state per lane, so a case draws the same
-  // noise whatever the other lanes do.
+  // A table of 65536 Gaussian draws (Box-Muller, fixed seed) is indexed by an
+  // xorshift32 stream of each lane, so a case draws the same noise whatever
+  // the other lanes do. Its tails end near 4.3 sigma.
+  localparam int GAUSS_SIZE = 65536;
+
+  real         gauss_table [GAUSS_SIZE];
   int unsigned noise_state [LANES];
 
-  function automatic real uniform(input int lane);
+  initial begin
     int unsigned x;
-    x = noise_state[lane];
-    x ^= x << 13;
-    x ^= x >> 17;
-    x ^= x << 5;
-    noise_state[lane] = x;
-    return (real'(x) + 0.5) / 4294967296.0;
-  endfunction
-
-  function automatic real gauss(input int lane);
-    real u1, u2;
-    u1 = uniform(lane);
-    u2 = uniform(lane);
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
-  endfunction
+    real         u1, u2;
+    x = 32'h2545F491;
+    for (int i = 0; i < GAUSS_SIZE; i++) begin
+      x ^= x << 13;
+      x ^= x >> 17;
+      x ^= x << 5;
+      u1 = (real'(x) + 0.5) / 4294967296.0;
+      x ^= x << 13;
+      x ^= x >> 17;
+      x ^= x << 5;
+      u2 = (real'(x) + 0.5) / 4294967296.0;
+      gauss_table[i] = $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    end
+  end
 
   // ---------------------------------------------------------------------------
   // Decisions and demux delay
@@ -425,6 +430,8 @@ module model_channel #(
   int                         dump_file;
   int                         dump_lane;
   logic [LANES*LINE_BITS-1:0] pipe [DEMUX_LINES];
+  logic [LANES*LINE_BITS-1:0] decided;
+  int                         threshold [SAMPLERS];
 
   initial begin
     string dump_path;
@@ -445,31 +452,39 @@ module model_channel #(
       for (int d = 0; d < DEMUX_LINES; d++)
         pipe[d] <= '0;
     end else begin
-      longint line;
-      logic [LANES*LINE_BITS-1:0] decided;
+      longint      line;
+      int unsigned x;
+      real         noise;
       line = tx_count - LAG_LINES;
       if (line >= 0 && (line * WORD_BITS + WORD_BITS - 1 + lead) / WORD_BITS >= tx_count) begin
         $display("channel error: line %0d needs TX words not yet sent (%0d sent)", line, tx_count);
         $fatal(1, "channel underrun");
       end
       for (int lane = 0; lane < LANES; lane++) begin
-        line_values(lane, line);
+        if (cal[lane] || dead[lane]) begin
+          for (int i = 0; i < LINE_BITS; i++)
+            values[i] = 0;
+        end else begin
+          line_values(lane, line);
+        end
+        for (int k = 0; k < SAMPLERS; k++)
+          threshold[k] = offset_uv[lane][k]
+                       - (int'(trim_codes[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]) - MID_CODE) * trim_step_uv;
+        x = noise_state[lane];
         for (int i = 0; i < LINE_BITS; i++) begin
-          int  k;
-          int  code;
-          real noise;
-          real threshold;
-          real value;
-          k         = i % SAMPLERS;
-          code      = int'(trim_codes[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]);
-          noise     = noise_uv > 0 ? real'(noise_uv) * gauss(lane) : 0.0;
-          threshold = real'(offset_uv[lane][k]) - real'((code - MID_CODE) * trim_step_uv);
-          value     = (cal[lane] || dead[lane]) ? 0.0 : real'(values[i]);
-          decided[lane * LINE_BITS + i] = value + noise > threshold;
+          noise = 0.0;
+          if (noise_uv > 0) begin
+            x ^= x << 13;
+            x ^= x >> 17;
+            x ^= x << 5;
+            noise = real'(noise_uv) * gauss_table[x[31:16]];
+          end
+          decided[lane * LINE_BITS + i] = real'(values[i]) + noise > real'(threshold[i % SAMPLERS]);
           if (dump_file != 0 && lane == dump_lane)
             $fwrite(dump_file, "%0d %0d %0.3f %0d\n", line * LINE_BITS + i, values[i], noise,
                     decided[lane * LINE_BITS + i]);
         end
+        noise_state[lane] = x;
       end
       pipe[0] <= decided;
       for (int d = 1; d < DEMUX_LINES; d++)
