@@ -197,10 +197,15 @@ module toulane_pick #(
         endcase
       end
 
-      // Override wins over the loop
+      // A loaded pick is taken as settled, so the lane goes straight to
+      // clamped tracking and skips the histogram until lock rises again.
       if (pick_load) begin
-        pick     <= pick_value;
-        pick_set <= 1'b1;
+        pick        <= pick_value;
+        pick_set    <= 1'b1;
+        state       <= TRACK;
+        relock_hold <= 1'b0;
+        hist_done   <= 1'b0;
+        clamp_count <= '0;
       end
     end
   end

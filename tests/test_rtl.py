@@ -20,7 +20,12 @@ from lane_samples import hex_lines, sample_lines  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("toulane_*.sv"))
 LANE_TB = ROOT / "benches" / "lane" / "lane_rx_tb.sv"
-SYNTH_TOPS = ["toulane_rx_lane", "toulane_align", "toulane_prbs"]
+# Top module and the fewest cells its netlist may have, to catch an empty one
+SYNTH_TOPS = {
+    "toulane_rx_lane": 100, "toulane_align": 100, "toulane_prbs": 100, "toulane_tx_lane": 100,
+    "toulane_trim": 100, "toulane_train": 100, "toulane_sideband": 50, "toulane_sideband_tx": 10,
+    "toulane_repair": 100, "toulane_deskew": 100, "toulane_regs": 100,
+}
 RUN_LIMIT_S = 600
 
 # Cases each bench must print, in its own words
@@ -38,6 +43,14 @@ CASES = {
     "pick_tb": [
         "histogram_centre", "crossing_start_lock", "crossing_start_track", "skew_sweep",
         "c1_crossing_on_sample_1", "c1_crossing_at_clamp", "drift_sets_sticky",
+    ],
+    "pick_load_tb": [
+        "load_settles_0", "load_settles_1", "load_settles_2", "load_settles_3", "load_settles_4",
+        "load_clamped", "lock_after_load",
+    ],
+    "top_tb": [
+        "reset_known", "train_to_active", "trim_codes", "user_data_through", "skewed_lanes_same_word",
+        "dead_lane_repair", "dead_spare", "two_dead_lanes", "rx_clock_stopped", "ack_open_restarts",
     ],
 }
 
@@ -216,7 +229,7 @@ def test_lane_tb_garbled_line_fails(lane_image, tmp_path):
 # Synthesis
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("top", SYNTH_TOPS)
+@pytest.mark.parametrize("top", list(SYNTH_TOPS))
 def test_synthesis_without_latches(top, tmp_path):
     files = " ".join(str(f) for f in RTL)
     log = tmp_path / "yosys.log"
@@ -224,10 +237,10 @@ def test_synthesis_without_latches(top, tmp_path):
     with tempfile.TemporaryDirectory(dir="/tmp", prefix="ys") as short:
         env = dict(os.environ, TMPDIR=short)
         result = subprocess.run([tool("yosys"), "-q", "-l", str(log), "-p",
-                                 f"read_slang {files}; synth -top {top}; check -assert; stat"],
+                                 f"read_slang --top {top} {files}; synth -top {top}; check -assert; stat"],
                                 capture_output=True, text=True, env=env, timeout=RUN_LIMIT_S)
     text = log.read_text() if log.exists() else ""
     assert result.returncode == 0, result.stdout + result.stderr + text
     assert not re.search(r"\$_?DLATCH", text), "latch in netlist"
     cells = re.findall(r"^\s+(\d+) cells$", text, re.M)
-    assert cells and int(cells[-1]) > 100
+    assert cells and int(cells[-1]) > SYNTH_TOPS[top]

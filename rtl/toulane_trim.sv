@@ -1,0 +1,172 @@
+// ---------------------------------------------------------------------------
+// toulane_trim.sv    successive approximation of the sampler trim codes
+// ---------------------------------------------------------------------------
+
+module toulane_trim #(
+  parameter  int TRIM_BITS = 6,
+  localparam int SAMPLERS  = 12,
+  localparam int LINE_BITS = 24,
+  localparam int DECISIONS = 16,
+  localparam int COUNT_BITS = 5
+) (
+  input  logic                            clk,
+  input  logic                            rst_n,
+
+  // A rising edge of run starts one search, done holds until run falls
+  input  logic                            run,
+  input  logic [7:0]                      settle_lines,
+
+  // Samples d0..d23 from rx_demux
+  input  logic [LINE_BITS-1:0]            samples,
+
+  // Override
+  input  logic                            code_load,
+  input  logic [SAMPLERS*TRIM_BITS-1:0]   code_value,
+
+  output logic                            cal,
+  output logic [SAMPLERS*TRIM_BITS-1:0]   code,
+  output logic [SAMPLERS*COUNT_BITS-1:0]  count,
+  output logic [SAMPLERS-1:0]             fail,
+  output logic                            done
+);
+
+  localparam logic [TRIM_BITS-1:0]  MID_CODE = TRIM_BITS'(1 << (TRIM_BITS - 1));
+  localparam logic [TRIM_BITS-1:0]  TOP_CODE = '1;
+  localparam logic [COUNT_BITS-1:0] HALF     = COUNT_BITS'(DECISIONS / 2);
+
+  typedef enum logic [1:0] {IDLE, SETTLE, MEASURE, DONE} state_t;
+
+  state_t                 state;
+  logic                   run_q;
+  logic [7:0]             wait_lines;
+  logic [2:0]             lines;
+  logic [$clog2(TRIM_BITS+1)-1:0] bit_index;
+  logic                   final_step;
+  logic [TRIM_BITS-1:0]   result [SAMPLERS];
+  logic [COUNT_BITS-1:0]  ones   [SAMPLERS];
+
+  // ---------------------------------------------------------------------------
+  // Decisions of one line
+  // ---------------------------------------------------------------------------
+
+  // Bits k and k+12 of every line come from sampler k, so eight lines give
+  // each sampler sixteen decisions whatever the word framing.
+  logic [1:0] line_ones [SAMPLERS];
+
+  always_comb begin
+    for (int k = 0; k < SAMPLERS; k++)
+      line_ones[k] = 2'(samples[k]) + 2'(samples[k + SAMPLERS]);
+  end
+
+  // ---------------------------------------------------------------------------
+  // Search
+  // ---------------------------------------------------------------------------
+
+  // Fewer than half ones means the threshold still sits above the input,
+  // so the trial bit is kept, because a higher code lowers the threshold.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= IDLE;
+      run_q      <= 1'b0;
+      wait_lines <= '0;
+      lines      <= '0;
+      bit_index  <= '0;
+      final_step <= 1'b0;
+      cal        <= 1'b0;
+      done       <= 1'b0;
+      fail       <= '0;
+      for (int k = 0; k < SAMPLERS; k++) begin
+        result[k] <= '0;
+        ones[k]   <= '0;
+        code[k*TRIM_BITS +: TRIM_BITS]     <= MID_CODE;
+        count[k*COUNT_BITS +: COUNT_BITS]  <= '0;
+      end
+    end else begin
+      run_q <= run;
+
+      case (state)
+
+        IDLE: begin
+          if (run && !run_q) begin
+            cal        <= 1'b1;
+            done       <= 1'b0;
+            fail       <= '0;
+            bit_index  <= $bits(bit_index)'(TRIM_BITS - 1);
+            final_step <= 1'b0;
+            wait_lines <= settle_lines;
+            state      <= SETTLE;
+            for (int k = 0; k < SAMPLERS; k++) begin
+              result[k] <= '0;
+              code[k*TRIM_BITS +: TRIM_BITS] <= MID_CODE;
+            end
+          end else if (code_load) begin
+            code <= code_value;
+          end
+        end
+
+        // Lines taken before the new code reached the samplers
+        SETTLE: begin
+          if (wait_lines == '0) begin
+            lines <= '0;
+            for (int k = 0; k < SAMPLERS; k++)
+              ones[k] <= '0;
+            state <= MEASURE;
+          end else begin
+            wait_lines <= wait_lines - 8'd1;
+          end
+        end
+
+        MEASURE: begin
+          for (int k = 0; k < SAMPLERS; k++)
+            ones[k] <= ones[k] + COUNT_BITS'(line_ones[k]);
+          lines <= lines + 3'd1;
+
+          if (lines == 3'd7) begin
+            wait_lines <= settle_lines;
+            state      <= SETTLE;
+
+            if (final_step) begin
+              for (int k = 0; k < SAMPLERS; k++) begin
+                logic [COUNT_BITS-1:0] total;
+                total = ones[k] + COUNT_BITS'(line_ones[k]);
+                count[k*COUNT_BITS +: COUNT_BITS] <= total;
+                fail[k] <= (result[k] == '0 && total > HALF) || (result[k] == TOP_CODE && total < HALF);
+              end
+              cal   <= 1'b0;
+              done  <= 1'b1;
+              state <= DONE;
+            end else begin
+              for (int k = 0; k < SAMPLERS; k++) begin
+                logic [TRIM_BITS-1:0] kept, trial;
+                kept = result[k];
+                if (ones[k] + COUNT_BITS'(line_ones[k]) < HALF)
+                  kept[bit_index] = 1'b1;
+                result[k] <= kept;
+                trial = kept;
+                if (bit_index != '0)
+                  trial[bit_index - 1] = 1'b1;
+                code[k*TRIM_BITS +: TRIM_BITS] <= trial;
+              end
+              if (bit_index == '0)
+                final_step <= 1'b1;
+              else
+                bit_index <= bit_index - 1'b1;
+            end
+          end
+        end
+
+        DONE: begin
+          if (!run) begin
+            done  <= 1'b0;
+            state <= IDLE;
+          end else if (code_load) begin
+            code <= code_value;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
