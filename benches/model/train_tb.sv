@@ -1,0 +1,73 @@
+// ---------------------------------------------------------------------------
+// train_tb.sv    slice training on one taps file
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module train_tb;
+
+  localparam int LANES      = 17;
+  localparam int DATA_LANES = 16;
+  localparam int SAMPLERS   = 12;
+
+  // Lane status word: pick in bits 2:0, signed
+  localparam logic [11:0] LANE_STATUS = 12'h800;
+
+  slice_loopback loop ();
+
+  int limit_words;
+  int settle_words;
+  int check_words;
+  int words;
+  bit ended;
+
+  initial begin
+    limit_words  = 4000;
+    settle_words = 16;
+    check_words  = 400;
+    void'($value$plusargs("limit_words=%d", limit_words));
+    void'($value$plusargs("settle_words=%d", settle_words));
+    void'($value$plusargs("check_words=%d", check_words));
+
+    loop.reset_slice();
+    loop.train(limit_words, words, ended);
+    $display("train_words = %0d", words);
+    $display("train_active = %0d", loop.train_active);
+    $display("train_failed = %0d", loop.train_failed);
+    $display("fail_state = %0d", loop.fail_state);
+    $display("lane_fail = %0d", loop.lane_fail);
+
+    // User data after training
+    loop.clear_check();
+    if (loop.train_active) begin
+      loop.run_words(settle_words);
+      loop.checking = 1'b1;
+      loop.run_words(check_words);
+      loop.checking = 1'b0;
+    end
+    $display("words_checked = %0d", loop.rx_words);
+    $display("bit_errors = %0d", loop.rx_bit_errors);
+    for (int lane = 0; lane < DATA_LANES; lane++)
+      $display("lane %0d errors %0d", lane, loop.lane_errors[lane]);
+
+    // Picks and codes the logic found
+    for (int lane = 0; lane < LANES; lane++) begin
+      logic [31:0] status;
+      bit          done, error;
+      loop.apb_read(LANE_STATUS + 12'(4 * lane), status, done, error);
+      if (!done || error)
+        $display("pick %0d unread", lane);
+      else
+        $display("pick %0d %0d status %08x", lane, $signed(status[2:0]), status);
+    end
+    for (int lane = 0; lane < LANES; lane++) begin
+      $write("trim %0d", lane);
+      for (int k = 0; k < SAMPLERS; k++)
+        $write(" %0d", loop.trim[(lane * SAMPLERS + k) * 6 +: 6]);
+      $write("\n");
+    end
+    $display("train_tb done");
+    $finish;
+  end
+
+endmodule
