@@ -157,13 +157,24 @@ def run_deck(run, name):
 # ---------------------------------------------------------------------------
 
 @dataclass(frozen=True)
-class Blocks:
-    corner: str
+class Driver:
     vdd: float
-    trim_bits: int
     driver_frequency: np.ndarray    # Hz
     driver_admittance: np.ndarray   # S, mean of pull-up and pull-down at mid-rail
     driver_pad_edge: float          # s, 20-80 into 50 ohm and 200 fF, mean of both edges
+
+    @property
+    def driver_resistance(self):
+        return 1.0 / self.driver_admittance[0].real
+
+    def driver_impedance(self, f):
+        return 1.0 / interpolate(self.driver_frequency, self.driver_admittance, f)
+
+
+@dataclass(frozen=True)
+class Blocks(Driver):
+    corner: str
+    trim_bits: int
     sampler_frequency: np.ndarray   # Hz
     sampler_admittance: np.ndarray  # S at inp, mean of precharge and evaluate
     sampler_gate: np.ndarray        # v(gp)/v(inp) in precharge
@@ -191,18 +202,11 @@ class Blocks:
         return (v_low - v_high) / (high - low)
 
     @property
-    def driver_resistance(self):
-        return 1.0 / self.driver_admittance[0].real
-
-    @property
     def gate_tau(self):
         """Time constant of the series gate pole, fitted over 0.3 to 3 GHz."""
         band = (self.sampler_frequency >= 0.3e9) & (self.sampler_frequency <= 3e9)
         omega = 2 * np.pi * self.sampler_frequency[band]
         return float(np.median((1 / self.sampler_gate[band] - 1).imag / omega))
-
-    def driver_impedance(self, f):
-        return 1.0 / interpolate(self.driver_frequency, self.driver_admittance, f)
 
     def sampler_load(self, f):
         return interpolate(self.sampler_frequency, self.sampler_admittance, f, zero_dc=True)
@@ -262,12 +266,19 @@ def noise_sigma(blocks, aperture_sigma):
 # Run
 # ---------------------------------------------------------------------------
 
+def read_driver(run, vdd):
+    run = Path(run)
+    figures = parse_figures((run / "driver.log").read_text(),
+                            ["driver_pad_rise_ps", "driver_pad_fall_ps", "driver_deck_done"], "driver.sp")
+    table = read_table(run / "driver_ac.txt", 5)
+    return Driver(vdd=vdd, driver_frequency=table[:, 0],
+                  driver_admittance=0.5 * ((table[:, 1] + 1j * table[:, 2]) + (table[:, 3] + 1j * table[:, 4])),
+                  driver_pad_edge=0.5e-12 * (figures["driver_pad_rise_ps"] + figures["driver_pad_fall_ps"]))
+
+
 def read_blocks(run, corner, vdd, bits, codes):
     run = Path(run)
-    driver = parse_figures((run / "driver.log").read_text(),
-                           ["driver_pad_rise_ps", "driver_pad_fall_ps", "driver_deck_done"], "driver.sp")
-    table = read_table(run / "driver_ac.txt", 5)
-    driver_y = 0.5 * ((table[:, 1] + 1j * table[:, 2]) + (table[:, 3] + 1j * table[:, 4]))
+    driver = read_driver(run, vdd)
 
     parse_figures((run / "sampler_ac.log").read_text(), ["sampler_small_done"], "sampler_ac.sp")
     low = read_table(run / "sampler_ac_low.txt", 5)
@@ -285,12 +296,12 @@ def read_blocks(run, corner, vdd, bits, codes):
                            "clock_deck_done"], "clock.sp")
 
     return Blocks(
-        corner=corner,
         vdd=vdd,
+        driver_frequency=driver.driver_frequency,
+        driver_admittance=driver.driver_admittance,
+        driver_pad_edge=driver.driver_pad_edge,
+        corner=corner,
         trim_bits=bits,
-        driver_frequency=table[:, 0],
-        driver_admittance=driver_y,
-        driver_pad_edge=0.5e-12 * (driver["driver_pad_rise_ps"] + driver["driver_pad_fall_ps"]),
         sampler_frequency=low[:, 0],
         sampler_admittance=0.5 * ((low[:, 1] + 1j * low[:, 2]) + (high[:, 1] + 1j * high[:, 2])),
         sampler_gate=low[:, 3] + 1j * low[:, 4],
@@ -305,16 +316,23 @@ def read_blocks(run, corner, vdd, bits, codes):
     )
 
 
-def simulate(run, header, netlist, corner, vdd, clock_pad_edge):
-    """Run the four decks in run and read their figures."""
+def simulate(run, header, netlist, corner, vdd, pad_edge_of):
+    """Run the four decks in run and read their figures.
+
+    The clock deck's pad edge comes from pad_edge_of(driver), once the
+    driver deck has run.
+    """
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise BlockError(f"{path} is missing")
     bits = trim_width(Path(netlist).read_text())
-    codes = write_includes(run, header, netlist, bits, clock_pad_edge)
-    for name in DECK_NAMES:
+    write_includes(run, header, netlist, bits, 0.0)
+    run_deck(run, "driver")
+    edge = pad_edge_of(read_driver(run, vdd))
+    codes = write_includes(run, header, netlist, bits, edge)
+    for name in DECK_NAMES[1:]:
         run_deck(run, name)
     return read_blocks(run, corner, vdd, bits, codes)
 

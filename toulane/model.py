@@ -149,10 +149,25 @@ def far_transfer(parameters, lines, ends, f):
 # ---------------------------------------------------------------------------
 
 def nrz_spectrum(levels, edge):
-    """Spectrum of a circular NRZ wave, each level one UI long, with linear edges."""
-    ideal = np.repeat(np.asarray(levels, dtype=float), SAMPLES_PER_UI)
-    f = np.fft.rfftfreq(len(ideal), STEP)
-    return np.fft.rfft(ideal) * ramp_spectrum(f, edge), f
+    """DFT of a circular NRZ wave on the model grid, each level one UI long.
+
+    The spectrum is the continuous one of ideal bits with linear edges, so
+    an edge between grid points is not moved onto one.
+    """
+    levels = np.asarray(levels, dtype=float)
+    points = len(levels) * SAMPLES_PER_UI
+    f = np.fft.rfftfreq(points, STEP)
+    starts = np.exp(-2j * np.pi * np.outer(f, np.arange(len(levels)) * UI)) @ levels
+    bit = UI * np.sinc(f * UI) * np.exp(-1j * np.pi * f * UI)
+    return starts * bit * ramp_spectrum(f, edge) / STEP, f
+
+
+def pulse_response(transfer, edge, amplitude):
+    """Response to one bit of the given amplitude, starting LEAD_UI into the window."""
+    bit = np.zeros(WINDOW_UI)
+    bit[LEAD_UI] = amplitude
+    spectrum, _ = nrz_spectrum(bit, edge)
+    return np.fft.irfft(transfer * spectrum, POINTS)
 
 
 def aperture_spectrum(f, centre, sigma):
@@ -215,17 +230,15 @@ def build(blocks, ends=None, parameters=None):
 
     f = frequencies()
     transfer = far_transfer(parameters, parameters.trio, ends, f)
-    bit = np.zeros(WINDOW_UI)
-    bit[LEAD_UI] = 1.0
     model.time = np.arange(POINTS) * STEP - LEAD_UI * UI
     gate = blocks.gate_transfer(f)
     look = aperture_spectrum(f, centre, sigma)
     for source in (VICTIM, AGGRESSOR1, AGGRESSOR2):
-        spectrum, _ = nrz_spectrum(bit * blocks.vdd / 2, ends.edges[source])
-        pad = transfer[:, VICTIM, source] * spectrum
-        model.pad[source] = np.fft.irfft(pad, POINTS)
-        model.gate[source] = np.fft.irfft(pad * gate, POINTS)
-        model.decision[source] = np.fft.irfft(pad * gate * look, POINTS)
+        pad = transfer[:, VICTIM, source]
+        edge, amplitude = ends.edges[source], blocks.vdd / 2
+        model.pad[source] = pulse_response(pad, edge, amplitude)
+        model.gate[source] = pulse_response(pad * gate, edge, amplitude)
+        model.decision[source] = pulse_response(pad * gate * look, edge, amplitude)
 
     # forwarded clock, 0011 through the clock line into rx_clkrx
     clock_ends = Ends([blocks.driver_impedance], (ends.edges[VICTIM],),
@@ -324,19 +337,25 @@ def statistical_eye(model, kind="decision", noise=None, jitter=None, residual=No
         phases = np.arange(SAMPLES_PER_UI) * STEP
     levels = np.arange(-1.0, 1.0 + 1e-9, 1e-3) * model.vdd / 2
 
-    # BER per phase and threshold, then the jitter spread over phase
-    ber = np.empty((len(phases), len(levels)))
-    for i, phase in enumerate(phases):
+    # BER per phase and threshold, with the phase carried past both ends of
+    # the UI, so that a sample the jitter moves into a neighbouring bit is
+    # still judged against its own bit
+    span = int(math.ceil(8 * jitter / STEP)) if jitter > 0 else 0
+    reach = np.concatenate([phases[0] + np.arange(-span, 0) * STEP, phases,
+                            phases[-1] + np.arange(1, span + 1) * STEP])
+    spread = np.empty((len(reach), len(levels)))
+    for i, phase in enumerate(reach):
         main, others = cursors(model, phase, kind)
         ones = interference_cdf(others, noise, levels - main)
         zeros = interference_cdf(others, noise, levels + main)
-        ber[i] = 0.5 * (ones + 1.0 - zeros)
-    if jitter > 0:
-        span = int(math.ceil(6 * jitter / STEP))
+        spread[i] = 0.5 * (ones + 1.0 - zeros)
+    if span:
         offsets = np.arange(-span, span + 1)
         weights = np.exp(-0.5 * (offsets * STEP / jitter)**2)
         weights /= weights.sum()
-        ber = sum(w * np.roll(ber, -k, axis=0) for k, w in zip(offsets, weights))
+        ber = sum(w * spread[span + k: span + k + len(phases)] for k, w in zip(offsets, weights))
+    else:
+        ber = spread
     return read_eye(phases, levels, ber, residual)
 
 
@@ -393,6 +412,13 @@ def ber_at(eye, phase):
     i = int(np.argmin(np.abs((eye.phases - phase + UI / 2) % UI - UI / 2)))
     near = [int(np.argmin(np.abs(eye.levels - r))) for r in (-eye.residual, eye.residual)]
     return float(max(eye.ber[i, k] for k in near))
+
+
+def worst_crosstalk(model, kind="decision"):
+    """Largest crosstalk excursion and the aggressor that makes it."""
+    peaks = {source: float(np.max(np.abs(getattr(model, kind)[source]))) for source in (AGGRESSOR1, AGGRESSOR2)}
+    source = max(peaks, key=peaks.get)
+    return peaks[source], source
 
 
 def nominal_pick(model, eye):
@@ -560,7 +586,10 @@ HEADER_KEYS = ("corner", "trim_bits", "trim_step_uv", "noise_uv", "cursors", "le
 
 
 def read_taps(path):
-    """Parse a taps file; anything missing, extra or out of order raises ModelError."""
+    """Parse a taps file into a dict whose "lanes" is a list of lane dicts.
+
+    Anything missing, extra, out of order or not an integer raises ModelError.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} does not exist")
@@ -589,8 +618,9 @@ def read_taps(path):
     taps["corner"] = take("corner", 1)[0]
     for key in HEADER_KEYS[1:]:
         taps[key] = integers(take(key, 1), key)[0]
-    taps["lane"] = []
-    for index in range(taps["lanes"]):
+    count = taps.pop("lanes")
+    taps["lanes"] = []
+    for index in range(count):
         fields = take("lane", 6)
         if fields[0] != str(index) or fields[1] != "skew_fs" or fields[3] != "agg_seeds":
             raise ModelError(f"{path.name}: lane {index} header is garbled")
@@ -605,7 +635,7 @@ def read_taps(path):
                     raise ModelError(f"{path.name}: lane {index} {name} rows out of order")
                 rows.append(integers(fields[1:], name))
             lane[name] = np.array(rows, dtype=np.int64)
-        taps["lane"].append(lane)
+        taps["lanes"].append(lane)
     take("end", 0)
     if position != len(items):
         raise ModelError(f"{path.name}: text after end")
@@ -618,7 +648,7 @@ def sample_values(taps, lane, victim_bits, agg1_bits, agg2_bits):
     Sample m uses bits up to m div 3 + lead, so 3 (N - lead) samples come
     from N bits. Bits before bit 0 are 0 on every line.
     """
-    block = taps["lane"][lane]
+    block = taps["lanes"][lane]
     cursors_count, lead = taps["cursors"], taps["lead"]
     count = min(len(victim_bits), len(agg1_bits), len(agg2_bits))
     samples = 3 * max(count - lead, 0)
@@ -643,7 +673,7 @@ def write_values(path, taps, streams):
     """
     lines = ["# lane word v0 .. v47 in uV at the sampler input"]
     for lane, bits in streams.items():
-        seeds = taps["lane"][lane]["agg_seeds"]
+        seeds = taps["lanes"][lane]["agg_seeds"]
         values = sample_values(taps, lane, bits, aggressor_bits(seeds[0], len(bits)),
                                aggressor_bits(seeds[1], len(bits)))
         for word in range(len(values) // 48):
@@ -681,3 +711,51 @@ def write_sweep(folder, model, noise, skews=None):
                    f"at {model.blocks.corner}")
         paths.append(write_taps(folder / f"sweep_{n:02d}.taps", model, lanes, noise, comment=comment))
     return paths
+
+
+# ---------------------------------------------------------------------------
+# The transistor lane's own taps
+# ---------------------------------------------------------------------------
+
+LANE_AGGRESSOR_SEEDS = (0x1FF, 0x0A5)
+LANE_AGGRESSOR_START = 8.25e-9 + LANE_AGGRESSOR_EDGE / 2
+LANE_AGGRESSOR_PERIOD = 511
+
+
+def lane_aggressors(victim_start):
+    """Interface seeds and fractional lag that reproduce the lane deck's aggressors.
+
+    The deck starts aggressor bit n at LANE_AGGRESSOR_START + n UI from a
+    PRBS9 whose bits are the LFSR feedback (toulane.prbs). victim_start is the
+    source time of victim bit 0 in the deck. The whole UIs of the lag become
+    a rotation of the periodic sequence, the rest stays in the taps.
+    """
+    from toulane import prbs
+    lag = LANE_AGGRESSOR_START - victim_start
+    whole = math.floor(lag / UI)
+    fraction = lag - whole * UI
+    seeds = []
+    for seed in LANE_AGGRESSOR_SEEDS:
+        sequence = prbs.prbs9(LANE_AGGRESSOR_PERIOD, seed)
+        start = (-whole) % LANE_AGGRESSOR_PERIOD
+        seeds.append(seed_for(np.roll(sequence, -start)[:9]))
+    return tuple(seeds), fraction
+
+
+def write_lane_taps(path, model, noise, victim_start=None, lanes=LANES):
+    """Taps of the transistor lane: its natural skew and the nominal sampler's offset.
+
+    Every one of the lanes carries the same lane. Without victim_start the
+    aggressors keep the deck's seeds on the victim's bit grid, which matches
+    the deck's patterns only in their statistics.
+    """
+    if victim_start is None:
+        seeds, lag = LANE_AGGRESSOR_SEEDS, 0.0
+        note = "aggressors on the victim's grid with the lane deck's seeds"
+    else:
+        seeds, lag = lane_aggressors(victim_start)
+        note = f"aggressors as in the lane deck, victim bit 0 at {victim_start * 1e9:.4f} ns"
+    offsets = (model.blocks.offset,) * SAMPLERS
+    spec = [LaneSpec(model.natural_skew, offsets, seeds)] * lanes
+    comment = f"transistor lane at {model.blocks.corner}, natural skew, {note}"
+    return write_taps(path, model, spec, noise, aggressor_lag=lag, comment=comment)

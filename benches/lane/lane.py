@@ -3,6 +3,7 @@
 # lane.py    lane bench: transient, capture, bit check and eye
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import resource
 import shutil
@@ -265,9 +266,109 @@ def measure_run(run, pattern, vdd, pick):
     return out
 
 
-if __name__ == "__main__":
+# ---------------------------------------------------------------------------
+# Model mode
+# ---------------------------------------------------------------------------
+
+def model_blocks(run, header, netlist, corner, vdd):
+    """Block simulations at the run's corner, in run/blocks."""
+    from toulane import blocks, channel, model
+
+    parameters = channel.load_parameters()
+    return blocks.simulate(run / "blocks", header, netlist, corner, vdd,
+                           lambda driver: model.clock_pad_edge(driver, parameters))
+
+
+def lane_taps(run, header, netlist, corner, vdd, victim_start=None):
+    """Taps file of the transistor lane alone, for the lane mode's training."""
+    from toulane import model
+
+    built = model.build(model_blocks(run, header, netlist, corner, vdd))
+    eye = model.statistical_eye(built)
+    return model.write_lane_taps(run / "lane.taps", built, model.folded_noise(built, eye),
+                                 victim_start), built
+
+
+def main_model():
+    from toulane import blocks, model
+
     try:
-        main()
+        run_model()
+    except (blocks.BlockError, model.ModelError, ImportError) as error:
+        raise BenchError(str(error)) from None
+
+
+def run_model():
+    from toulane import blocks, model
+
+    started = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run = Path(env("SIGNOFF_DIR"))
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    corner = env("SIGNOFF_CORNER")
+    vdd = float(env("SIGNOFF_VDD"))
+
+    # blocks
+    found = model_blocks(run, header, netlist, corner, vdd)
+    for name, value in blocks.figures(found):
+        figure(name, value)
+
+    # statistical eye at the decision, with the stated noise and jitter
+    built = model.build(found)
+    eye = model.statistical_eye(built)
+    pick = model.nominal_pick(built, eye)
+    ber = max(model.ber_at(eye, pick), 1e-300)
+    noise = model.folded_noise(built, eye)
+    crosstalk, _ = model.worst_crosstalk(built)
+    figure("source_edge_ps", model.source_edge(found) * 1e12)
+    figure("clock_pad_edge_ps", built.clock_pad_edge * 1e12)
+    figure("clock_pad_delay_ps", built.clock_pad_crossing * 1e12)
+    figure("natural_skew_ui", built.natural_skew / model.UI)
+    figure("pulse_peak_mv", float(np.max(built.decision[model.VICTIM])) * 1e3)
+    figure("crosstalk_peak_mv", float(crosstalk) * 1e3)
+    figure("decision_noise_uv", built.noise * 1e6)
+    figure("folded_noise_uv", noise * 1e6)
+    figure("jitter_ps", built.jitter * 1e12)
+    figure("stat_eye_height_mv", eye.height * 1e3)
+    figure("stat_eye_width_ui", eye.width)
+    figure("stat_eye_centre_ps", eye.centre * 1e12)
+    figure("nominal_pick_ps", pick * 1e12)
+    figure("ber_estimate_log10", math.log10(ber))
+    print(f"# BER estimate at the nominal pick, {model.TX_JITTER * 1e12:.0f} ps rms TX and "
+          f"{model.CLOCK_JITTER * 1e12:.0f} ps rms clock jitter, "
+          f"{built.noise * 1e6:.0f} uV rms decision noise, half a trim step of residual offset")
+
+    # RTL trained on the skew sweep
+    paths = model.write_sweep(run / "sweep", built, noise)
+    figure("sweep_files", len(paths))
+    from toulane import training
+    try:
+        result = training.sweep([str(p) for p in paths], str(run / "training"))
+    except Exception as error:
+        raise BenchError(f"the training sweep failed: {error}") from None
+    for name in ("train_word_clocks", "train_bit_errors", "skew_reach_ui"):
+        if name not in result:
+            raise BenchError(f"the training sweep returned no {name}")
+    for name, value in result.items():
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            figure(name, float(value) if isinstance(value, float) else int(value))
+
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
+           + done.ru_utime + done.ru_stime - children.ru_utime - children.ru_stime)
+    figure("model_cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else "lane"
+    try:
+        if mode == "model":
+            main_model()
+        elif mode == "lane":
+            main()
+        else:
+            raise BenchError(f"unknown mode {mode}, expected lane or model")
     except (BenchError, measure.MeasureError, liberty.LibertyError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)
