@@ -48,6 +48,31 @@ CASES = {
         "load_settles_0", "load_settles_1", "load_settles_2", "load_settles_3", "load_settles_4",
         "load_clamped", "lock_after_load",
     ],
+    "tx_lane_tb": [
+        "reset_known", "idle_zeros", "user_low_byte_first", "align_word", "prbs_from_seed", "prbs_restarts",
+    ],
+    "trim_tb": [
+        "reset_mid_code", "noiseless_sweep", "noise_500uv", "noise_2mv", "beyond_range_flagged",
+        "edge_in_range_passes", "override_load",
+    ],
+    "sideband_tb": [
+        "request_acked", "ack_timeout_count", "stuck_three_restarts", "late_ack_not_taken", "spurious_ack_ignored",
+        "delay_sweep",
+    ],
+    "repair_tb": ["no_repair_identity", "every_index_round_trip", "failed_lane_idle", "lanes_shift_toward_spare"],
+    "deskew_tb": [
+        "word_start_sweep_17_lanes", "wrap_against_reference", "flagged_lane_left_out", "first_lane_flagged",
+        "no_usable_lane",
+    ],
+    "train_tb": [
+        "clean_sequence", "lock_timeout_count", "dead_lane_repaired", "timer_starts_at_ack", "check_error_repaired",
+        "recheck_fails", "spare_flagged_no_repair", "spare_and_data_fails", "two_cal_fails", "clock_missing_cal",
+        "ack_timeout_state", "restart_clears",
+    ],
+    "regs_tb": [
+        "reset_values", "status_fields", "write_read_back", "start_pulse", "config_toggle_on_write", "unmapped_error",
+        "lane_read", "lane_read_clock_missing", "late_answer_not_taken",
+    ],
     "top_tb": [
         "reset_known", "train_to_active", "trim_codes", "user_data_through", "skewed_lanes_same_word",
         "dead_lane_repair", "dead_spare", "two_dead_lanes", "rx_clock_stopped", "ack_open_restarts",

@@ -1,0 +1,253 @@
+// ---------------------------------------------------------------------------
+// regs_tb.sv    APB register block and lane register reads
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module regs_tb;
+
+  logic         pclk = 1'b0, lane_clk = 1'b0, lane_run = 1'b1;
+  logic         rst_n = 1'b0;
+  logic [11:0]  paddr = '0;
+  logic         psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [31:0]  pwdata = '0, prdata;
+  logic         pready, pslverr;
+  logic         train_start = 1'b0, start;
+  logic         tx_force;
+  logic [1:0]   tx_pattern;
+  logic [15:0]  timeout_ack, timeout_cal, timeout_lock, timeout_align, timeout_check;
+  logic [15:0]  lock_words, check_words, settle_words;
+  logic [7:0]   trim_settle;
+  logic [16:0]  trim_override, pick_override;
+  logic [50:0]  pick_set;
+  logic [1223:0] trim_set;
+  logic         config_toggle;
+  logic         read_toggle, read_ack;
+  logic [10:0]  read_address;
+  logic [31:0]  read_data;
+
+  toulane_regs dut (
+    .clk              (pclk),
+    .rst_n            (rst_n),
+    .paddr            (paddr),
+    .psel             (psel),
+    .penable          (penable),
+    .pwrite           (pwrite),
+    .pwdata           (pwdata),
+    .prdata           (prdata),
+    .pready           (pready),
+    .pslverr          (pslverr),
+    .train_start      (train_start),
+    .start            (start),
+    .tx_force         (tx_force),
+    .tx_pattern       (tx_pattern),
+    .timeout_ack      (timeout_ack),
+    .timeout_cal      (timeout_cal),
+    .timeout_lock     (timeout_lock),
+    .timeout_align    (timeout_align),
+    .timeout_check    (timeout_check),
+    .lock_words       (lock_words),
+    .check_words      (check_words),
+    .settle_words     (settle_words),
+    .trim_settle      (trim_settle),
+    .trim_override    (trim_override),
+    .pick_override    (pick_override),
+    .pick_set         (pick_set),
+    .trim_set         (trim_set),
+    .config_toggle    (config_toggle),
+    .state            (4'd7),
+    .fail_state       (4'd3),
+    .active           (1'b1),
+    .failed           (1'b0),
+    .ack_timeout      (1'b1),
+    .repair_disabled  (1'b1),
+    .rx_clock_missing (1'b0),
+    .flags_cal        (17'h00001),
+    .flags_lock       (17'h00002),
+    .flags_align      (17'h00004),
+    .flags_check      (17'h10008),
+    .mask             (17'h0000F),
+    .repair_enable    (1'b1),
+    .repair_index     (4'd9),
+    .read_toggle      (read_toggle),
+    .read_address     (read_address),
+    .read_ack         (read_ack),
+    .read_data        (read_data)
+  );
+
+  always #10 pclk     = !pclk;
+  always #2  lane_clk = !lane_clk;
+
+  // ---------------------------------------------------------------------------
+  // Lane side
+  // ---------------------------------------------------------------------------
+
+  // Answers each read toggle with a word made from its address, through its
+  // own two-flop synchroniser, on a clock that can be stopped
+  logic lane_sync, lane_seen;
+
+  toulane_sync request_sync (.clk(lane_clk & lane_run), .rst_n(rst_n), .d(read_toggle), .q(lane_sync));
+
+  always @(posedge (lane_clk & lane_run) or negedge rst_n) begin
+    if (!rst_n) begin
+      lane_seen <= 1'b0;
+      read_ack  <= 1'b0;
+      read_data <= '0;
+    end else if (lane_sync != lane_seen) begin
+      lane_seen <= lane_sync;
+      read_ack  <= lane_sync;
+      read_data <= {16'hBEEF, 5'd0, read_address};
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // APB
+  // ---------------------------------------------------------------------------
+
+  int waits;
+
+  task automatic apb(input logic write, input logic [11:0] address, input logic [31:0] data_in,
+                     output logic [31:0] data, output logic error);
+    @(negedge pclk);
+    paddr = address; pwrite = write; pwdata = data_in; psel = 1'b1;
+    @(negedge pclk);
+    penable = 1'b1;
+    waits = 0;
+    @(posedge pclk);
+    while (!pready && waits < 1000) begin
+      @(posedge pclk);
+      waits++;
+    end
+    data  = prdata;
+    error = pslverr || !pready;
+    @(negedge pclk);
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  logic [31:0] data;
+  logic        error;
+
+  task automatic report(input string name, input bit pass, input string detail);
+    $display("case %s %s %s", name, pass ? "PASS" : "FAIL", detail);
+  endtask
+
+  // Starts counted over the whole run
+  int starts = 0;
+
+  always @(posedge pclk) if (start) starts++;
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    bit ok;
+    logic toggle_before;
+    string detail;
+
+    repeat (2) @(negedge pclk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge pclk);
+
+    // Reset values
+    ok = 1'b1;
+    detail = "";
+    begin
+      logic [11:0] address [16];
+      logic [31:0] expect_value [16];
+      address      = '{12'h020, 12'h024, 12'h028, 12'h02C, 12'h030, 12'h034, 12'h038, 12'h03C,
+                       12'h040, 12'h044, 12'h048, 12'h000, 12'h100, 12'h140, 12'h400, 12'h508};
+      expect_value = '{256, 1024, 1024, 1024, 1024, 32, 64, 8, 4, 0, 0, 0, 0, 0, 32'h20202020, 32'h20202020};
+      for (int i = 0; i < 16; i++) begin
+        apb(1'b0, address[i], '0, data, error);
+        if (data != expect_value[i] || error) begin
+          ok = 1'b0;
+          detail = {detail, $sformatf(" %h=%h", address[i], data)};
+        end
+      end
+    end
+    report("reset_values", ok, detail);
+
+    // Status inputs land on their documented bits
+    apb(1'b0, 12'h004, '0, data, error);
+    ok = data == 32'h00010537;
+    apb(1'b0, 12'h014, '0, data, error);
+    ok &= data == 32'h00010008;
+    apb(1'b0, 12'h018, '0, data, error);
+    ok &= data == 32'h0910000F;
+    report("status_fields", ok, $sformatf("last %h", data));
+
+    // Write and read back, with each field's width
+    ok = 1'b1;
+    apb(1'b1, 12'h024, 32'hFFFF_1234, data, error);
+    apb(1'b0, 12'h024, '0, data, error);
+    ok &= data == 32'h0000_1234 && timeout_cal == 16'h1234;
+    apb(1'b1, 12'h048, 32'hFFFF_FFFF, data, error);
+    apb(1'b0, 12'h048, '0, data, error);
+    ok &= data == 32'h0001_FFFF;
+    apb(1'b1, 12'h140, 32'h0000_0006, data, error);
+    apb(1'b0, 12'h140, '0, data, error);
+    ok &= data == 32'h6 && pick_set[48 +: 3] == 3'd6;
+    apb(1'b1, 12'h508, 32'h3F01_2A15, data, error);
+    apb(1'b0, 12'h508, '0, data, error);
+    ok &= data == 32'h3F01_2A15 && trim_set[(16*12 + 8)*6 +: 6] == 6'h15 && trim_set[(16*12 + 11)*6 +: 6] == 6'h3F;
+    apb(1'b0, 12'h504, '0, data, error);
+    ok &= data == 32'h2020_2020;
+    report("write_read_back", ok, $sformatf("last %h", data));
+
+    // A start write gives one start pulse and reads back 0, and so does a rise of the pin
+    starts = 0;
+    apb(1'b1, 12'h000, 32'h0000_0007, data, error);
+    apb(1'b0, 12'h000, '0, data, error);
+    ok = starts == 1 && data == 32'h6 && tx_force && tx_pattern == 2'd1;
+    @(negedge pclk);
+    train_start = 1'b1;
+    repeat (5) @(negedge pclk);
+    train_start = 1'b0;
+    repeat (2) @(negedge pclk);
+    report("start_pulse", ok && starts == 2, $sformatf("starts %0d", starts));
+
+    // Every write toggles the settings toward the lane clocks
+    toggle_before = config_toggle;
+    apb(1'b1, 12'h034, 32'd40, data, error);
+    report("config_toggle_on_write", config_toggle != toggle_before && lock_words == 16'd40, "");
+
+    // Unmapped addresses and writes to lane registers
+    ok = 1'b1;
+    apb(1'b0, 12'h04C, '0, data, error);
+    ok &= error && data == '0;
+    apb(1'b0, 12'h144, '0, data, error);
+    ok &= error;
+    apb(1'b0, 12'h40C, '0, data, error);
+    ok &= error;
+    apb(1'b1, 12'h800, 32'h1, data, error);
+    ok &= error;
+    apb(1'b0, 12'h844, '0, data, error);
+    ok &= error;
+    apb(1'b0, 12'hE00, '0, data, error);
+    ok &= error;
+    report("unmapped_error", ok, "");
+
+    // Lane register read with wait states
+    apb(1'b0, 12'hA24, '0, data, error);
+    report("lane_read", !error && data == {16'hBEEF, 16'h0224} && waits > 2,
+           $sformatf("%h after %0d waits", data, waits));
+
+    // With the lane clock stopped the read ends after its count with an error
+    lane_run = 1'b0;
+    apb(1'b0, 12'h880, '0, data, error);
+    ok = error && data == '0 && waits >= 60 && waits <= 66;
+    report("lane_read_clock_missing", ok, $sformatf("%h error %0d after %0d waits", data, error, waits));
+
+    // The clock returns: the late answer to the timed-out read is not taken
+    // for the next one
+    apb(1'b0, 12'h904, '0, data, error);
+    lane_run = 1'b1;
+    apb(1'b0, 12'hC10, '0, data, error);
+    report("late_answer_not_taken", !error && data == {16'hBEEF, 16'h0410}, $sformatf("%h", data));
+
+    $display("bench done");
+    $finish;
+  end
+
+endmodule
