@@ -48,6 +48,9 @@ module model_channel #(
   int    chunk_sum   [LANES*SOURCES*3*CHUNKS*256];
 
   logic  dead        [LANES];
+  int    delay_bits  [LANES];
+  int    file_noise_uv;
+  int    file_offset_uv [LANES][SAMPLERS];
   int    chunks_used;
   int    noise_seed;
   bit    loaded;
@@ -296,19 +299,39 @@ module model_channel #(
     noise_seed = seed;
   endtask
 
+  // Whole bits of extra delay, which moves the lane's word boundary
+  task automatic set_delay(input int lane, input int bits);
+    if (bits < 0 || bits > 64)
+      fail($sformatf("delay of %0d bits outside 0..64", bits));
+    delay_bits[lane] = bits;
+  endtask
+
+  task automatic restore();
+    noise_uv = file_noise_uv;
+    for (int lane = 0; lane < LANES; lane++) begin
+      dead[lane]       = 1'b0;
+      delay_bits[lane] = 0;
+      for (int k = 0; k < SAMPLERS; k++)
+        offset_uv[lane][k] = file_offset_uv[lane][k];
+    end
+  endtask
+
   initial begin
     string file_path;
     noise_seed = 1;
     loaded     = 0;
-    for (int lane = 0; lane < LANES; lane++)
-      dead[lane] = 1'b0;
     if (!$value$plusargs("taps=%s", file_path))
       fail("no +taps file given");
     void'($value$plusargs("noise_seed=%d", noise_seed));
     read_file(file_path);
     build_tables();
-    chunks_used = (cursors + 7) / 8;
-    loaded      = 1;
+    chunks_used   = (cursors + 7) / 8;
+    file_noise_uv = noise_uv;
+    for (int lane = 0; lane < LANES; lane++)
+      for (int k = 0; k < SAMPLERS; k++)
+        file_offset_uv[lane][k] = offset_uv[lane][k];
+    restore();
+    loaded = 1;
     $display("channel: %s, %0d lanes, %0d cursors, lead %0d, noise %0d uV, trim step %0d uV",
              corner, LANES, cursors, lead, noise_uv, trim_step_uv);
   end
@@ -368,7 +391,7 @@ module model_channel #(
     int     base;
     logic [MAX_CURSORS-1:0] window;
 
-    low        = line * WORD_BITS + lead - cursors + 1;
+    low        = line * WORD_BITS + lead - cursors + 1 - delay_bits[lane];
     first_word = low >>> 3;
     start      = int'(low - first_word * 8);
     for (int i = 0; i < LINE_BITS; i++)

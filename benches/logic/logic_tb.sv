@@ -1,0 +1,411 @@
+// ---------------------------------------------------------------------------
+// logic_tb.sv    self-checking slice bench around the model channel
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module logic_tb;
+
+  localparam int LANES      = 17;
+  localparam int DATA_LANES = 16;
+  localparam int SAMPLERS   = 12;
+  localparam int SPARE      = 16;
+
+  localparam int LIMIT_WORDS  = 12000;
+  localparam int SETTLE_WORDS = 16;
+  localparam int CHECK_WORDS  = 300;
+
+  // ---------------------------------------------------------------------------
+  // Register map
+  // ---------------------------------------------------------------------------
+
+  localparam logic [11:0] STATUS        = 12'h004;
+  localparam logic [11:0] FLAGS_CAL     = 12'h008;
+  localparam logic [11:0] LANE_MAP      = 12'h018;
+  localparam logic [11:0] TIMEOUT_ACK   = 12'h020;
+  localparam logic [11:0] TIMEOUT_CAL   = 12'h024;
+  localparam logic [11:0] PICK_OVERRIDE = 12'h048;
+  localparam logic [11:0] PICK_SET      = 12'h100;
+  localparam logic [11:0] LANE_STATUS   = 12'h800;
+
+  localparam int STATE_CAL    = 1;
+  localparam int STATE_FAILED = 8;
+
+  slice_loopback loop ();
+
+  // ---------------------------------------------------------------------------
+  // Case bookkeeping
+  // ---------------------------------------------------------------------------
+
+  int    failures;
+  int    cal_fail_cases;
+  int    seed;
+  string case_name;
+  string problems;
+
+  task automatic begin_case(input string name);
+    case_name = name;
+    problems  = "";
+    loop.channel.restore();
+    loop.ack_stuck   = 1'b0;
+    loop.rx_clock_on = 1'b1;
+    loop.set_sideband(0, 0.0, seed);
+    loop.reset_slice();
+  endtask
+
+  task automatic expect_that(input bit condition, input string what);
+    if (!condition)
+      problems = problems.len() == 0 ? what : {problems, "; ", what};
+  endtask
+
+  task automatic end_case();
+    if (problems.len() == 0) begin
+      $display("case %s pass", case_name);
+    end else begin
+      $display("case %s fail (%s)", case_name, problems);
+      failures++;
+    end
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Register access
+  // ---------------------------------------------------------------------------
+
+  task automatic read_register(input logic [11:0] address, output logic [31:0] data);
+    bit done, error;
+    loop.apb_read(address, data, done, error);
+    expect_that(done, $sformatf("read of %03x never completed", address));
+    expect_that(!error, $sformatf("read of %03x gave pslverr", address));
+  endtask
+
+  task automatic write_register(input logic [11:0] address, input logic [31:0] data);
+    bit done;
+    loop.apb_write(address, data, done);
+    expect_that(done, $sformatf("write of %03x never completed", address));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Common steps
+  // ---------------------------------------------------------------------------
+
+  int words;
+  bit ended;
+
+  task automatic train_to_active();
+    loop.train(LIMIT_WORDS, words, ended);
+    expect_that(loop.train_active, $sformatf("not ACTIVE after %0d words (state %0d, failed in %0d)",
+                                             words, loop.train_state, loop.fail_state));
+  endtask
+
+  // User words on every logical lane, optionally with one marker word
+  task automatic check_data(input bit with_marker);
+    loop.clear_check();
+    loop.run_words(SETTLE_WORDS);
+    loop.checking = 1'b1;
+    loop.run_words(CHECK_WORDS / 2);
+    if (with_marker) begin
+      @(posedge loop.tx_clk250);
+      loop.send_marker <= 1'b1;
+    end
+    loop.run_words(CHECK_WORDS / 2);
+    loop.checking = 1'b0;
+    expect_that(loop.rx_words >= CHECK_WORDS - 8, $sformatf("only %0d words received", loop.rx_words));
+    expect_that(loop.rx_bit_errors == 0, $sformatf("%0d bit errors in %0d words", loop.rx_bit_errors,
+                                                   loop.rx_words));
+    if (with_marker) begin
+      expect_that(loop.markers_whole == 1, $sformatf("%0d whole markers", loop.markers_whole));
+      expect_that(loop.markers_split == 0, $sformatf("%0d split markers", loop.markers_split));
+    end
+  endtask
+
+  task automatic expect_repair(input int lane);
+    logic [31:0] map;
+    read_register(LANE_MAP, map);
+    expect_that(map[20] == 1'b1, "repair not enabled");
+    expect_that(map[27:24] == 4'(lane), $sformatf("repair index %0d, lane %0d dead", map[27:24], lane));
+    expect_that(map[lane], $sformatf("lane %0d not masked", lane));
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Training over static skews
+  // ---------------------------------------------------------------------------
+
+  task automatic case_train_skews();
+    logic [31:0] flags;
+    begin_case("train_skews");
+    train_to_active();
+    expect_that(loop.lane_fail == '0, $sformatf("lane_fail %05x", loop.lane_fail));
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Calibration that cannot succeed
+  // ---------------------------------------------------------------------------
+
+  // Code 63 lowers the threshold by 31 steps and code 0 raises it by 32.
+  function automatic int range_end(input bit high);
+    return high ? 31 * loop.channel.trim_step_uv : 32 * loop.channel.trim_step_uv;
+  endfunction
+
+  task automatic expect_cal_flag(input int lane, input int sampler);
+    logic [31:0] flags, status;
+    read_register(FLAGS_CAL, flags);
+    read_register(LANE_STATUS + 12'(4 * lane), status);
+    expect_that(flags[lane], $sformatf("lane %0d not flagged in CAL (flags %05x)", lane, flags[16:0]));
+    expect_that(status[16 + sampler], $sformatf("sampler %0d of lane %0d not flagged (trim fail %03x)",
+                                                sampler, lane, status[27:16]));
+  endtask
+
+  task automatic case_cal_fail(input string name, input int lane, input int sampler, input bit high);
+    int offset;
+    begin_case(name);
+    offset = high ? range_end(1) + 25000 : -(range_end(0) + 25000);
+    loop.channel.set_offset(lane, sampler, offset);
+    cal_fail_cases++;
+    train_to_active();
+    expect_cal_flag(lane, sampler);
+    expect_repair(lane);
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // R1: no false calibration failure, beyond-range offsets flagged
+  // ---------------------------------------------------------------------------
+
+  // Offsets are spread over the trim range less one step and four sigma of
+  // noise at each end, in a fixed order that puts neighbours far apart.
+  task automatic case_r1_spread(input string name, input int noise_uv);
+    int low, high, margin, index;
+    logic [31:0] flags;
+    begin_case(name);
+    loop.channel.set_noise(noise_uv);
+    margin = loop.channel.trim_step_uv + 4 * noise_uv;
+    low    = -(range_end(0) - margin);
+    high   = range_end(1) - margin;
+    for (int lane = 0; lane < LANES; lane++)
+      for (int k = 0; k < SAMPLERS; k++) begin
+        index = (37 * (lane * SAMPLERS + k)) % (LANES * SAMPLERS);
+        loop.channel.set_offset(lane, k, low + (high - low) * index / (LANES * SAMPLERS - 1));
+      end
+    train_to_active();
+    read_register(FLAGS_CAL, flags);
+    expect_that(flags[16:0] == '0, $sformatf("lanes %05x flagged in CAL", flags[16:0]));
+    expect_that(loop.lane_fail == '0, $sformatf("lane_fail %05x", loop.lane_fail));
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  // Both beyond-range samplers sit on one lane, because two flagged data
+  // lanes fail the slice. 60 mV lies inside a 6-bit range of 1.9 mV steps,
+  // so the offsets go at least 5 mV past each end.
+  task automatic case_r1_flagged(input string name, input int noise_uv);
+    int above, below;
+    begin_case(name);
+    loop.channel.set_noise(noise_uv);
+    above = range_end(1) + 5000 > 60000 ? range_end(1) + 5000 : 60000;
+    below = range_end(0) + 5000 > 60000 ? range_end(0) + 5000 : 60000;
+    loop.channel.set_offset(2, 4, above);
+    loop.channel.set_offset(2, 9, -below);
+    cal_fail_cases++;
+    train_to_active();
+    expect_cal_flag(2, 4);
+    expect_cal_flag(2, 9);
+    expect_repair(2);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // R6: dead lane 5 repaired through a slow, skewed sideband
+  // ---------------------------------------------------------------------------
+
+  task automatic case_r6(input int delay_words);
+    begin_case($sformatf("r6_sideband_%0d_words", delay_words));
+    loop.set_sideband(delay_words, 6.0, seed);
+    loop.channel.set_dead(5, 1'b1);
+    train_to_active();
+    expect_repair(5);
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // R8: rx_clk250 stopped
+  // ---------------------------------------------------------------------------
+
+  task automatic case_r8();
+    logic [31:0] status, value, timeout_ack, timeout_cal;
+    bit          done, error;
+    int          cycles;
+    begin_case("r8_rx_clock_stopped");
+    loop.rx_clock_on = 1'b0;
+    read_register(TIMEOUT_ACK, timeout_ack);
+    read_register(TIMEOUT_CAL, timeout_cal);
+
+    // Lane register read ends with an error
+    loop.apb_read(LANE_STATUS, value, done, error);
+    expect_that(done, "lane register read never completed");
+    expect_that(error && value == '0, "lane register read without pslverr or with data");
+
+    @(posedge loop.pclk);
+    loop.train_start <= 1'b1;
+    cycles = 0;
+    while (cycles < 4 * (timeout_ack + timeout_cal) && !loop.train_failed) begin
+      @(posedge loop.pclk);
+      cycles++;
+      if (cycles == 2)
+        loop.train_start <= 1'b0;
+    end
+    loop.train_start <= 1'b0;
+    expect_that(loop.train_failed, $sformatf("not failed after %0d pclk cycles", cycles));
+    expect_that(loop.fail_state == STATE_CAL, $sformatf("failed in state %0d", loop.fail_state));
+    expect_that(cycles <= timeout_ack + timeout_cal + 16,
+                $sformatf("failure took %0d pclk cycles, time-outs %0d and %0d", cycles, timeout_ack,
+                          timeout_cal));
+    read_register(STATUS, status);
+    expect_that(status[17], "rx_clock_missing not set");
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // S2: marker word across lanes and word boundaries
+  // ---------------------------------------------------------------------------
+
+  task automatic case_s2(input int shift, input int dead_lane);
+    begin_case(dead_lane < 0 ? $sformatf("s2_marker_shift_%0d", shift)
+                             : $sformatf("s2_marker_shift_%0d_lane_%0d_dead", shift, dead_lane));
+    for (int lane = 0; lane < LANES; lane++)
+      loop.channel.set_delay(lane, shift);
+    if (dead_lane >= 0)
+      loop.channel.set_dead(dead_lane, 1'b1);
+    train_to_active();
+    if (dead_lane >= 0)
+      expect_repair(dead_lane);
+    check_data(1'b1);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // S3: dead lanes and spare
+  // ---------------------------------------------------------------------------
+
+  task automatic case_s3_lane(input int lane);
+    begin_case($sformatf("s3_dead_lane_%0d", lane));
+    loop.channel.set_dead(lane, 1'b1);
+    train_to_active();
+    expect_repair(lane);
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  task automatic case_s3_spare();
+    logic [31:0] status;
+    begin_case("s3_dead_spare");
+    loop.channel.set_dead(SPARE, 1'b1);
+    train_to_active();
+    read_register(STATUS, status);
+    expect_that(status[16], "repair_disabled not set");
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  task automatic case_s3_lane_and_spare();
+    begin_case("s3_dead_lane_5_and_spare");
+    loop.channel.set_dead(5, 1'b1);
+    loop.channel.set_dead(SPARE, 1'b1);
+    loop.train(LIMIT_WORDS, words, ended);
+    expect_that(loop.train_failed, $sformatf("not failed after %0d words (state %0d)", words,
+                                             loop.train_state));
+    expect_that(loop.lane_fail[5] && loop.lane_fail[SPARE], $sformatf("lane_fail %05x", loop.lane_fail));
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // S4: partner never acknowledges
+  // ---------------------------------------------------------------------------
+
+  // Three starts without a reset between them, so the request toggle comes
+  // back to the level of the stuck acknowledge on the second.
+  task automatic case_s4();
+    logic [31:0] status;
+    begin_case("s4_ack_stuck");
+    loop.ack_stuck = 1'b1;
+    for (int start = 0; start < 3; start++) begin
+      loop.train(LIMIT_WORDS, words, ended);
+      expect_that(loop.train_failed, $sformatf("start %0d: not failed after %0d words (state %0d)", start,
+                                               words, loop.train_state));
+      read_register(STATUS, status);
+      expect_that(status[10], $sformatf("start %0d: ack_timeout not set", start));
+    end
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // F4: pick held at -2 and +2 by the override
+  // ---------------------------------------------------------------------------
+
+  // Lane 5 of the typical taps sits 0.75 UI early and lane 11 0.75 UI late,
+  // so their eyes are centred near samples -2 and +2.
+  task automatic case_f4(input int lane, input int pick);
+    logic [31:0] status;
+    begin_case($sformatf("f4_pick_%0s%0d_lane_%0d", pick < 0 ? "minus" : "plus", pick < 0 ? -pick : pick,
+                         lane));
+    write_register(PICK_SET + 12'(4 * lane), 32'(pick) & 32'h7);
+    write_register(PICK_OVERRIDE, 32'(1) << lane);
+    train_to_active();
+    read_register(LANE_STATUS + 12'(4 * lane), status);
+    expect_that($signed(status[2:0]) == 3'(pick), $sformatf("pick reads %0d", $signed(status[2:0])));
+    check_data(1'b0);
+    end_case();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------------
+
+  initial begin
+    failures       = 0;
+    cal_fail_cases = 0;
+    seed           = 11;
+
+    case_train_skews();
+
+    case_cal_fail("cal_fail_high", 3, 7, 1'b1);
+    case_cal_fail("cal_fail_low", 10, 0, 1'b0);
+
+    case_r1_spread("r1_spread_noiseless", 0);
+    case_r1_spread("r1_spread_0p5mv", 500);
+    case_r1_spread("r1_spread_2mv", 2000);
+    case_r1_flagged("r1_flagged_noiseless", 0);
+    case_r1_flagged("r1_flagged_0p5mv", 500);
+    case_r1_flagged("r1_flagged_2mv", 2000);
+
+    for (int delay = 0; delay <= 20; delay += 4)
+      case_r6(delay);
+    case_r6(1);
+
+    case_r8();
+
+    for (int shift = 0; shift < 16; shift++)
+      case_s2(shift, -1);
+    case_s2(7, 5);
+
+    case_s3_lane(0);
+    case_s3_lane(5);
+    case_s3_lane(15);
+    case_s3_spare();
+    case_s3_lane_and_spare();
+
+    case_s4();
+
+    case_f4(5, -2);
+    case_f4(11, 2);
+
+    $display("failures = %0d", failures);
+    $display("cal_fail_cases = %0d", cal_fail_cases);
+    $display("logic_tb done");
+    $finish;
+  end
+
+endmodule
