@@ -355,3 +355,15 @@ def test_deterministic_eye_of_a_clean_pulse():
     height, width, _ = model.deterministic_eye(bits, bits, bits, built, fold)
     assert height == pytest.approx(1.0, abs=0.01)
     assert width == pytest.approx(1.0 - 0.0, abs=0.03)
+
+
+@pytest.mark.parametrize("whole", [3, -2])
+def test_lane_aggressors_land_on_the_victim_grid(whole):
+    from toulane import prbs
+    victim_start = model.LANE_AGGRESSOR_START - (whole + 0.1) * UI
+    agg1, agg2, lag = model.lane_streams(victim_start, 40)
+    assert lag == pytest.approx(0.1 * UI)
+    for stream, seed in ((agg1, 0x1FF), (agg2, 0x0A5)):
+        deck = prbs.prbs9(600, seed)
+        expected = [deck[(k - whole) % 511] for k in range(40)]
+        assert list(stream) == expected

@@ -316,6 +316,24 @@ def read_blocks(run, corner, vdd, bits, codes):
     )
 
 
+def read_folder(run, corner, vdd):
+    """Figures of an earlier run, with the trim width and codes from its includes."""
+    run = Path(run)
+    path = run / "sampler_dut.spice"
+    if not path.is_file():
+        raise BlockError(f"{path} is missing")
+    codes, bits = {}, None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == ".param" and fields[1].startswith("code_"):
+            codes[fields[1]] = int(fields[3])
+        elif fields and fields[0] == "Xdut":
+            bits = sum(1 for f in fields if re.fullmatch(r"t\d+", f))
+    if bits is None or set(codes) != {"code_low", "code_mid", "code_high"}:
+        raise BlockError(f"{path} does not name the sampler and its codes")
+    return read_blocks(run, corner, vdd, bits, (codes["code_low"], codes["code_mid"], codes["code_high"]))
+
+
 def simulate(run, header, netlist, corner, vdd, pad_edge_of):
     """Run the four decks in run and read their figures.
 

@@ -759,3 +759,24 @@ def write_lane_taps(path, model, noise, victim_start=None, lanes=LANES):
     spec = [LaneSpec(model.natural_skew, offsets, seeds)] * lanes
     comment = f"transistor lane at {model.blocks.corner}, natural skew, {note}"
     return write_taps(path, model, spec, noise, aggressor_lag=lag, comment=comment)
+
+
+def lane_streams(victim_start, count):
+    """The lane deck's two aggressor streams on the victim's bit grid, and their fractional lag."""
+    seeds, lag = lane_aggressors(victim_start)
+    return aggressor_bits(seeds[0], count), aggressor_bits(seeds[1], count), lag
+
+
+def lane_eye(model, bits, fold, bit0_centre):
+    """Deterministic eye of the model on the lane deck's bits, aggressors included.
+
+    bit0_centre is the transistor lane's centre of victim bit 0 at the
+    sampler input. The model's own centre of bit 0 after its source start
+    gives the victim's source start in the deck, and with it the place of
+    the deck's aggressor bits on the victim's grid.
+    """
+    quiet = np.zeros(len(bits), dtype=np.uint8)
+    _, _, centre = deterministic_eye(bits, quiet, quiet, model, fold)
+    agg1, agg2, lag = lane_streams(bit0_centre - centre, len(bits))
+    height, width, _ = deterministic_eye(bits, agg1, agg2, model, fold, aggressor_lag=lag)
+    return height, width, bit0_centre - centre

@@ -280,13 +280,17 @@ def model_blocks(run, header, netlist, corner, vdd):
 
 
 def lane_taps(run, header, netlist, corner, vdd, victim_start=None):
-    """Taps file of the transistor lane alone, for the lane mode's training."""
+    """Taps file of the transistor lane alone, and the model built with the deck's aggressors.
+
+    The model serves model.lane_eye once the transient has placed bit 0.
+    """
     from toulane import model
 
-    built = model.build(model_blocks(run, header, netlist, corner, vdd))
+    found = model_blocks(run, header, netlist, corner, vdd)
+    built = model.build(found, model.lane_ends(found))
     eye = model.statistical_eye(built)
-    return model.write_lane_taps(run / "lane.taps", built, model.folded_noise(built, eye),
-                                 victim_start), built
+    path = model.write_lane_taps(run / "lane.taps", built, model.folded_noise(built, eye), victim_start)
+    return path, built
 
 
 def main_model():
