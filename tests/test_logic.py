@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from toulane import model
+
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "benches" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic"
@@ -71,37 +73,6 @@ def taps_text(taps):
     return "\n".join(lines) + "\n"
 
 
-def prbs9_bits(seed, count):
-    """PRBS9, x^9 + x^5 + 1, each bit being state[8] before the shift."""
-    state = seed
-    bits = np.empty(count, dtype=np.int64)
-    for n in range(count):
-        bits[n] = (state >> 8) & 1
-        state = ((state << 1) | (((state >> 8) ^ (state >> 4)) & 1)) & 0x1FF
-    return bits
-
-
-def reference_values(taps, lane, victim_bits, agg1_bits, agg2_bits, samples):
-    """v(m) of the taps file format, bits before the stream idle low."""
-    cursors, lead = taps["cursors"], taps["lead"]
-    block = taps["lanes"][lane]
-
-    def level(bits, k):
-        return 2 * int(bits[k]) - 1 if 0 <= k < len(bits) else -1
-
-    values = np.zeros(len(samples), dtype=np.int64)
-    for index, m in enumerate(samples):
-        q, r = divmod(int(m), 3)
-        total = 0
-        for j in range(cursors):
-            k = q + lead - j
-            total += block["victim"][r][j] * level(victim_bits, k)
-            total += block["agg1"][r][j] * level(agg1_bits, k)
-            total += block["agg2"][r][j] * level(agg2_bits, k)
-        values[index] = total
-    return values
-
-
 # ---------------------------------------------------------------------------
 # Model channel
 # ---------------------------------------------------------------------------
@@ -137,20 +108,29 @@ def word_stream(words):
 
 
 @pytest.mark.parametrize("cursors, lead, lane", [(24, 8, 1), (13, 5, 2), (40, 16, 0)])
-def test_channel_values_match_formula(channel_image, tmp_path, cursors, lead, lane):
-    taps = random_taps(LANES_SMALL, cursors, lead, seed=cursors)
-    result = channel_run(channel_image, tmp_path, taps_text(taps), lane=lane)
+def test_channel_values_match_model(channel_image, tmp_path, cursors, lead, lane):
+    text = taps_text(random_taps(LANES_SMALL, cursors, lead, seed=cursors))
+    result = channel_run(channel_image, tmp_path, text, lane=lane)
     assert result.returncode == 0, result.stdout + result.stderr
+    taps = model.read_taps(tmp_path / "taps.txt")
     words, samples = channel_dump(tmp_path, LANES_SMALL)
     victim = word_stream(words[:, lane])
     seeds = taps["lanes"][lane]["agg_seeds"]
-    agg1 = prbs9_bits(seeds[0], len(victim))
-    agg2 = prbs9_bits(seeds[1], len(victim))
+    expected = model.sample_values(taps, lane, victim, model.aggressor_bits(seeds[0], len(victim)),
+                                   model.aggressor_bits(seeds[1], len(victim)))
 
+    # The channel starts its dump before bit 0, the model at sample 0
     m = samples[:, 0].astype(np.int64)
     assert m[0] < 0 and m[-1] > 24 * 100
-    expected = reference_values(taps, lane, victim, agg1, agg2, m)
-    assert np.array_equal(samples[:, 1].astype(np.int64), expected)
+    start = int(np.argmax(m == 0))
+    count = min(len(m) - start, len(expected))
+    assert count > 24 * 100
+    assert np.array_equal(samples[start:start + count, 1].astype(np.int64), expected[:count])
+
+    # Before bit 0 every line idles low
+    residue = int(m[0]) % 3
+    idle = -sum(int(np.sum(taps["lanes"][lane][name][residue])) for name in ("victim", "agg1", "agg2"))
+    assert samples[0, 1] == idle
 
 
 def test_channel_decisions_and_noise(channel_image, tmp_path):
@@ -263,3 +243,147 @@ def test_reset_test_of_the_slice_runs(tmp_path):
     values = figures(result.stdout)
     assert values["reset_output_bits"] == 1705
     assert "reset_unknown_bits" in values
+
+
+# ---------------------------------------------------------------------------
+# Training harness
+# ---------------------------------------------------------------------------
+
+from toulane import training  # noqa: E402
+
+PULSE_TAPS = CASES / "pulse_tt.txt"
+
+
+def outcome(words=300, active=True, errors=0, lane_errors=None, lane_fail=0, skews=None):
+    lane_errors = lane_errors or [0] * 16
+    return training.Outcome(
+        train_words=words, active=active, failed=not active, fail_state=0 if active else 4,
+        lane_fail=lane_fail, words_checked=400 if active else 0, bit_errors=errors,
+        lane_errors=lane_errors, trim=[[32] * 12] * 17, picks=[0] * 17,
+        skews_ui=skews or [0.0] * 17, limit_words=4000, check_words=400)
+
+
+@pytest.mark.parametrize("points, reach", [
+    ([(s / 4, True) for s in range(-8, 9)], 2.0),
+    ([(s / 4, s != -6) for s in range(-8, 9)], 1.25),
+    ([(s / 4, s != 3) for s in range(-8, 9)], 0.5),
+    ([(s / 4, s not in (-6, 3)) for s in range(-8, 9)], 0.5),
+    ([(s / 4, s != 0) for s in range(-8, 9)], 0.0),
+    ([(-0.1, True), (0.2, True), (-1.3, True), (1.6, False), (0.9, True)], 0.9),
+    ([(0.3, True), (0.6, True)], 0.0),
+])
+def test_skew_reach_known_answers(points, reach):
+    assert training.skew_reach(points) == pytest.approx(reach)
+    assert training.skew_reach(points[::-1]) == pytest.approx(reach)
+    mirrored = [(-s, ok) for s, ok in points]
+    assert training.skew_reach(mirrored) == pytest.approx(reach)
+
+
+def test_skew_reach_without_points_fails():
+    with pytest.raises(training.TrainingError):
+        training.skew_reach([])
+
+
+def test_figures_take_the_worst_time_and_sum_errors():
+    skews = [s / 8 for s in range(-8, 9)]
+    slow, fast = outcome(words=700, errors=3, skews=skews), outcome(words=300, errors=2, skews=skews)
+    for runs in ([slow, fast], [fast, slow]):
+        values = training.figures(runs)
+        assert values["train_word_clocks"] == 700
+        assert values["train_bit_errors"] == 5
+        assert values["train_bits_checked"] == 2 * 400 * 16 * 16
+
+
+def test_figures_count_an_untrained_run_in_full():
+    skews = [s / 8 for s in range(-8, 9)]
+    values = training.figures([outcome(words=900, active=False, skews=skews), outcome(skews=skews)])
+    assert values["train_word_clocks"] == 4000
+    assert values["train_bit_errors"] == 400 * 16 * 16
+    assert values["skew_reach_ui"] == 0.0
+    assert values["train_runs_active"] == 1
+
+
+def test_figures_mark_a_lane_with_errors():
+    skews = [s / 8 - 0.5 for s in range(-8, 9)]
+    errors = [0] * 16
+    errors[12] = 1
+    values = training.figures([outcome(errors=1, lane_errors=errors, skews=skews)])
+    assert values["skew_reach_ui"] == pytest.approx(0.375)
+    assert values["train_skew_points_clean"] == 16
+    flagged = training.figures([outcome(lane_fail=1 << 4, skews=skews)])
+    assert flagged["skew_reach_ui"] == pytest.approx(0.375)
+
+
+def bench_text(**changes):
+    lines = ["train_words = 286", "train_active = 1", "train_failed = 0", "fail_state = 0",
+             "lane_fail = 0", "words_checked = 400", "bit_errors = 0"]
+    lines += [f"lane {lane} errors 0" for lane in range(16)]
+    lines += [f"pick {lane} 0 status 00006048" for lane in range(17)]
+    lines += [f"trim {lane} " + " ".join(["32"] * 12) for lane in range(17)]
+    lines.append("train_tb done")
+    text = "\n".join(lines) + "\n"
+    for old, new in changes.items():
+        text = text.replace(old.replace("_", " ") if " " in old else old, new)
+    return text
+
+
+def test_parse_output_reads_a_whole_run():
+    parsed = training.parse_output(bench_text())
+    assert parsed.train_words == 286 and parsed.active and parsed.trim[16] == [32] * 12
+
+
+@pytest.mark.parametrize("damage", [
+    ("train_tb done\n", ""),
+    ("bit_errors = 0\n", ""),
+    ("lane 7 errors 0\n", ""),
+    ("pick 3 0 status 00006048\n", "pick 3 unread\n"),
+    ("trim 5 " + " ".join(["32"] * 12), "trim 5 " + " ".join(["32"] * 11)),
+    ("train_words = 286\n", "train_words = 286\ntrain_words = 290\n"),
+])
+def test_parse_output_rejects_damage(damage):
+    text = bench_text()
+    assert damage[0] in text
+    with pytest.raises(training.TrainingError):
+        training.parse_output(text.replace(damage[0], damage[1], 1))
+
+
+def test_read_skews_of_the_pulse_taps(tmp_path):
+    assert training.read_skews(PULSE_TAPS) == pytest.approx([s / 4 - 2 for s in range(17)])
+    lines = PULSE_TAPS.read_text().splitlines()
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(training.TrainingError):
+        training.read_skews(short)
+
+
+def test_pulse_taps_file_matches_its_generator(tmp_path):
+    result = subprocess.run([str(ROOT / "build" / "venv" / "bin" / "python"), str(CASES / "pulse_taps.py"),
+                             str(tmp_path)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "pulse_tt.txt").read_text() == PULSE_TAPS.read_text()
+
+
+def test_training_finds_codes_and_picks(tmp_path):
+    """Codes within one step and three noise sigma of the offsets, because
+    the search settles on either side of the balance, and picks within a third
+    of a UI of the eye centre, which sits 3 skew samples after pick 0."""
+    binary = training.build(tmp_path)
+    result = training.run(binary, PULSE_TAPS)
+    assert result.active, result
+    taps = model.read_taps(PULSE_TAPS)
+    step = taps["trim_step_uv"]
+    tolerance = 1 + 3 * taps["noise_uv"] / step
+    for lane in range(17):
+        ideal = 32 + np.array(taps["lanes"][lane]["offset_uv"]) / step
+        assert np.all(np.abs(np.array(result.trim[lane]) - ideal) <= tolerance), lane
+        centre = 3 * result.skews_ui[lane]
+        distance = min(abs(result.picks[lane] - centre - 3 * k) for k in range(-3, 4))
+        assert distance <= 1.0, (lane, result.picks[lane], centre)
+
+    values = training.figures([result])
+    assert values["train_bit_errors"] == 0 and values["skew_reach_ui"] == 2.0
+
+
+def test_training_without_taps_fails(tmp_path):
+    with pytest.raises(training.TrainingError):
+        training.run(tmp_path / "no_binary", tmp_path / "absent.txt")

@@ -216,9 +216,15 @@ def skew_reach(points):
     return min(abs(low), abs(high))
 
 
-def figures(outcomes):
+def figures(outcomes, centre_ui=None):
+    """Figures over runs. Skews are taken from centre_ui, by default the
+    middle of the swept range, because the model sweeps about the lane's
+    natural sampling position."""
     if not outcomes:
         raise TrainingError("no runs")
+    skews = [s for outcome in outcomes for s in outcome.skews_ui]
+    if centre_ui is None:
+        centre_ui = (min(skews) + max(skews)) / 2
     points = []
     words = []
     errors = 0
@@ -231,7 +237,7 @@ def figures(outcomes):
         else:
             errors += outcome.check_words * 16 * DATA_LANES
         for lane, skew in enumerate(outcome.skews_ui):
-            points.append((skew, lane_clean(outcome, lane)))
+            points.append((skew - centre_ui, lane_clean(outcome, lane)))
     return {
         "train_word_clocks": max(words),
         "train_bit_errors": errors,
@@ -248,12 +254,12 @@ def figures(outcomes):
 # Entry points
 # ---------------------------------------------------------------------------
 
-def sweep(taps_paths, workdir):
+def sweep(taps_paths, workdir, centre_ui=None):
     """Trains the slice on every taps file and returns the figures."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     binary = build(workdir)
-    return figures([run(binary, path) for path in taps_paths])
+    return figures([run(binary, path) for path in taps_paths], centre_ui)
 
 
 def train_lane(taps_path, workdir, lane=0):
