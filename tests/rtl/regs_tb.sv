@@ -237,7 +237,7 @@ module regs_tb;
     lane_run = 1'b0;
     apb(1'b0, 12'h880, '0, data, error);
     ok = error && data == '0 && waits >= 60 && waits <= 66;
-    report("lane_read_clock_missing", ok, $sformatf("%h error %0d after %0d waits", data, error, waits));
+    report("lane_read_clock_missing", ok, $sformatf("%h pslverr %0d after %0d waits", data, error, waits));
 
     // The clock returns: the late answer to the timed-out read is not taken
     // for the next one

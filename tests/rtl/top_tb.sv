@@ -114,7 +114,9 @@ module top_tb;
     tx_bits += 8;
   end
 
-  always @(negedge rx_clk250) begin
+  // Lines follow clk250 even while rx_clk250 is stopped, so the channel
+  // delay stays the same when the clock comes back.
+  always @(negedge clk250) begin
     for (int l = 0; l < LANES; l++) begin
       for (int i = 0; i < 24; i++) begin
         longint m, b;
@@ -360,7 +362,7 @@ module top_tb;
     ok = train_state == FAILED && fail_state == CAL && data[17] && !error;
     apb_read(12'h800, data, error);
     report("rx_clock_stopped", ok && error && data == '0,
-           $sformatf("states %s fail_state %0d, lane read error %0d", path(), fail_state, error));
+           $sformatf("states %s fail_state %0d, lane read pslverr %0d", path(), fail_state, error));
     rx_run = 1'b1;
 
     // Acknowledge wire open over three restarts, then closed
@@ -377,7 +379,7 @@ module top_tb;
     train(cycles);
     run_words(20);
     report("ack_open_restarts", ok && train_state == ACTIVE && word_errors == 0 && words_seen >= 20,
-           $sformatf("final states %s", path()));
+           $sformatf("states %s, three failures seen %0d, %0d words, %0d errors", path(), ok, words_seen, word_errors));
 
     $display("bench done");
     $finish;
