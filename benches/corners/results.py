@@ -41,14 +41,17 @@ def collect(out, benches, corners):
             except ValueError as error:
                 rows = []
                 status = str(error)
-            if status != "0" or not rows:
-                lines.append((bench, corner, "whole bench", "", "", "",
-                              f"run failed ({status})", False))
-                continue
             for row in rows:
                 met = row["Status"].startswith("met")
                 lines.append((bench, corner, row["Row"], row["Limit"], row["Worst"],
                               row["Unit"], row["Status"], met))
+
+            # signoff sim exits 1 on a missed row, so a bad exit with every
+            # row met, or with no rows at all, is a run that failed
+            all_met = rows and all(row["Status"].startswith("met") for row in rows)
+            if not rows or (status != "0" and all_met):
+                lines.append((bench, corner, "whole bench", "", "", "",
+                              f"run failed ({status})", False))
     return lines
 
 

@@ -16,7 +16,8 @@ BENCHES=${CORNERS_BENCHES:-"tx_driver tx_clkbuf tx_clkdiv tx_ser2 tx_mux4
   rx_sampler rx_sampler_cal rx_sampler_ripple rx_sampler_hold"}
 CORNERS=${CORNERS_LIST:-"ss_n40C_1v71 ss_n40C_1v89 ff_125C_1v71
   sf_025C_1v80_rc_high sf_025C_1v80_rc_low
-  fs_025C_1v80_rc_high fs_025C_1v80_rc_low"}
+  fs_025C_1v80_rc_high fs_025C_1v80_rc_low
+  sf_n40C_1v71_rc_high fs_n40C_1v71_rc_high"}
 
 # ---------------------------------------------------------------------------
 # One run
