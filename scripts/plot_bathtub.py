@@ -37,7 +37,7 @@ def main():
     ber = np.maximum(eye.ber[:, near[0]], eye.ber[:, near[1]])
     phase = ((eye.phases - eye.centre + model.UI / 2) % model.UI - model.UI / 2) / model.UI
     order = np.argsort(phase)
-    phase, ber = phase[order], np.maximum(ber[order], 1e-40)
+    phase, ber = phase[order], np.maximum(ber[order], 1e-20)
 
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
     axes.semilogy(phase, ber, color="tab:blue", linewidth=1.2)
@@ -46,7 +46,7 @@ def main():
     offset = ((pick - eye.centre + model.UI / 2) % model.UI - model.UI / 2) / model.UI
     for k in (-1, 0, 1):
         axes.axvline(offset + k / 3, color="tab:red", linewidth=0.8)
-    axes.set_ylim(1e-40, 1)
+    axes.set_ylim(1e-20, 1)
     axes.set_xlim(-0.5, 0.5)
     axes.set_xlabel("clock phase from the eye centre (UI)")
     axes.set_ylabel("BER estimate")

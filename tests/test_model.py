@@ -367,3 +367,11 @@ def test_lane_aggressors_land_on_the_victim_grid(whole):
         deck = prbs.prbs9(600, seed)
         expected = [deck[(k - whole) % 511] for k in range(40)]
         assert list(stream) == expected
+
+
+def test_slice_seeds_are_distinct_nine_bit_states(tmp_path):
+    seeds = [s for pair in model.SLICE_AGGRESSOR_SEEDS for s in pair]
+    assert all(0 < s < 512 for s in seeds) and len(set(seeds)) == len(seeds)
+    built = synthetic(rectangle(0.5))
+    with pytest.raises(model.ModelError):
+        model.write_taps(tmp_path / "bad.taps", built, [model.LaneSpec(0.0, (0.0,) * 12, (1, 512))], 0.0)

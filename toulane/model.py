@@ -36,7 +36,7 @@ OFFSET_SEED = 17
 CURSORS = 24
 LEAD = 8
 LANES = 17
-SLICE_AGGRESSOR_SEEDS = [(0x1FF - 23 * n, 0x0A5 + 29 * n) for n in range(LANES)]
+SLICE_AGGRESSOR_SEEDS = [(1 + (100 + 74 * n) % 511, 1 + (137 + 74 * n) % 511) for n in range(LANES)]
 
 VOLT_STEP = 0.1e-3
 SMALL_CURSOR = 1e-3
@@ -289,11 +289,12 @@ def cursors(model, phase, kind="decision"):
     return main, np.concatenate(others)
 
 
-def interference_cdf(others, noise, grid):
-    """CDF on grid of the sum of +-c for every cursor c plus Gaussian noise.
+def interference_tails(others, noise, below, above):
+    """P(X < below) and P(X > above) for X the sum of +-c over the cursors plus Gaussian noise.
 
     Cursors under SMALL_CURSOR go into the Gaussian with their variance, so
-    the discrete convolution stays short.
+    the discrete convolution stays short. Both tails are summed from erfc,
+    so neither loses its small values to a difference from one.
     """
     large = others[np.abs(others) >= SMALL_CURSOR]
     sigma = math.sqrt(noise**2 + float(np.sum(others[np.abs(others) < SMALL_CURSOR]**2)))
@@ -311,10 +312,14 @@ def interference_cdf(others, noise, grid):
                 moved += weight * 0.5 * (np.roll(pdf, offset) + np.roll(pdf, -offset))
         pdf = moved
     levels = (np.arange(2 * bins + 1) - bins) * VOLT_STEP
-    cdf = np.zeros(len(grid))
-    for level, weight in zip(levels[pdf > 1e-300], pdf[pdf > 1e-300]):
-        cdf += weight * 0.5 * scipy.special.erfc(-(grid - level) / (sigma * math.sqrt(2)))
-    return cdf
+    keep = pdf > 1e-300
+    scale = sigma * math.sqrt(2)
+    lower = np.zeros(len(below))
+    upper = np.zeros(len(above))
+    for level, weight in zip(levels[keep], pdf[keep]):
+        lower += weight * 0.5 * scipy.special.erfc((level - below) / scale)
+        upper += weight * 0.5 * scipy.special.erfc((above - level) / scale)
+    return lower, upper
 
 
 @dataclass
@@ -334,7 +339,13 @@ def statistical_eye(model, kind="decision", noise=None, jitter=None, residual=No
     jitter = model.jitter if jitter is None else jitter
     residual = model.blocks.trim_step / 2 if residual is None else residual
     if phases is None:
-        phases = np.arange(SAMPLES_PER_UI) * STEP
+        # The eye of one bit is not periodic in phase, so the UI read is
+        # centred between the half-height points of the pulse, and its ends
+        # fall in the crossings.
+        wave = getattr(model, kind)[VICTIM]
+        above = np.nonzero(wave >= 0.5 * np.max(wave))[0]
+        middle = 0.5 * (model.time[above[0]] + model.time[above[-1]])
+        phases = middle + (np.arange(SAMPLES_PER_UI) - SAMPLES_PER_UI // 2) * STEP
     levels = np.arange(-1.0, 1.0 + 1e-9, 1e-3) * model.vdd / 2
 
     # BER per phase and threshold, with the phase carried past both ends of
@@ -346,9 +357,8 @@ def statistical_eye(model, kind="decision", noise=None, jitter=None, residual=No
     spread = np.empty((len(reach), len(levels)))
     for i, phase in enumerate(reach):
         main, others = cursors(model, phase, kind)
-        ones = interference_cdf(others, noise, levels - main)
-        zeros = interference_cdf(others, noise, levels + main)
-        spread[i] = 0.5 * (ones + 1.0 - zeros)
+        ones_low, zeros_high = interference_tails(others, noise, levels - main, levels + main)
+        spread[i] = 0.5 * (ones_low + zeros_high)
     if span:
         offsets = np.arange(-span, span + 1)
         weights = np.exp(-0.5 * (offsets * STEP / jitter)**2)
@@ -570,6 +580,8 @@ def write_taps(path, model, lanes, noise, aggressor_lag=0.0, comment=None):
     for index, lane in enumerate(lanes):
         if len(lane.offsets) != SAMPLERS:
             raise ModelError(f"lane {index} has {len(lane.offsets)} offsets, not {SAMPLERS}")
+        if not all(isinstance(seed, (int, np.integer)) and 0 < seed < 512 for seed in lane.seeds):
+            raise ModelError(f"lane {index} aggressor seeds {lane.seeds} are not non-zero 9-bit states")
         if truncation(model, lane.skew, aggressor_lag) > 1e-3:
             raise ModelError(f"lane {index}: skew {lane.skew:.3e} s puts more than 1 mV outside the taps")
         lines.append(f"lane {index} skew_fs {round(lane.skew * 1e15)} agg_seeds {lane.seeds[0]} {lane.seeds[1]}")
