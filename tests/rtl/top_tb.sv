@@ -271,6 +271,10 @@ module top_tb;
   // Cases
   // ---------------------------------------------------------------------------
 
+  bit          cal_seen_3;
+
+  always @(posedge rx_clk250) if (cal[3]) cal_seen_3 = 1'b1;
+
   int          cycles;
   logic [31:0] data;
   logic        error;
@@ -304,6 +308,34 @@ module top_tb;
     run_words(60);
     report("user_data_through", words_seen >= 60 && word_errors == 0,
            $sformatf("%0d words, %0d errors", words_seen, word_errors));
+
+    // Picks forced to -2 and +2 through the register override, and the
+    // codes of lane 3 set by register with its search skipped
+    restart(0, 0);
+    for (int l = 0; l < LANES; l++)
+      apb_write(12'h100 + 12'(4 * l), l % 2 == 0 ? 32'h6 : 32'h2);
+    apb_write(12'h048, 32'h1FFFF);
+    for (int j = 0; j < 3; j++)
+      apb_write(12'h430 + 12'(4 * j), 32'h0A0B0C0D + 32'(j));
+    apb_write(12'h044, 32'h00008);
+    cal_seen_3 = 1'b0;
+    train(cycles);
+    run_words(40);
+    ok = train_state == ACTIVE && word_errors == 0 && words_seen >= 40;
+    for (int l = 0; l < LANES; l++) begin
+      apb_read(12'h800 + 12'(4 * l), data, error);
+      if (error || data[2:0] != (l % 2 == 0 ? 3'd6 : 3'd2))
+        ok = 1'b0;
+    end
+    report("pick_override_f4", ok, $sformatf("states %s, %0d words, %0d errors", path(), words_seen, word_errors));
+
+    ok = !cal_seen_3;
+    for (int k = 0; k < SAMPLERS; k++)
+      if (trim[(3*SAMPLERS + k)*6 +: 6] != 6'(8'h0D - 8'(k % 4) + (k % 4 == 0 ? 8'(k / 4) : 8'd0)))
+        ok = 1'b0;
+    apb_read(12'hA34, data, error);
+    report("trim_override", ok && !error && data == 32'h0A0B0C0D + 32'd1,
+           $sformatf("cal seen %0d, codes %h, read %h", cal_seen_3, trim[3*72 +: 72], data));
 
     // Skews on both sides of a word boundary
     ok = 1'b1;
