@@ -58,6 +58,7 @@ def build(workdir):
         if not source.exists():
             raise TrainingError(f"missing source {source}")
     folder = Path(workdir) / TOP
+    folder.mkdir(parents=True, exist_ok=True)
     command = [
         verilator, "--binary", "--timing", "-j", "1", "--build-jobs", "1",
         "--unroll-count", "8", "--timescale", "1ns/1ps",

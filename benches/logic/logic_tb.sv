@@ -98,14 +98,22 @@ module logic_tb;
   endtask
 
   // User words on every logical lane, optionally with one marker word
+  int markers_before;
+
   task automatic check_data(input bit with_marker);
     loop.clear_check();
+    markers_before = loop.marker_sent;
     loop.run_words(SETTLE_WORDS);
     loop.checking = 1'b1;
     loop.run_words(CHECK_WORDS / 2);
     if (with_marker) begin
-      @(posedge loop.tx_clk250);
-      loop.send_marker <= 1'b1;
+      @(negedge loop.tx_clk250);
+      loop.send_marker = 1'b1;
+      for (int cycle = 0; cycle < 4 && loop.marker_sent == markers_before; cycle++)
+        @(negedge loop.tx_clk250);
+      loop.send_marker = 1'b0;
+      expect_that(loop.marker_sent == markers_before + 1,
+                  $sformatf("%0d markers sent", loop.marker_sent - markers_before));
     end
     loop.run_words(CHECK_WORDS / 2);
     loop.checking = 1'b0;
@@ -248,16 +256,16 @@ module logic_tb;
     expect_that(done, "lane register read never completed");
     expect_that(error && value == '0, "lane register read without pslverr or with data");
 
-    @(posedge loop.pclk);
-    loop.train_start <= 1'b1;
+    @(negedge loop.pclk);
+    loop.train_start = 1'b1;
     cycles = 0;
     while (cycles < 4 * (timeout_ack + timeout_cal) && !loop.train_failed) begin
-      @(posedge loop.pclk);
+      @(negedge loop.pclk);
       cycles++;
       if (cycles == 2)
-        loop.train_start <= 1'b0;
+        loop.train_start = 1'b0;
     end
-    loop.train_start <= 1'b0;
+    loop.train_start = 1'b0;
     expect_that(loop.train_failed, $sformatf("not failed after %0d pclk cycles", cycles));
     expect_that(loop.fail_state == STATE_CAL, $sformatf("failed in state %0d", loop.fail_state));
     expect_that(cycles <= timeout_ack + timeout_cal + 16,

@@ -163,43 +163,46 @@ module slice_loopback #(
 
   localparam int APB_WAIT = 200;
 
+  // Bench signals change on falling edges, so the slice never races them.
   task automatic apb_write(input logic [11:0] address, input logic [31:0] data, output bit done);
-    @(posedge pclk);
-    paddr   <= address;
-    pwdata  <= data;
-    pwrite  <= 1'b1;
-    psel    <= 1'b1;
-    @(posedge pclk);
-    penable <= 1'b1;
-    done = 1'b0;
+    @(negedge pclk);
+    paddr   = address;
+    pwdata  = data;
+    pwrite  = 1'b1;
+    psel    = 1'b1;
+    @(negedge pclk);
+    penable = 1'b1;
+    done    = 1'b0;
     for (int cycle = 0; cycle < APB_WAIT && !done; cycle++) begin
       @(posedge pclk);
       done = pready;
     end
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+    @(negedge pclk);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
   endtask
 
   task automatic apb_read(input logic [11:0] address, output logic [31:0] data, output bit done,
                           output bit error);
-    @(posedge pclk);
-    paddr   <= address;
-    pwrite  <= 1'b0;
-    psel    <= 1'b1;
-    @(posedge pclk);
-    penable <= 1'b1;
-    done  = 1'b0;
-    error = 1'b0;
-    data  = '0;
+    @(negedge pclk);
+    paddr   = address;
+    pwrite  = 1'b0;
+    psel    = 1'b1;
+    @(negedge pclk);
+    penable = 1'b1;
+    done    = 1'b0;
+    error   = 1'b0;
+    data    = '0;
     for (int cycle = 0; cycle < APB_WAIT && !done; cycle++) begin
       @(posedge pclk);
       done  = pready;
       data  = prdata;
       error = pslverr;
     end
-    psel    <= 1'b0;
-    penable <= 1'b0;
+    @(negedge pclk);
+    psel    = 1'b0;
+    penable = 1'b0;
   endtask
 
   // ---------------------------------------------------------------------------
@@ -232,8 +235,7 @@ module slice_loopback #(
                                               : prbs_table[(tx_time + LANE_PHASE * lane) % PRBS_WORDS];
       if (send_marker)
         marker_sent <= marker_sent + 1;
-      send_marker <= 1'b0;
-      tx_time     <= (tx_time + 1) % PRBS_WORDS;
+      tx_time <= (tx_time + 1) % PRBS_WORDS;
     end
   end
 
@@ -313,18 +315,18 @@ module slice_loopback #(
   endtask
 
   task automatic train(input int limit_words, output int words, output bit ended);
-    @(posedge pclk);
-    train_start <= 1'b1;
+    @(negedge pclk);
+    train_start = 1'b1;
     words = 0;
     ended = 1'b0;
     while (words < limit_words && !ended) begin
       repeat (2) @(posedge tx_clk250);
       words++;
       if (words == 5)
-        train_start <= 1'b0;
+        train_start = 1'b0;
       ended = words > 5 && (train_active || train_failed);
     end
-    train_start <= 1'b0;
+    train_start = 1'b0;
   endtask
 
   task automatic run_words(input int count);

@@ -15,6 +15,37 @@ module train_tb;
 
   slice_loopback loop ();
 
+  // ---------------------------------------------------------------------------
+  // Trace of one lane
+  // ---------------------------------------------------------------------------
+
+  // Words are counted from train_start. The pick is read inside the slice,
+  // because a register read takes longer than a word.
+  int trace_lane;
+  int trace_words;
+  bit tracing;
+
+  initial begin
+    trace_lane  = -1;
+    trace_words = 0;
+    tracing     = 1'b0;
+    void'($value$plusargs("trace_lane=%d", trace_lane));
+  end
+
+  always @(posedge loop.tx_clk250) begin
+    if (!tracing && loop.train_start && trace_words == 0)
+      tracing = 1'b1;
+    if (tracing && trace_lane >= 0 && loop.tx_ready) begin
+      $display("trace %0d %0d %0d", trace_words, loop.train_state,
+               $signed(loop.dut.pick[trace_lane*3 +: 3]));
+      trace_words++;
+    end
+  end
+
+  // ---------------------------------------------------------------------------
+  // Run
+  // ---------------------------------------------------------------------------
+
   int limit_words;
   int settle_words;
   int check_words;
@@ -45,6 +76,7 @@ module train_tb;
       loop.run_words(check_words);
       loop.checking = 1'b0;
     end
+    tracing = 1'b0;
     $display("words_checked = %0d", loop.rx_words);
     $display("bit_errors = %0d", loop.rx_bit_errors);
     for (int lane = 0; lane < DATA_LANES; lane++)
