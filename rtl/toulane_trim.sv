@@ -42,7 +42,6 @@ module toulane_trim #(
   logic [2:0]             lines;
   logic [$clog2(TRIM_BITS+1)-1:0] bit_index;
   logic                   final_step;
-  logic [TRIM_BITS-1:0]   result [SAMPLERS];
   logic [COUNT_BITS-1:0]  ones   [SAMPLERS];
 
   // ---------------------------------------------------------------------------
@@ -58,12 +57,18 @@ module toulane_trim #(
       line_ones[k] = 2'(samples[k]) + 2'(samples[k + SAMPLERS]);
   end
 
+  always_comb begin
+    for (int k = 0; k < SAMPLERS; k++)
+      count[k*COUNT_BITS +: COUNT_BITS] = ones[k];
+  end
+
   // ---------------------------------------------------------------------------
   // Search
   // ---------------------------------------------------------------------------
 
   // Fewer than half ones means the threshold still sits above the input,
   // so the trial bit is kept, because a higher code lowers the threshold.
+  // The ones of the last step stay in place as the reported count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state      <= IDLE;
@@ -76,10 +81,8 @@ module toulane_trim #(
       done       <= 1'b0;
       fail       <= '0;
       for (int k = 0; k < SAMPLERS; k++) begin
-        result[k] <= '0;
-        ones[k]   <= '0;
-        code[k*TRIM_BITS +: TRIM_BITS]     <= MID_CODE;
-        count[k*COUNT_BITS +: COUNT_BITS]  <= '0;
+        ones[k] <= '0;
+        code[k*TRIM_BITS +: TRIM_BITS] <= MID_CODE;
       end
     end else begin
       run_q <= run;
@@ -95,10 +98,8 @@ module toulane_trim #(
             final_step <= 1'b0;
             wait_lines <= settle_lines;
             state      <= SETTLE;
-            for (int k = 0; k < SAMPLERS; k++) begin
-              result[k] <= '0;
+            for (int k = 0; k < SAMPLERS; k++)
               code[k*TRIM_BITS +: TRIM_BITS] <= MID_CODE;
-            end
           end else if (code_load) begin
             code <= code_value;
           end
@@ -128,21 +129,20 @@ module toulane_trim #(
             if (final_step) begin
               for (int k = 0; k < SAMPLERS; k++) begin
                 logic [COUNT_BITS-1:0] total;
-                total = ones[k] + COUNT_BITS'(line_ones[k]);
-                count[k*COUNT_BITS +: COUNT_BITS] <= total;
-                fail[k] <= (result[k] == '0 && total > HALF) || (result[k] == TOP_CODE && total < HALF);
+                logic [TRIM_BITS-1:0]  final_code;
+                total      = ones[k] + COUNT_BITS'(line_ones[k]);
+                final_code = code[k*TRIM_BITS +: TRIM_BITS];
+                fail[k] <= (final_code == '0 && total > HALF) || (final_code == TOP_CODE && total < HALF);
               end
               cal   <= 1'b0;
               done  <= 1'b1;
               state <= DONE;
             end else begin
               for (int k = 0; k < SAMPLERS; k++) begin
-                logic [TRIM_BITS-1:0] kept, trial;
-                kept = result[k];
-                if (ones[k] + COUNT_BITS'(line_ones[k]) < HALF)
-                  kept[bit_index] = 1'b1;
-                result[k] <= kept;
-                trial = kept;
+                logic [TRIM_BITS-1:0] trial;
+                trial = code[k*TRIM_BITS +: TRIM_BITS];
+                if (ones[k] + COUNT_BITS'(line_ones[k]) >= HALF)
+                  trial[bit_index] = 1'b0;
                 if (bit_index != '0)
                   trial[bit_index - 1] = 1'b1;
                 code[k*TRIM_BITS +: TRIM_BITS] <= trial;
