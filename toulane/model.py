@@ -10,36 +10,44 @@ import numpy as np
 import scipy.special
 
 from toulane import channel, measure
+from toulane.blocks import aperture, noise_sigma
 
-UI = 0.5e-9
+# grid
+UI             = 0.5e-9
 SAMPLES_PER_UI = 96
-STEP = UI / SAMPLES_PER_UI
-WINDOW_UI = 48
-POINTS = WINDOW_UI * SAMPLES_PER_UI
-LEAD_UI = 4
+STEP           = UI / SAMPLES_PER_UI
+WINDOW_UI      = 48
+POINTS         = WINDOW_UI * SAMPLES_PER_UI
+LEAD_UI        = 4
 
+# lines and samplers
 VICTIM, AGGRESSOR1, AGGRESSOR2 = 1, 0, 2
-SAMPLERS = 12
-PHASE_STEP = UI / 3
+SAMPLERS       = 12
+PHASE_STEP     = UI / 3
 
-RX_WIRE = 30e-15
-CLOCK_RX_WIRE = 10e-15
-LANE_AGGRESSOR_OHM = 50.0
+# the lane deck's wire loads and bench aggressors
+RX_WIRE             = 30e-15
+CLOCK_RX_WIRE       = 10e-15
+LANE_AGGRESSOR_OHM  = 50.0
 LANE_AGGRESSOR_EDGE = 100e-12
 LANE_AGGRESSOR_LOAD = 150e-15
 
-TX_JITTER = 5e-12
-CLOCK_JITTER = 5e-12
-TARGET_BER = 1e-12
-OFFSET_SIGMA = 9e-3
-OFFSET_SEED = 17
-CURSORS = 24
-LEAD = 8
-LANES = 17
+# stated assumptions
+TX_JITTER      = 5e-12
+CLOCK_JITTER   = 5e-12
+TARGET_BER     = 1e-12
+OFFSET_SIGMA   = 9e-3
+OFFSET_SEED    = 17
+
+# taps
+CURSORS        = 24
+LEAD           = 8
+LANES          = 17
 SLICE_AGGRESSOR_SEEDS = [(1 + (100 + 74 * n) % 511, 1 + (137 + 74 * n) % 511) for n in range(LANES)]
 
-VOLT_STEP = 0.1e-3
-SMALL_CURSOR = 1e-3
+# interference distribution
+VOLT_STEP      = 0.1e-3
+SMALL_CURSOR   = 1e-3
 
 
 class ModelError(Exception):
@@ -221,12 +229,11 @@ class Model:
 
 def build(blocks, ends=None, parameters=None):
     """Pulse and crosstalk responses at the victim's sampler input, and the clock timing."""
-    from toulane import blocks as block_module
     parameters = parameters or channel.load_parameters()
     ends = ends or slice_ends(blocks)
-    centre, sigma, _ = block_module.aperture(blocks)
+    centre, sigma, _ = aperture(blocks)
     model = Model(blocks=blocks, ends=ends, vdd=blocks.vdd, aperture_centre=centre, aperture_sigma=sigma,
-                  noise=block_module.noise_sigma(blocks, sigma))
+                  noise=noise_sigma(blocks, sigma))
 
     f = frequencies()
     transfer = far_transfer(parameters, parameters.trio, ends, f)
@@ -448,8 +455,7 @@ def folded_noise(model, eye):
     phases = eye.centre + np.linspace(-UI / 6, UI / 6, 33)
     slopes = []
     for phase in phases:
-        _, before = cursors(model, phase - STEP / 2)
-        main_before, _ = cursors(model, phase - STEP / 2)
+        main_before, before = cursors(model, phase - STEP / 2)
         main_after, after = cursors(model, phase + STEP / 2)
         slopes.append(math.sqrt((main_after - main_before)**2 + float(np.sum((after - before)**2))) / STEP)
     return math.hypot(model.noise, max(slopes) * model.jitter)
