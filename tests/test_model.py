@@ -375,3 +375,17 @@ def test_slice_seeds_are_distinct_nine_bit_states(tmp_path):
     built = synthetic(rectangle(0.5))
     with pytest.raises(model.ModelError):
         model.write_taps(tmp_path / "bad.taps", built, [model.LaneSpec(0.0, (0.0,) * 12, (1, 512))], 0.0)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("sampler_threshold_mv 24", "-199.95"),
+    ("sampler_step_at_ps 0", "949.3"),
+    ("sampler_step_at_ps 2", "250.7"),
+])
+def test_search_at_its_window_edge_fails(tmp_path, key, value):
+    folder = copy_case(tmp_path)
+    path = folder / "sampler.log"
+    lines = [f"{key} = {value}" if x.startswith(key + " ") else x for x in path.read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(blocks.BlockError):
+        read_case(folder)

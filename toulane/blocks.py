@@ -18,7 +18,8 @@ DECK_NAMES = ("driver", "sampler_ac", "sampler", "clock")
 TRIM_SOURCES = 8
 STEP_EDGE = 20e-12
 APERTURE_SHARES = (0.2, 0.5, 0.8)
-NOISE_BAND = (1e6, 100e9)
+THRESHOLD_WINDOW_MV = 200
+STEP_WINDOW_PS = (250, 950)
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)(?:\s+(-?\d+))?\s*=\s*(\S*)\s*$")
 ERROR = re.compile(r"\berror\b|could not find|unknown subckt|no such vector|"
@@ -287,9 +288,18 @@ def read_blocks(run, corner, vdd, bits, codes):
         raise BlockError("the two sampler AC tables have different frequencies")
     noise = read_table(run / "sampler_noise.txt", 2)
 
+    shares = range(len(APERTURE_SHARES))
     required = [("sampler_threshold_mv", c) for c in codes]
-    required += [("sampler_step_ps", k) for k in range(len(APERTURE_SHARES))] + ["sampler_deck_done"]
-    sampler = parse_figures((run / "sampler.log").read_text(), required, "sampler.sp")
+    required += [("sampler_step_ps", k) for k in shares] + [("sampler_step_at_ps", k) for k in shares]
+    sampler = parse_figures((run / "sampler.log").read_text(), required + ["sampler_deck_done"], "sampler.sp")
+
+    # A search that ends at the edge of its window found nothing.
+    for code in codes:
+        if abs(sampler[("sampler_threshold_mv", code)]) > THRESHOLD_WINDOW_MV - 1:
+            raise BlockError(f"the threshold of code {code} lies outside the search window")
+    for k in shares:
+        if not STEP_WINDOW_PS[0] + 2 < sampler[("sampler_step_at_ps", k)] < STEP_WINDOW_PS[1] - 2:
+            raise BlockError(f"the aperture search for share {APERTURE_SHARES[k]} ended at its window's edge")
 
     clock = parse_figures((run / "clock.log").read_text(),
                           ["clkrx_delay_ps", "phase_delay_ps", "clkbuf_delay_ps", "clkrx_cin_ff",

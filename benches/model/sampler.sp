@@ -173,7 +173,9 @@ while index < 3
   meas tran tin when v(inp)=$&level cross=1
   meas tran tck when v(ck)=$&vh rise=1
   let lag_ps = (tin - tck)*1e12
+  let probe_ps = probe*1e12
   echo "sampler_step_ps $&index = $&lag_ps"
+  echo "sampler_step_at_ps $&index = $&probe_ps"
   destroy all
   let index = index + 1
 end
