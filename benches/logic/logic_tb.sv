@@ -353,18 +353,41 @@ module logic_tb;
   // F4: pick held at -2 and +2 by the override
   // ---------------------------------------------------------------------------
 
-  // Lane 5 of the typical taps sits 0.75 UI early and lane 11 0.75 UI late,
-  // so their eyes are centred near samples -2 and +2.
-  task automatic case_f4(input int lane, input int pick);
+  // Pick +2 takes the sample of pick -1 in the next bit, and pick -2 that of
+  // pick +1 in the bit before, so a lane that trains to -1 (+1) must run
+  // error-free when held at +2 (-2). The lane is found by training once.
+  int trained_pick [LANES];
+
+  task automatic read_picks();
     logic [31:0] status;
-    begin_case($sformatf("f4_pick_%0s%0d_lane_%0d", pick < 0 ? "minus" : "plus", pick < 0 ? -pick : pick,
-                         lane));
-    write_register(PICK_SET + 12'(4 * lane), 32'(pick) & 32'h7);
-    write_register(PICK_OVERRIDE, 32'(1) << lane);
+    begin_case("f4_find_lanes");
     train_to_active();
-    read_register(LANE_STATUS + 12'(4 * lane), status);
-    expect_that($signed(status[2:0]) == 3'(pick), $sformatf("pick reads %0d", $signed(status[2:0])));
-    check_data(1'b0);
+    for (int lane = 0; lane < LANES; lane++) begin
+      read_register(LANE_STATUS + 12'(4 * lane), status);
+      trained_pick[lane] = $signed(status[2:0]);
+    end
+    end_case();
+  endtask
+
+  task automatic case_f4(input int pick);
+    logic [31:0] status;
+    int          lane;
+    lane = -1;
+    for (int l = DATA_LANES - 1; l >= 0; l--)
+      if (trained_pick[l] == (pick > 0 ? -1 : 1))
+        lane = l;
+    begin_case($sformatf("f4_pick_%0s2", pick < 0 ? "minus" : "plus"));
+    expect_that(lane >= 0, $sformatf("no data lane trained to pick %0d", pick > 0 ? -1 : 1));
+    if (lane >= 0) begin
+      write_register(PICK_SET + 12'(4 * lane), 32'(pick) & 32'h7);
+      write_register(PICK_OVERRIDE, 32'(1) << lane);
+      train_to_active();
+      read_register(LANE_STATUS + 12'(4 * lane), status);
+      expect_that($signed(status[2:0]) == 3'(pick), $sformatf("pick of lane %0d reads %0d", lane,
+                                                             $signed(status[2:0])));
+      check_data(1'b0);
+      $display("f4: lane %0d trained to %0d, held at %0d", lane, trained_pick[lane], pick);
+    end
     end_case();
   endtask
 
@@ -407,8 +430,9 @@ module logic_tb;
 
     case_s4();
 
-    case_f4(5, -2);
-    case_f4(11, 2);
+    read_picks();
+    case_f4(-2);
+    case_f4(2);
 
     $display("failures = %0d", failures);
     $display("cal_fail_cases = %0d", cal_fail_cases);
