@@ -389,3 +389,12 @@ def test_search_at_its_window_edge_fails(tmp_path, key, value):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(blocks.BlockError):
         read_case(folder)
+
+
+def test_pick_margin_of_a_clean_eye():
+    built = synthetic(rectangle(0.5))
+    eye = model.statistical_eye(built, noise=1e-5, jitter=5e-12, residual=0.0)
+    edge = 5e-12 * math.sqrt(2) * scipy.special.erfcinv(4 * model.TARGET_BER)
+    for offset in (-UI / 6, UI / 6):
+        phase = eye.centre + offset
+        assert model.pick_margin(eye, phase) == pytest.approx(UI / 2 - UI / 6 - edge, abs=1.5 * model.STEP)

@@ -358,7 +358,7 @@ def statistical_eye(model, kind="decision", noise=None, jitter=None, residual=No
     # BER per phase and threshold, with the phase carried past both ends of
     # the UI, so that a sample the jitter moves into a neighbouring bit is
     # still judged against its own bit
-    span = int(math.ceil(8 * jitter / STEP)) if jitter > 0 else 0
+    span = int(math.ceil(10 * jitter / STEP)) if jitter > 0 else 0
     reach = np.concatenate([phases[0] + np.arange(-span, 0) * STEP, phases,
                             phases[-1] + np.arange(1, span + 1) * STEP])
     spread = np.empty((len(reach), len(levels)))
@@ -429,6 +429,19 @@ def ber_at(eye, phase):
     i = int(np.argmin(np.abs((eye.phases - phase + UI / 2) % UI - UI / 2)))
     near = [int(np.argmin(np.abs(eye.levels - r))) for r in (-eye.residual, eye.residual)]
     return float(max(eye.ber[i, k] for k in near))
+
+
+BER_FLOOR = 1e-30
+
+
+def pick_margin(eye, phase):
+    """Time from a phase to the nearer phase whose BER reaches TARGET_BER, at the worse threshold."""
+    near = [int(np.argmin(np.abs(eye.levels - r))) for r in (-eye.residual, eye.residual)]
+    closed = np.maximum(eye.ber[:, near[0]], eye.ber[:, near[1]]) >= TARGET_BER
+    if not closed.any():
+        return UI / 2
+    distance = np.abs((eye.phases - phase + UI / 2) % UI - UI / 2)
+    return float(np.min(distance[closed]))
 
 
 def worst_crosstalk(model, kind="decision"):

@@ -321,7 +321,7 @@ def run_model():
     built = model.build(found)
     eye = model.statistical_eye(built)
     pick = model.nominal_pick(built, eye)
-    ber = max(model.ber_at(eye, pick), 1e-300)
+    ber = model.ber_at(eye, pick)
     noise = model.folded_noise(built, eye)
     crosstalk, _ = model.worst_crosstalk(built)
     figure("source_edge_ps", model.source_edge(found) * 1e12)
@@ -337,10 +337,13 @@ def run_model():
     figure("stat_eye_width_ui", eye.width)
     figure("stat_eye_centre_ps", eye.centre * 1e12)
     figure("nominal_pick_ps", pick * 1e12)
-    figure("ber_estimate_log10", math.log10(ber))
+    figure("nominal_pick_margin_ps", model.pick_margin(eye, pick) * 1e12)
+    figure("ber_estimate_log10", math.log10(max(ber, model.BER_FLOOR)))
     print(f"# BER estimate at the nominal pick, {model.TX_JITTER * 1e12:.0f} ps rms TX and "
           f"{model.CLOCK_JITTER * 1e12:.0f} ps rms clock jitter, "
           f"{built.noise * 1e6:.0f} uV rms decision noise, half a trim step of residual offset")
+    if ber < model.BER_FLOOR:
+        print(f"# the estimate is below {model.BER_FLOOR:g}, which is printed as its floor")
 
     # RTL trained on the skew sweep
     paths = model.write_sweep(run / "sweep", built, noise)
