@@ -316,6 +316,8 @@ def run_model():
     found = model_blocks(run, header, netlist, corner, vdd)
     for name, value in blocks.figures(found):
         figure(name, value)
+    decks = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("model_blocks_cpu_s", decks.ru_utime + decks.ru_stime - children.ru_utime - children.ru_stime)
 
     # statistical eye at the decision, with the stated noise and jitter
     built = model.build(found)
