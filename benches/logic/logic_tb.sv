@@ -334,17 +334,29 @@ module logic_tb;
   // ---------------------------------------------------------------------------
 
   // Three starts without a reset between them, so the request toggle comes
-  // back to the level of the stuck acknowledge on the second.
+  // back to the level of the stuck acknowledge on the second. Every start
+  // must fail at its first request, in the same state and time as the first.
   task automatic case_s4();
     logic [31:0] status;
+    int          first_words, first_state;
     begin_case("s4_ack_stuck");
     loop.ack_stuck = 1'b1;
     for (int start = 0; start < 3; start++) begin
       loop.train(LIMIT_WORDS, words, ended);
+      $display("s4: start %0d failed in state %0d after %0d words", start, loop.fail_state, words);
       expect_that(loop.train_failed, $sformatf("start %0d: not failed after %0d words (state %0d)", start,
                                                words, loop.train_state));
       read_register(STATUS, status);
       expect_that(status[10], $sformatf("start %0d: ack_timeout not set", start));
+      if (start == 0) begin
+        first_words = words;
+        first_state = loop.fail_state;
+      end else begin
+        expect_that(loop.fail_state == first_state, $sformatf("start %0d failed in state %0d, first in %0d",
+                                                              start, loop.fail_state, first_state));
+        expect_that(words <= first_words + 4, $sformatf("start %0d failed after %0d words, first after %0d",
+                                                       start, words, first_words));
+      end
     end
     end_case();
   endtask
