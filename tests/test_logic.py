@@ -387,3 +387,42 @@ def test_training_finds_codes_and_picks(tmp_path):
 def test_training_without_taps_fails(tmp_path):
     with pytest.raises(training.TrainingError):
         training.run(tmp_path / "no_binary", tmp_path / "absent.txt")
+
+
+# ---------------------------------------------------------------------------
+# Logic bench script
+# ---------------------------------------------------------------------------
+
+import importlib.util  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def logic_script():
+    spec = importlib.util.spec_from_file_location("logic_bench", LOGIC / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_logic_script_rejects_a_doubled_figure(logic_script):
+    with pytest.raises(logic_script.BenchError):
+        logic_script.figures("failures = 0\nfailures = 1\n")
+
+
+def test_logic_script_fails_without_taps(logic_script, tmp_path):
+    with pytest.raises(logic_script.BenchError, match="missing taps"):
+        logic_script.slice_bench(tmp_path, tmp_path / "absent.txt")
+
+
+def test_logic_script_fails_on_rtl_that_does_not_compile(logic_script, tmp_path, monkeypatch):
+    broken = tmp_path / "toulane_top.sv"
+    broken.write_text("module toulane_top (input logic a;\nendmodule\n")
+    monkeypatch.setattr(logic_script, "RTL", [broken])
+    with pytest.raises(logic_script.BenchError, match="does not compile"):
+        logic_script.reset_test(tmp_path)
+
+
+def test_logic_script_reads_the_reset_test_of_the_stand_in(logic_script, tmp_path, monkeypatch):
+    monkeypatch.setattr(logic_script, "RTL", [CASES / "reset_unknown_top.sv"])
+    values = logic_script.reset_test(tmp_path)
+    assert values == {"reset_output_bits": 1705, "reset_unknown_bits": 5}
