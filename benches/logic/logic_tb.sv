@@ -14,6 +14,7 @@ module logic_tb;
   localparam int LIMIT_WORDS  = 12000;
   localparam int SETTLE_WORDS = 16;
   localparam int CHECK_WORDS  = 300;
+  localparam int BENCH_WORDS  = 400000;
 
   // ---------------------------------------------------------------------------
   // Register map
@@ -406,6 +407,13 @@ module logic_tb;
   // ---------------------------------------------------------------------------
   // Cases
   // ---------------------------------------------------------------------------
+
+  // The whole bench ends by its own count of word clocks
+  initial begin
+    repeat (2 * BENCH_WORDS) @(posedge loop.tx_clk250);
+    $display("logic_tb ran past %0d word clocks", BENCH_WORDS);
+    $fatal(1, "bench word limit");
+  end
 
   initial begin
     failures       = 0;
