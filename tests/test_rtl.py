@@ -75,8 +75,8 @@ CASES = {
     ],
     "top_tb": [
         "reset_known", "train_to_active", "trim_codes", "user_data_through", "pick_override_f4", "trim_override",
-        "skewed_lanes_same_word",
-        "dead_lane_repair", "dead_spare", "two_dead_lanes", "rx_clock_stopped", "ack_open_restarts",
+        "skewed_lanes_same_word", "dead_lane_repair", "dead_spare", "two_dead_lanes", "rx_clock_stopped",
+        "ack_open_restarts",
     ],
 }
 
