@@ -398,3 +398,40 @@ def test_pick_margin_of_a_clean_eye():
     for offset in (-UI / 6, UI / 6):
         phase = eye.centre + offset
         assert model.pick_margin(eye, phase) == pytest.approx(UI / 2 - UI / 6 - edge, abs=1.5 * model.STEP)
+
+
+# ---------------------------------------------------------------------------
+# Driver, channel and clock timing
+# ---------------------------------------------------------------------------
+
+def flat_driver(ohm, pad_edge):
+    f = np.logspace(7, 11, 41)
+    return blocks.Driver(vdd=1.8, driver_frequency=f, driver_admittance=np.full(len(f), 1 / ohm, dtype=complex),
+                         driver_pad_edge=pad_edge)
+
+
+@pytest.mark.parametrize("pad_edge", [30e-12, 60e-12])
+def test_source_edge_reproduces_the_pad_edge(pad_edge):
+    # 50 ohm into 50 ohm and 200 fF: a 5 ps pole behind the ramp, whose 20-80 % is 0.6 of it
+    edge = model.source_edge(flat_driver(50.0, pad_edge))
+    assert 0.6 * edge < pad_edge < 0.6 * edge + 6e-12
+
+
+def test_channel_passes_dc_and_no_crosstalk_at_dc():
+    parameters = model.channel.load_parameters()
+    source = lambda f: np.full(np.shape(f), 50.0, dtype=complex)
+    load = lambda f: 2j * np.pi * np.asarray(f) * 1e-12
+    ends = model.Ends([source] * 3, (50e-12,) * 3, [load] * 3)
+    transfer = model.far_transfer(parameters, parameters.trio, ends, np.array([0.0, 1e9]))
+    assert np.allclose(transfer[0], np.eye(3), atol=1e-9)
+    assert 0.3 < abs(transfer[1, 1, 1]) < 1.5
+    assert abs(transfer[1, 1, 0]) < 0.3 * abs(transfer[1, 1, 1])
+
+
+@pytest.mark.parametrize("crossing, expected_ui", [(100e-12, 2.4), (-150e-12, 1.9), (1.2e-9, 0.6)])
+def test_natural_skew_follows_the_clock_path(crossing, expected_ui):
+    class Clock:
+        phase_delay = 50e-12
+        clkbuf_delay = 50e-12
+    built = model.Model(blocks=Clock(), ends=None, vdd=1.8, clock_pad_crossing=crossing)
+    assert built.natural_skew == pytest.approx(expected_ui * UI, abs=1e-15)
