@@ -306,7 +306,7 @@ def interference_tails(others, noise, below, above):
     large = others[np.abs(others) >= SMALL_CURSOR]
     sigma = math.sqrt(noise**2 + float(np.sum(others[np.abs(others) < SMALL_CURSOR]**2)))
     span = float(np.sum(np.abs(large)))
-    bins = int(math.ceil(span / VOLT_STEP)) + 1
+    bins = int(math.ceil(span / VOLT_STEP)) + len(large) + 1
     pdf = np.zeros(2 * bins + 1)
     pdf[bins] = 1.0
     for c in large:
