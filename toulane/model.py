@@ -507,14 +507,14 @@ def waveform(model, bits, agg1_bits, agg2_bits, kind="pad", aggressor_lag=0.0, i
     return t, wave
 
 
-def deterministic_eye(bits, agg1_bits, agg2_bits, model, fold, aggressor_lag=0.0, skip=16):
-    """Eye height and width of the model's pad waveform on the given bits.
+def deterministic_eye(bits, agg1_bits, agg2_bits, model, fold, aggressor_lag=0.0, skip=16, kind="pad"):
+    """Eye height and width of the model's waveform (pad or gate) on the given bits.
 
     The fold follows the lane bench: the bit phase from the match of the
     waveform to the bits, moved to the middle between crossings, then the
     inner eye over the folded bits through toulane.measure.eye.
     """
-    t, x = waveform(model, bits, agg1_bits, agg2_bits, "pad", aggressor_lag)
+    t, x = waveform(model, bits, agg1_bits, agg2_bits, kind, aggressor_lag)
     last = min(len(bits) - 1, 200)
     t0 = measure.bit_phase(t, x, bits, UI, skip, last, 0.0, 2e-9, 2e-12)
     centre = measure.eye_centre(t, x, UI, t0 + skip * UI, t0 + (len(bits) - 2) * UI)
@@ -798,16 +798,17 @@ def lane_streams(victim_start, count):
     return aggressor_bits(seeds[0], count), aggressor_bits(seeds[1], count), lag
 
 
-def lane_eye(model, bits, fold, bit0_centre):
+def lane_eye(model, bits, fold, bit0_centre, kind="pad"):
     """Deterministic eye of the model on the lane deck's bits, aggressors included.
 
     bit0_centre is the transistor lane's centre of victim bit 0 at the
-    sampler input. The model's own centre of bit 0 after its source start
-    gives the victim's source start in the deck, and with it the place of
-    the deck's aggressor bits on the victim's grid.
+    sampler input. The model's own centre of bit 0 at the pad after its
+    source start gives the victim's source start in the deck, and with it
+    the place of the deck's aggressor bits on the victim's grid. kind "gate"
+    folds the waveform behind the series gate instead.
     """
     quiet = np.zeros(len(bits), dtype=np.uint8)
     _, _, centre = deterministic_eye(bits, quiet, quiet, model, fold)
     agg1, agg2, lag = lane_streams(bit0_centre - centre, len(bits))
-    height, width, _ = deterministic_eye(bits, agg1, agg2, model, fold, aggressor_lag=lag)
+    height, width, _ = deterministic_eye(bits, agg1, agg2, model, fold, aggressor_lag=lag, kind=kind)
     return height, width, bit0_centre - centre
