@@ -6,7 +6,8 @@ module toulane_regs #(
   parameter  int TRIM_BITS  = 6,
   localparam int LANES      = 17,
   localparam int SAMPLERS   = 12,
-  localparam int READ_WAIT  = 64
+  localparam int READ_WAIT  = 64,
+  localparam int WRITE_WAIT = 64
 ) (
   input  logic                                clk,
   input  logic                                rst_n,
@@ -42,8 +43,11 @@ module toulane_regs #(
   output logic [LANES*3-1:0]                  pick_set,
   output logic [LANES*SAMPLERS*TRIM_BITS-1:0] trim_set,
 
-  // Settings reach the lane clocks on each toggle
+  // Settings reach the lane clocks on each toggle, and each clock
+  // returns the toggle once it has taken them
   output logic                                config_toggle,
+  input  logic                                config_taken_rx,
+  input  logic                                config_taken_tx,
 
   // Training status
   input  logic [3:0]                          state,
@@ -146,9 +150,29 @@ module toulane_regs #(
   // Writes
   // ---------------------------------------------------------------------------
 
-  logic write, start_pin_q, booted;
+  // A write waits while the lane clocks have not yet taken the previous
+  // settings, because they sample the registers without synchronisers. With
+  // a lane clock missing it goes ahead after WRITE_WAIT cycles with pslverr.
+  logic       write, write_hold, write_late, start_pin_q, booted;
+  logic       taken_rx, taken_tx, config_busy;
+  logic [7:0] write_timer;
 
-  assign write = access && pwrite && !lane_region && local_hit;
+  toulane_sync taken_rx_synchroniser (.clk(clk), .rst_n(rst_n), .d(config_taken_rx), .q(taken_rx));
+  toulane_sync taken_tx_synchroniser (.clk(clk), .rst_n(rst_n), .d(config_taken_tx), .q(taken_tx));
+
+  assign config_busy = taken_rx != config_toggle || taken_tx != config_toggle;
+  assign write_late  = write_timer == 8'(WRITE_WAIT - 1);
+  assign write_hold  = access && pwrite && !lane_region && local_hit && config_busy && !write_late;
+  assign write       = access && pwrite && !lane_region && local_hit && !write_hold;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      write_timer <= '0;
+    else if (write_hold)
+      write_timer <= write_timer + 8'd1;
+    else
+      write_timer <= '0;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -316,7 +340,8 @@ module toulane_regs #(
         pslverr = read_state == READ_DONE && read_error;
         prdata  = read_state == READ_DONE ? read_result : '0;
       end else begin
-        pslverr = lane_region || !local_hit;
+        pready  = !write_hold;
+        pslverr = lane_region || !local_hit || (pwrite && write_late && config_busy);
         prdata  = pwrite || !local_hit ? '0 : local_data;
       end
     end

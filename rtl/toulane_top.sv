@@ -90,6 +90,7 @@ module toulane_top #(
   logic [LANES*3-1:0]           pick_set;
   logic [LANES*CODE_BITS-1:0]   trim_set;
   logic                         config_toggle;
+  logic                         rx_config_seen, tx_config_seen;
   logic                         read_toggle, read_ack;
   logic [10:0]                  read_address;
   logic [31:0]                  read_data;
@@ -129,6 +130,8 @@ module toulane_top #(
     .pick_set         (pick_set),
     .trim_set         (trim_set),
     .config_toggle    (config_toggle),
+    .config_taken_rx  (rx_config_seen),
+    .config_taken_tx  (tx_config_seen),
     .state            (state),
     .fail_state       (fail_state),
     .active           (train_active),
@@ -253,7 +256,7 @@ module toulane_top #(
   // TX
   // ---------------------------------------------------------------------------
 
-  logic                       tx_config_sync, tx_config_seen;
+  logic                       tx_config_sync;
   logic                       tx_force_q;
   logic [1:0]                 tx_force_pattern_q;
   logic [1:0]                 tx_pattern;
@@ -324,7 +327,7 @@ module toulane_top #(
   logic [LANES-1:0] rx_mask;
   logic             rx_repair;
   logic [3:0]       rx_repair_index;
-  logic             rx_config_sync, rx_config_seen, rx_config_load;
+  logic             rx_config_sync, rx_config_load;
 
   toulane_sync #(.WIDTH(LANES + 11)) rx_control (
     .clk   (rx_clk250),

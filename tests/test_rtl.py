@@ -71,7 +71,7 @@ CASES = {
     ],
     "regs_tb": [
         "reset_values", "status_fields", "write_read_back", "start_pulse", "config_toggle_on_write", "unmapped_error",
-        "lane_read", "lane_read_clock_missing", "late_answer_not_taken",
+        "write_waits_for_lane", "lane_read", "lane_read_clock_missing", "late_answer_not_taken",
     ],
     "top_tb": [
         "reset_known", "train_to_active", "trim_codes", "user_data_through", "pick_override_f4", "trim_override",

@@ -21,7 +21,7 @@ module regs_tb;
   logic [16:0]  trim_override, pick_override;
   logic [50:0]  pick_set;
   logic [1223:0] trim_set;
-  logic         config_toggle;
+  logic         config_toggle, config_taken;
   logic         read_toggle, read_ack;
   logic [10:0]  read_address;
   logic [31:0]  read_data;
@@ -55,6 +55,8 @@ module regs_tb;
     .pick_set         (pick_set),
     .trim_set         (trim_set),
     .config_toggle    (config_toggle),
+    .config_taken_rx  (config_taken),
+    .config_taken_tx  (config_taken),
     .state            (4'd7),
     .fail_state       (4'd3),
     .active           (1'b1),
@@ -82,9 +84,12 @@ module regs_tb;
   // Lane side
   // ---------------------------------------------------------------------------
 
-  // Answers each read toggle with a word made from its address, through its
-  // own two-flop synchroniser, on a clock that can be stopped
+  // Answers each read toggle with a word made from its address, and returns
+  // each settings toggle, through two-flop synchronisers on a clock that can
+  // be stopped
   logic lane_sync, lane_seen;
+
+  toulane_sync config_sync (.clk(lane_clk & lane_run), .rst_n(rst_n), .d(config_toggle), .q(config_taken));
 
   toulane_sync request_sync (.clk(lane_clk & lane_run), .rst_n(rst_n), .d(read_toggle), .q(lane_sync));
 
@@ -227,6 +232,21 @@ module regs_tb;
     apb(1'b0, 12'hE00, '0, data, error);
     ok &= error;
     report("unmapped_error", ok, "");
+
+    // A settings write waits for the lane clock to take the previous one,
+    // and goes ahead with pslverr after its count when that clock is missing
+    apb(1'b1, 12'h038, 32'd70, data, error);
+    apb(1'b1, 12'h038, 32'd71, data, error);
+    ok = !error && waits <= 3 && check_words == 16'd71;
+    detail = $sformatf("second write after %0d waits", waits);
+    lane_run = 1'b0;
+    apb(1'b1, 12'h038, 32'd72, data, error);
+    apb(1'b1, 12'h038, 32'd73, data, error);
+    ok &= error && waits >= 60 && waits <= 66 && check_words == 16'd73;
+    detail = {detail, $sformatf(", stopped clock write pslverr %0d after %0d waits", error, waits)};
+    lane_run = 1'b1;
+    apb(1'b1, 12'h038, 32'd74, data, error);
+    report("write_waits_for_lane", ok && !error && check_words == 16'd74, detail);
 
     // Lane register read with wait states
     apb(1'b0, 12'hA24, '0, data, error);
