@@ -282,14 +282,15 @@ def model_blocks(run, header, netlist, corner, vdd):
 def lane_taps(run, header, netlist, corner, vdd, victim_start=None):
     """Taps file of the transistor lane alone, and the model built with the deck's aggressors.
 
-    The model serves model.lane_eye once the transient has placed bit 0.
+    The transistor lane has neither noise nor jitter, so its taps carry the
+    decision noise alone, which keeps the trim search from wandering. The
+    model serves model.lane_eye once the transient has placed bit 0.
     """
     from toulane import model
 
     found = model_blocks(run, header, netlist, corner, vdd)
     built = model.build(found, model.lane_ends(found))
-    eye = model.statistical_eye(built)
-    path = model.write_lane_taps(run / "lane.taps", built, model.folded_noise(built, eye), victim_start)
+    path = model.write_lane_taps(run / "lane.taps", built, built.noise, victim_start)
     return path, built
 
 
