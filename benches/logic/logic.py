@@ -8,7 +8,8 @@ Verilator, and prints their figures.
 
 The slice bench decides every sample of seventeen lanes through the model
 channel, which Icarus runs at about 36 ms a line. Verilator runs the same
-bench in well under a minute.
+bench in well under a minute. Its taps were written by the model's writer
+at the typical corner (tests/cases/logic/model_taps.py).
 """
 
 import os
@@ -22,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent.parent
 LOGIC = ROOT / "benches" / "logic"
 RTL = sorted((ROOT / "rtl").glob("toulane_*.sv"))
-TAPS = ROOT / "tests" / "cases" / "logic" / "pulse_tt.txt"
+TAPS = ROOT / "tests" / "cases" / "logic" / "model_tt.taps"
 
 
 class BenchError(RuntimeError):

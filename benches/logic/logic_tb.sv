@@ -207,8 +207,8 @@ module logic_tb;
   endtask
 
   // Both beyond-range samplers sit on one lane, because two flagged data
-  // lanes fail the slice. 60 mV lies inside a 6-bit range of 1.9 mV steps,
-  // so the offsets go at least 5 mV past each end.
+  // lanes fail the slice. Where 60 mV lies inside the trim range, the
+  // offsets go 5 mV past its ends instead.
   task automatic case_r1_flagged(input string name, input int noise_uv);
     int above, below;
     begin_case(name);
