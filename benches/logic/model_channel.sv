@@ -53,7 +53,6 @@ module model_channel #(
   int    file_offset_uv [LANES][SAMPLERS];
   int    chunks_used;
   int    noise_seed;
-  bit    loaded;
 
   // ---------------------------------------------------------------------------
   // Taps file reader
@@ -295,10 +294,6 @@ module model_channel #(
     dead[lane] = value;
   endtask
 
-  task automatic set_seed(input int seed);
-    noise_seed = seed;
-  endtask
-
   // Whole bits of extra delay, which moves the lane's word boundary
   task automatic set_delay(input int lane, input int bits);
     if (bits < 0 || bits > 64)
@@ -319,7 +314,6 @@ module model_channel #(
   initial begin
     string file_path;
     noise_seed = 1;
-    loaded     = 0;
     if (!$value$plusargs("taps=%s", file_path))
       fail("no +taps file given");
     void'($value$plusargs("noise_seed=%d", noise_seed));
@@ -331,7 +325,6 @@ module model_channel #(
       for (int k = 0; k < SAMPLERS; k++)
         file_offset_uv[lane][k] = offset_uv[lane][k];
     restore();
-    loaded = 1;
     $display("channel: %s, %0d lanes, %0d cursors, lead %0d, noise %0d uV, trim step %0d uV",
              corner, LANES, cursors, lead, noise_uv, trim_step_uv);
   end
