@@ -267,6 +267,8 @@ module logic_tb;
         loop.train_start = 1'b0;
     end
     loop.train_start = 1'b0;
+    $display("r8: failed in state %0d after %0d pclk cycles, time-outs %0d and %0d", loop.fail_state, cycles,
+             timeout_ack, timeout_cal);
     expect_that(loop.train_failed, $sformatf("not failed after %0d pclk cycles", cycles));
     expect_that(loop.fail_state == STATE_CAL, $sformatf("failed in state %0d", loop.fail_state));
     expect_that(cycles <= timeout_ack + timeout_cal + 16,
