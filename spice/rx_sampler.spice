@@ -2,7 +2,7 @@
 * rx_sampler.spice    StrongARM sampler with SR latch and trim
 * ---------------------------------------------------------------------------
 
-.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 q qb vdd vss
+.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
 * ---------------------------------------------------------------------------
 * Calibration switch
@@ -32,7 +32,7 @@ xref_p   vref vss   gn   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0
 * ---------------------------------------------------------------------------
 
 * tail and input pair
-xtail    tail clk   vss  vss sky130_fd_pr__nfet_01v8 w=20    l=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ pulls tail low fast, for Vov at ss
+xtail    tail clk   vss  vss sky130_fd_pr__nfet_01v8 w=34    l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ pulls tail low fast against the load of 63 leg units, decision at ss
 xin_p    x1   gp    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
 xin_n    x2   gn    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
 
@@ -57,46 +57,56 @@ xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0
 * vref behind xrb and xcb, so that charge dips vb by about 20 mV instead of
 * moving the shared vref. vb carries no DC current and settles to vref.
 xrb      vref vb    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=30   $ about 220 kohm, passes only the ripple
-xcb      vss  vb    vss  vss sky130_fd_pr__nfet_01v8 w=5     l=5    m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3 pF, four times the MIM density, vb is in inversion at every corner
+xcb      vss  vb    vss  vss sky130_fd_pr__nfet_01v8 w=5     l=5    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3 pF, four times the MIM density, vb is in inversion at every corner
 
-* Each leg is two stacked devices on vb, so its current follows the input
-* pair, about 3 mV per unit at ss and 5 mV at tt. Legs on x1 follow the
-* code, the copy on x2 is fixed at code 16, so code 16 is balanced and
-* code 31 lowers the threshold.
+* Each leg is a 0.64/0.15 device over a 0.64/0.33 device, both on vb, with
+* a switch to the tail, so its current follows the input pair. Legs on x1 follow the code,
+* the copy on x2 is fixed at code 32, so code 32 is balanced and code 63
+* lowers the threshold. Leg diffusions are shared between neighbouring
+* fingers, so each device carries half a contacted drain and source.
+* Every device placed with m also carries mult, because the kit divides
+* its mismatch by mult and not by m. Without it a 32-unit leg takes the
+* mismatch of a single unit.
 
 * legs on x1
-xleg0a_t x1   vb    n0a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ unit, 0.64 um or wider tracks the pair
-xleg0a_b n0a  vb    m0a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=1  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ stacked to cut the leg current
-xleg0a_s m0a  trim0 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
-xleg1a_t x1   vb    n1a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 2 units
-xleg1a_b n1a  vb    m1a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=2  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 2 units
-xleg1a_s m1a  trim1 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg2a_t x1   vb    n2a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 4 units
-xleg2a_b n2a  vb    m2a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=4  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 4 units
-xleg2a_s m2a  trim2 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg3a_t x1   vb    n3a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 8 units
-xleg3a_b n3a  vb    m3a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=8  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 8 units
-xleg3a_s m3a  trim3 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg4a_t x1   vb    n4a  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 16 units
-xleg4a_b n4a  vb    m4a  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=16 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 16 units
-xleg4a_s m4a  trim4 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
+xleg0a_t x1    vb    n0a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ unit, 0.64 um or wider tracks the pair
+xleg0a_b n0a   vb    m0a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ longer, sets the unit against the pair
+xleg0a_s m0a   trim0 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 mult=1  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ switch, drop small against the leg
+xleg1a_t x1    vb    n1a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
+xleg1a_b n1a   vb    m1a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
+xleg1a_s m1a   trim1 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 mult=2  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 2 units
+xleg2a_t x1    vb    n2a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
+xleg2a_b n2a   vb    m2a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
+xleg2a_s m2a   trim2 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 mult=4  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 4 units
+xleg3a_t x1    vb    n3a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
+xleg3a_b n3a   vb    m3a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
+xleg3a_s m3a   trim3 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 mult=8  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 8 units
+xleg4a_t x1    vb    n4a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
+xleg4a_b n4a   vb    m4a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
+xleg4a_s m4a   trim4 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 mult=16 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 16 units
+xleg5a_t x1    vb    n5a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
+xleg5a_b n5a   vb    m5a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
+xleg5a_s m5a   trim5 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=32 mult=32 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 32 units
 
-* fixed copy on x2, bit 4 on and the rest off
-xleg0b_t x2   vb    n0b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=1  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ unit, 0.64 um or wider tracks the pair
-xleg0b_b n0b  vb    m0b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=1  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ stacked to cut the leg current
-xleg0b_s m0b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ switch, drop small against the leg
-xleg1b_t x2   vb    n1b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=2  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 2 units
-xleg1b_b n1b  vb    m1b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=2  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 2 units
-xleg1b_s m1b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 2 units
-xleg2b_t x2   vb    n2b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=4  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 4 units
-xleg2b_b n2b  vb    m2b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=4  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 4 units
-xleg2b_s m2b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 4 units
-xleg3b_t x2   vb    n3b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=8  ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 8 units
-xleg3b_b n3b  vb    m3b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=8  ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 8 units
-xleg3b_s m3b  vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8  ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 8 units
-xleg4b_t x2   vb    n4b  vss sky130_fd_pr__nfet_01v8 w=0.7   l=0.15 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ 16 units
-xleg4b_b n4b  vb    m4b  vss sky130_fd_pr__nfet_01v8 w=1.4   l=0.15 m=16 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ 16 units
-xleg4b_s m4b  vdd   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 ad=0.371 as=0.371 pd=3.14 ps=3.14   $ 16 units
+* fixed copy on x2, bit 5 on and the rest off
+xleg0b_t x2    vb    n0b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ unit, 0.64 um or wider tracks the pair
+xleg0b_b n0b   vb    m0b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ longer, sets the unit against the pair
+xleg0b_s m0b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 mult=1  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ switch, drop small against the leg
+xleg1b_t x2    vb    n1b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
+xleg1b_b n1b   vb    m1b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
+xleg1b_s m1b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 mult=2  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 2 units
+xleg2b_t x2    vb    n2b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
+xleg2b_b n2b   vb    m2b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
+xleg2b_s m2b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 mult=4  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 4 units
+xleg3b_t x2    vb    n3b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
+xleg3b_b n3b   vb    m3b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
+xleg3b_s m3b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 mult=8  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 8 units
+xleg4b_t x2    vb    n4b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
+xleg4b_b n4b   vb    m4b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
+xleg4b_s m4b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 mult=16 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 16 units
+xleg5b_t x2    vb    n5b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
+xleg5b_b n5b   vb    m5b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
+xleg5b_s m5b   vdd   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=32 mult=32 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 32 units
 
 * ---------------------------------------------------------------------------
 * NAND SR latch

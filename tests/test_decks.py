@@ -264,3 +264,53 @@ def test_parse_known_lines():
         "Error: measure  tc1  when(WHEN) : out of interval\n")
     assert figures == {"rout_ohm": pytest.approx(49.311447817), "clk250_phase_slips": 0.0}
     assert errors == ["Error: measure  tc1  when(WHEN) : out of interval"]
+
+
+# ---------------------------------------------------------------------------
+# sampler.sp
+# ---------------------------------------------------------------------------
+
+def ideal_sampler(deck, offset_mv, step_mv, dead=0):
+    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3, standin_dead=dead)
+    return deck("sampler", [standin("rx_sampler_ideal"), cell("rx_vrefcap")], params)
+
+
+# The search keeps the highest code whose threshold is still at or above
+# vref, so the residual lies between 0 and one step.
+@pytest.mark.parametrize("offset_mv, step_mv, code, residual_mv", [
+    (21.0, 2.0, 42, 1.0),
+    (-13.5, 2.0, 25, 0.5),
+    (21.0, 4.0, 37, 1.0),
+    (-13.5, 3.0, 27, 1.5),
+])
+def test_sampler_trim_search(deck, offset_mv, step_mv, code, residual_mv):
+    run = ideal_sampler(deck, offset_mv, step_mv)
+    assert run.figure("trim_code") == code
+    assert run.figure("offset_untrimmed_mv") == pytest.approx(offset_mv, abs=0.05)
+    assert run.figure("offset_trimmed_signed_mv") == pytest.approx(residual_mv, abs=0.05)
+    assert run.figure("offset_trimmed_mv") == pytest.approx(residual_mv, abs=0.05)
+    assert run.figure("trim_code_at_limit") == 0
+    assert run.figure("offset_search_clipped") == 0
+
+
+def test_sampler_offset_beyond_trim(deck):
+    run = ideal_sampler(deck, 80.0, 2.0)
+    assert run.figure("trim_code") == 63
+    assert run.figure("trim_code_at_limit") == 1
+    assert run.figure("offset_trimmed_mv") == pytest.approx(80.0 - 31 * 2.0, abs=0.05)
+
+
+def test_sampler_dead_output_fails(deck):
+    run = ideal_sampler(deck, 0.0, 2.0, dead=1)
+    assert run.figure("offset_search_clipped") == 2
+    assert run.figure("offset_trimmed_mv") == 1000
+
+
+def test_sampler_garbled_deck_line(deck):
+    old = "let offset_trimmed_mv = abs(offsets[0])"
+    run = deck("sampler", [standin("rx_sampler_ideal"), cell("rx_vrefcap")],
+               dict(standin_offset=0.021, standin_step=0.002, standin_dead=0),
+               edit=replace_once((old, old[:-1])), key="garbled")
+    assert run.failed
+    with pytest.raises(DeckError):
+        run.figure("offset_trimmed_mv")

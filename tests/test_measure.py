@@ -215,6 +215,22 @@ def test_ripple_peak_to_peak():
     assert measure.ripple(t, v, 1e-9, 9e-9) == pytest.approx(4e-3, rel=1e-3)
 
 
+def test_extremes_peak_and_trough():
+    t = np.linspace(0, 10e-9, 10001)
+    swing = np.where(t < 5e-9, 1.1, 0.5)
+    v = 0.9 + swing * np.sin(2 * np.pi * t / 4e-9)
+    assert measure.extremes(t, v, 0.5e-9, 9e-9) == pytest.approx((2.0, -0.2), abs=1e-5)
+    assert measure.extremes(t, v, 5.2e-9, 9e-9) == pytest.approx((1.4, 0.4), abs=1e-5)
+
+
+def test_extremes_below_zero_and_outside_run():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where((t > 2e-9) & (t < 3e-9), -0.23, 1.0)
+    assert measure.extremes(t, v, 0, 10e-9) == pytest.approx((1.0, -0.23))
+    with pytest.raises(measure.MeasureError):
+        measure.extremes(t, v, 1e-9, 11e-9)
+
+
 def test_word_latency_takes_earliest_bit_either_order():
     edges = [40e-9, 48e-9]
     first = measure.word_latency([[2e-9, 3e-9], [10e-9, 12e-9]], edges)

@@ -255,6 +255,12 @@ def ripple(t, v, t_start, t_stop):
     return float(vw.max() - vw.min())
 
 
+def extremes(t, v, t_start, t_stop):
+    """Highest and lowest value in the window, in that order."""
+    _, vw = window(t, v, t_start, t_stop)
+    return float(vw.max()), float(vw.min())
+
+
 # ---------------------------------------------------------------------------
 # Latency
 # ---------------------------------------------------------------------------

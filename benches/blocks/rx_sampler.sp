@@ -16,8 +16,8 @@ xcap     vref  0     rx_vrefcap
 * Data input
 * ---------------------------------------------------------------------------
 
-* vofs is moved by the threshold search; vsq adds +10 mV for the first
-* decision and then toggles +-10 mV in mid precharge
+* vofs is moved by the threshold search. vsq adds +10 mV for the first
+* decision and then toggles by 20 mV in mid precharge.
 vofs     ofs   mid   dc 0
 vsq      inx   ofs   pulse(0.01 -0.01 1.6n 30p 30p 1.97n 4n)
 rin      inx   inp   51
@@ -34,8 +34,9 @@ vt1      t1    0     0
 vt2      t2    0     0
 vt3      t3    0     0
 vt4      t4    0     0
+vt5      t5    0     0
 
-xdut     inp vref clk cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sampler
+xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
 
 * demux input copies
 cq       q     0     5f
@@ -49,7 +50,7 @@ vmid2    vref2 0     {vdd/2}
 vin2     in2x  vref2 dc 0 ac 1
 rin2     in2x  inp2  51
 vclk2    clk2  0     0
-xload    inp2 vref2 clk2 0 0 0 0 0 vdd q2 qb2 vdd 0 rx_sampler
+xload    inp2 vref2 clk2 0 0 0 0 0 0 vdd q2 qb2 vdd 0 rx_sampler
 cq2      q2    0     5f
 cqb2     qb2   0     5f
 
@@ -63,38 +64,33 @@ let cin = vector(2)
 * Threshold per code
 * ---------------------------------------------------------------------------
 
-* One decision per run, so each search step costs 1.2 ns of transient. The
-* found vofs is offset by the +10 mV of vsq during the first decision.
-let th = vector(32)
+* The second decision of each run is the one read, at -10 mV from vofs.
+* The first decision after the operating point sits up to 6 mV and a
+* code-dependent amount away from every later one, because the trim bias
+* has not yet seen a clock edge. Code 0 is searched over the whole window
+* and every later code just below the previous threshold.
+let th = vector(64)
 let clipped = 0
 let code = 0
-while code < 32
+let lo = -0.10
+let hi = 0.20
+let steps = 14
+while code < 64
   let rest = code
-  let bit0 = rest - 2*floor(rest/2)
-  let rest = floor(rest/2)
-  let bit1 = rest - 2*floor(rest/2)
-  let rest = floor(rest/2)
-  let bit2 = rest - 2*floor(rest/2)
-  let rest = floor(rest/2)
-  let bit3 = rest - 2*floor(rest/2)
-  let bit4 = floor(rest/2)
-  let level = bit0*vd
-  alter vt0 dc = $&level
-  let level = bit1*vd
-  alter vt1 dc = $&level
-  let level = bit2*vd
-  alter vt2 dc = $&level
-  let level = bit3*vd
-  alter vt3 dc = $&level
-  let level = bit4*vd
-  alter vt4 dc = $&level
-  let lo = -0.16
-  let hi = 0.14
+  let bit = 0
+  while bit < 6
+    let level = vd*(rest - 2*floor(rest/2))
+    alter vt$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  let floor_probe = lo
+  let ceiling_probe = hi
   let step = 0
-  while step < 14
+  while step < steps
     let probe = (lo + hi)/2
     alter vofs dc = $&probe
-    tran 5p 1.2n
+    tran 5p 3.2n
     let last = length(v(q)) - 1
     if v(q)[last] > v(qb)[last]
       let hi = probe
@@ -105,19 +101,22 @@ while code < 32
     let step = step + 1
   end
   let found = (lo + hi)/2
-  if found < -0.159
+  if found < floor_probe + 0.05e-3
     let clipped = clipped + 1
   end
-  if found > 0.139
+  if found > ceiling_probe - 0.05e-3
     let clipped = clipped + 1
   end
-  let th[code] = (found + 0.01)*1000
+  let th[code] = (found - 0.01)*1000
+  let lo = found - 7e-3
+  let hi = found + 1.5e-3
+  let steps = 9
   let code = code + 1
 end
 
 * range against the mid code, largest and smallest step
-let range_low  = th[0] - th[16]
-let range_high = th[16] - th[31]
+let range_low  = th[0] - th[32]
+let range_high = th[32] - th[63]
 let trim_range_mv = range_low
 if range_high < range_low
   let trim_range_mv = range_high
@@ -126,7 +125,7 @@ let trim_step_mv = 0
 let trim_step_min_mv = 1000
 let trim_reversals = 0
 let code = 0
-while code < 31
+while code < 63
   let delta = th[code] - th[code+1]
   if delta > trim_step_mv
     let trim_step_mv = delta
@@ -146,7 +145,7 @@ if clipped > 0
   let trim_range_mv = 0
   let trim_step_mv = 1000
 end
-let sampler_mid_code_offset_mv = th[16]
+let sampler_mid_code_offset_mv = th[32]
 print th
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_mv = $&trim_step_mv"
@@ -160,13 +159,14 @@ echo "sampler_mid_code_offset_mv = $&sampler_mid_code_offset_mv"
 * ---------------------------------------------------------------------------
 
 let level = vd
-alter vt4 dc = $&level
+alter vt5 dc = $&level
 let level = 0
 alter vt0 dc = $&level
 alter vt1 dc = $&level
 alter vt2 dc = $&level
 alter vt3 dc = $&level
-let centre = th[16]/1000
+alter vt4 dc = $&level
+let centre = th[32]/1000
 alter vofs dc = $&centre
 tran 1p 7.3n
 meas tran dneg1 trig v(clk) val=$&vh rise=2 targ v(qb) val=$&vh rise=1 td=2.2n

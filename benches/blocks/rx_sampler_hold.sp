@@ -26,9 +26,10 @@ Vt0    t0     0 0
 Vt1    t1     0 0
 Vt2    t2     0 0
 Vt3    t3     0 0
-Vt4    t4     0 {vdd}
+Vt4    t4     0 0
+Vt5    t5     0 {vdd}
 
-Xdut   inp vref clk cal t0 t1 t2 t3 t4 q qb vdd 0 rx_sampler
+Xdut   inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
 Cq     q      0 5f
 Cqb    qb     0 5f
 

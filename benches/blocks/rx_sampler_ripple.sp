@@ -51,19 +51,19 @@ rph9  p9  ph9  100
 rph10 p10 ph10 100
 rph11 p11 ph11 100
 
-* code 16 on every sampler
-xs0   inpr vrefr ph0  0 0 0 0 0 vdd s0  sb0  vdd 0 rx_sampler
-xs1   inpr vrefr ph1  0 0 0 0 0 vdd s1  sb1  vdd 0 rx_sampler
-xs2   inpr vrefr ph2  0 0 0 0 0 vdd s2  sb2  vdd 0 rx_sampler
-xs3   inpr vrefr ph3  0 0 0 0 0 vdd s3  sb3  vdd 0 rx_sampler
-xs4   inpr vrefr ph4  0 0 0 0 0 vdd s4  sb4  vdd 0 rx_sampler
-xs5   inpr vrefr ph5  0 0 0 0 0 vdd s5  sb5  vdd 0 rx_sampler
-xs6   inpr vrefr ph6  0 0 0 0 0 vdd s6  sb6  vdd 0 rx_sampler
-xs7   inpr vrefr ph7  0 0 0 0 0 vdd s7  sb7  vdd 0 rx_sampler
-xs8   inpr vrefr ph8  0 0 0 0 0 vdd s8  sb8  vdd 0 rx_sampler
-xs9   inpr vrefr ph9  0 0 0 0 0 vdd s9  sb9  vdd 0 rx_sampler
-xs10  inpr vrefr ph10 0 0 0 0 0 vdd s10 sb10 vdd 0 rx_sampler
-xs11  inpr vrefr ph11 0 0 0 0 0 vdd s11 sb11 vdd 0 rx_sampler
+* code 32 on every sampler
+xs0   inpr vrefr ph0  0 0 0 0 0 0 vdd s0  sb0  vdd 0 rx_sampler
+xs1   inpr vrefr ph1  0 0 0 0 0 0 vdd s1  sb1  vdd 0 rx_sampler
+xs2   inpr vrefr ph2  0 0 0 0 0 0 vdd s2  sb2  vdd 0 rx_sampler
+xs3   inpr vrefr ph3  0 0 0 0 0 0 vdd s3  sb3  vdd 0 rx_sampler
+xs4   inpr vrefr ph4  0 0 0 0 0 0 vdd s4  sb4  vdd 0 rx_sampler
+xs5   inpr vrefr ph5  0 0 0 0 0 0 vdd s5  sb5  vdd 0 rx_sampler
+xs6   inpr vrefr ph6  0 0 0 0 0 0 vdd s6  sb6  vdd 0 rx_sampler
+xs7   inpr vrefr ph7  0 0 0 0 0 0 vdd s7  sb7  vdd 0 rx_sampler
+xs8   inpr vrefr ph8  0 0 0 0 0 0 vdd s8  sb8  vdd 0 rx_sampler
+xs9   inpr vrefr ph9  0 0 0 0 0 0 vdd s9  sb9  vdd 0 rx_sampler
+xs10  inpr vrefr ph10 0 0 0 0 0 0 vdd s10 sb10 vdd 0 rx_sampler
+xs11  inpr vrefr ph11 0 0 0 0 0 0 vdd s11 sb11 vdd 0 rx_sampler
 cs0   s0  0 5f
 cs1   s1  0 5f
 cs2   s2  0 5f

@@ -33,7 +33,8 @@ CAPTURE_SKIP_EDGES = 2
 AGGRESSOR_START_NS = 8.25
 AGGRESSOR_EDGE_NS = 0.1
 AGGRESSOR_SEEDS = (0x1FF, 0x0A5)
-MID_CODE = 16
+TRIM_BITS = 6
+MID_CODE = 32
 
 GROUPS = ["txser", "txdrv", "txclk", "rxclk", "samp", "demux",
           "ckser", "ckdrv", "ckclk", "clkrx", "txdiv", "rxdiv"]
@@ -77,10 +78,10 @@ def write_setup(run, header, netlist, launch_ns):
 def write_trims(run, codes, vdd):
     lines = ["* cal low, trim codes per sampler", "Vcal cals 0 0", "Rcal cals cal 1k"]
     for k, code in enumerate(codes):
-        if not 0 <= code <= 31:
+        if not 0 <= code <= 2**TRIM_BITS - 1:
             raise BenchError(f"trim code {code} out of range")
         lines.append(f"* sampler {k}, code {code}")
-        for b in range(5):
+        for b in range(TRIM_BITS):
             level = vdd if (code >> b) & 1 else 0.0
             lines.append(f"Vtrim{k}_{b} trims{k}_{b} 0 {level}")
             lines.append(f"Rtrim{k}_{b} trims{k}_{b} trim{k}_{b} 1k")
@@ -263,6 +264,10 @@ def measure_run(run, pattern, vdd, pick):
     # vref over the PRBS part
     out.append(("vref_ripple_mv", measure.ripple(t, measure.vector(vectors, "v(vref)"),
                                                  t0 + FOLD_SKIP_BITS * UI, t[-1]) * 1e3))
+
+    # receive pad over the whole PRBS run, from the start of bit 0
+    peak, trough = measure.extremes(t, measure.vector(vectors, "v(rxpad)"), t0 - UI / 2, t[-1])
+    out += [("pad_peak_v", peak), ("pad_trough_v", trough)]
     return out
 
 
