@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from toulane import liberty, measure, prbs  # noqa: E402
+from toulane import blocks, liberty, measure, model, prbs, training  # noqa: E402
 
 DECK = ROOT / "benches/lane/lane.sp"
 CHANNEL = ROOT / "build/channel/channel.spice"
@@ -155,7 +155,15 @@ def main():
     pattern = prbs.tx_pattern(TOTAL_BITS, PREAMBLE_BITS)
     (run / "words.state").write_text(prbs.state_file(pattern.words()))
     write_setup(run, header, netlist, launch_ns)
-    pick, codes = 0, [MID_CODE] * 12
+
+    # pick and trim codes the RTL finds on the model of this corner
+    taps, built = lane_taps(run, header, netlist, corner, vdd)
+    trained = training.train_lane(str(taps), str(run / "training"))
+    if not trained["active"] or not trained["clean"]:
+        raise BenchError(f"the RTL did not train the lane on the model: {trained}")
+    pick, codes = int(trained["pick"]), [int(code) for code in trained["trim"]]
+    if len(codes) != 12:
+        raise BenchError(f"training returned {len(codes)} trim codes")
     write_trims(run, codes, vdd)
     write_aggressors(run, vdd)
     shutil.copy(DECK, run / "lane.sp")
@@ -170,11 +178,27 @@ def main():
     if (result.returncode != 0 or "lane_run_done = 1" not in text or "aborted" in text
             or not raw.is_file()):
         raise BenchError(f"ngspice failed (exit {result.returncode}), see {run / 'lane.log'}")
-    figures = measure_run(run, pattern, vdd, pick)
+    figures, (t0, fold) = measure_run(run, pattern, vdd, pick)
+
+    # model eye on the same bits, like for like at the sampler input
+    found = dict(figures)
+    model_height, model_width, _ = model.lane_eye(built, pattern.bits, fold, t0)
+    gate_height, _, _ = model.lane_eye(built, pattern.bits, fold, t0, kind="gate")
+    figures += [("model_eye_height_mv", model_height * 1e3), ("model_eye_width_ui", model_width),
+                ("model_eye_error_pct", abs(model_height * 1e3 - found["eye_height_mv"])
+                 / found["eye_height_mv"] * 100),
+                ("model_gate_eye_height_mv", gate_height * 1e3),
+                ("model_gate_eye_error_pct", abs(gate_height * 1e3 - found["gate_eye_height_mv"])
+                 / found["gate_eye_height_mv"] * 100)]
 
     # report
     figure("launch_delay_ns", launch_ns)
     print(f"# launch delay from {lib_name}")
+    figure("model_pick", pick)
+    figure("model_train_word_clocks", int(trained["train_word_clocks"]))
+    print("# trim codes found on the model: " + " ".join(str(code) for code in codes))
+    figure("trim_code_min", min(codes))
+    figure("trim_code_max", max(codes))
     for name, value in figures:
         figure(name, value)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -268,7 +292,7 @@ def measure_run(run, pattern, vdd, pick):
     # receive pad over the whole PRBS run, from the start of bit 0
     peak, trough = measure.extremes(t, measure.vector(vectors, "v(rxpad)"), t0 - UI / 2, t[-1])
     out += [("pad_peak_v", peak), ("pad_trough_v", trough)]
-    return out
+    return out, (t0, fold)
 
 
 # ---------------------------------------------------------------------------
@@ -384,6 +408,7 @@ if __name__ == "__main__":
             main()
         else:
             raise BenchError(f"unknown mode {mode}, expected lane or model")
-    except (BenchError, measure.MeasureError, liberty.LibertyError, ValueError) as error:
+    except (BenchError, blocks.BlockError, model.ModelError, training.TrainingError,
+            measure.MeasureError, liberty.LibertyError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

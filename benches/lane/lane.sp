@@ -108,8 +108,8 @@ Xslice ck0 ck180 trstb tclk250 ph9d rrstb rclk250 0 vtxdiv vrxdiv slice
 * Channel and aggressors
 * ---------------------------------------------------------------------------
 
-Xchan3  aggn1 txpad aggn2 aggf1 rxpad aggf2 0 toulane_channel3
-Xchan1  cktxpad ckrxpad 0 toulane_channel1
+Xchan3  aggn1 txpad aggn2 aggf1 rxpad aggf2 0 toulane_channel3_pads
+Xchan1  cktxpad ckrxpad 0 toulane_channel1_pads
 
 * aggressor sources, written by lane.py
 .include aggressors.spice
