@@ -32,7 +32,7 @@ xref_p   vref vss   gn   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0
 * ---------------------------------------------------------------------------
 
 * tail and input pair
-xtail    tail clk   vss  vss sky130_fd_pr__nfet_01v8 w=34    l=0.15 ad=9.86 as=9.86 pd=68.58 ps=68.58   $ pulls tail low fast against the load of 63 leg units, decision at ss
+xtail    tail clk   vss  vss sky130_fd_pr__nfet_01v8 w=38    l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58   $ pulls tail low fast against the load of 63 leg units, decision at ss
 xin_p    x1   gp    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
 xin_n    x2   gn    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
 
@@ -45,8 +45,8 @@ xlat_p2  o2   o1    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0
 * precharge
 xpre_o1  o1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
 xpre_o2  o2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
-xpre_x1  x1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ x leads o in precharge, else the latch nfet pulls the high o down
-xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ x leads o in precharge, else the latch nfet pulls the high o down
+xpre_x1  x1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ x leads o in precharge against the leg load, else the latch nfet pulls the high o down
+xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ x leads o in precharge against the leg load, else the latch nfet pulls the high o down
 
 * ---------------------------------------------------------------------------
 * Trim DAC
