@@ -6,8 +6,9 @@
 
 * Top plate on vref, bottom plate on vss, so the met3 plate's own
 * parasitic to substrate is shorted and adds nothing to vref.
-* Every pad edge moves vref by about 2 mV per 2.3 pF through the twelve
-* samplers, which alone exceeds the 3 mV peak-to-peak budget, so the
-* capacitor is sized for that coupling and not for the kickback.
+* Each pad edge couples about 5 fC into vref through the twelve samplers,
+* 2 mV on 2.3 pF and 4 mV from a rising to a falling edge, so the
+* capacitor is sized for that coupling rather than for the kickback.
 xcap     vref vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 m=10   $ 5.8 pF at the low corner
+
 .ends rx_vrefcap
