@@ -28,9 +28,11 @@ samples per 125 MHz word, picks the centre sample of each bit and delivers a
 16-bit word.
 
 One data lane and the clock lane are built in hand-written SPICE on the
-kit's devices. Sixteen data lanes and the spare exist in the logic. Sections
-2 to 6 give the blocks, the lane and the logic of this first lane. Section 7
-lists what is not built yet.
+kit's devices. Sixteen data lanes and the spare exist in the logic and in
+the statistical model. At each corner, block simulations set the model, the
+slice logic trains on the model (trim, pick and word alignment), and the
+transistor lane runs with the pick and trim codes that the logic found
+there.
 
 2. Blocks and ports
 ===================
@@ -73,8 +75,8 @@ per slice. The blocks and their ports are listed below.
      - ph9 rstb clk250 vdd vss
      - /2 of ph9, rstb retimed by two flops on ph9
    * - rx_sampler
-     - inp vref clk cal trim0..trim4 q qb vdd vss
-     - StrongARM, NAND SR latch, 5-bit trim, series calibration gate
+     - inp vref clk cal trim0..trim5 q qb vdd vss
+     - StrongARM, NAND SR latch, 6-bit trim, series calibration gate
    * - rx_vrefcap
      - vref vss
      - MIM decoupling on the lane's vref
@@ -104,8 +106,9 @@ The signal conventions below hold between the blocks.
    * - d0..d23 of rx_demux
      - d0..d11 are s0..s11 of the earlier 2 ns and d12..d23 of the later
        2 ns, captured on the rising clk250 edge
-   * - trim4..trim0
-     - offset binary, code 16 is the mid code, code 31 lowers the threshold
+   * - trim5..trim0
+     - offset binary, code 32 is the mid code, code 63 lowers the threshold
+       most
    * - cal
      - high opens the series gate between inp and the comparator and ties
        the comparator side to vref
@@ -283,14 +286,25 @@ then drives a shared node through two-device branches.
      - 2.3
      - mux_ddj, at most 20
 
+The TX phase buffer's input stage was widened for the crossed corners of
+Section 9 (Xp1 7 um, Xn1 2.6 um, Xn2 5.25 um), which cut its delay at the
+typical corner from 91 to 73 ps and raised its input capacitance from 6.8 to
+11.8 fF. The buffer figures in the table above come from the runs before
+that change, and the CI run of the committed design gives the new ones.
+
 4.2 Receiver
 ------------
 
 The sampler is a StrongARM comparator with an 8/0.15 input pair, 2/0.15
-latch pairs and a NAND SR latch. The trim is a pair of binary-weighted legs
-on the comparator's integration nodes, whose gates sit on a local node fed
+latch pairs, a 38 um tail, 3 um precharge devices on the integration nodes
+and a NAND SR latch. The trim is a 6-bit offset-binary pair of leg sets on
+the integration nodes. Each unit is a 0.64/0.15 device over a 0.64/0.33
+device with a switch to the tail, so its current follows the input pair,
+and the longer bottom device sets the step. The legs on x1 follow the code,
+and the copy on x2 is fixed at code 32. Their gates sit on a local node fed
 from vref through 220 kohm of kit poly and held by 3 pF of nfet gate
-capacitance, so the legs' kickback never reaches vref. While cal is high, a
+capacitance, so the legs' kickback never reaches vref. Devices placed with
+m also carry mult, because the kit divides its mismatch by mult. While cal is high, a
 series transmission gate opens between inp and the comparator, and only the
 comparator side is tied to vref. The demultiplexer retimes s0 to s5 on ph9
 and s6 to s11 on ph3, holds the earlier cycle in a second ph9 register, and
@@ -307,20 +321,20 @@ clock whose select is clk250 sampled on ph3.
      - ff_n40C_1v89
      - Row
    * - Sampler decision for 10 mV, ps
-     - 293
-     - 396
-     - 178
+     - 290
+     - 397
+     - 177
      - sampler_decision, at most 400
    * - Trim range, smaller end, mV
-     - 76.6
-     - 48.7
-     - 67.5
+     - 74.8
+     - 50.6
+     - 64.0
      - trim_range, at least 45
    * - Largest trim step, mV
-     - 5.35
-     - 3.75
-     - 7.64
-     - trim_step, at most 3, not met
+     - 2.96
+     - 1.99
+     - 2.64
+     - trim_step, at most 3
    * - Output flips while the input moves in precharge, of 10
      - 0
      - 0
@@ -372,14 +386,61 @@ clock whose select is clk250 sampled on ph3.
      - 3.94
      - demux_stable, at least 3
 
-The sampler rows of this table come from the clean-clone CI run of the
-committed design. An earlier ``signoff sim`` of the same deck at the slow
-corner gave 49.1 mV and 4.10 mV, so the threshold search of the deck moves
-by about one probe step between runs.
+The rx_clkbuf rows load each phase buffer with 25 fF, while the 6-bit
+sampler now presents about 59 fF of clock load in the lane. The lane's own
+figures include the real load, and the buffer deck's load has not been
+raised yet.
 
-The trim step cannot meet 3 mV together with a 45 mV range, because 31
-steps give both only at exactly 3.0 mV per step over every corner. The
-range is held, and the three trim designs tried are recorded with the row.
+The sampler's trim rows come from ``signoff sim`` runs of the rx_sampler
+deck while the 6-bit trim was designed (the fast corner's decision time
+with the 34 um tail, and its trim figures from a search at codes 0, 1, 32,
+62 and 63). A later run of commit 8483e6a at the typical corner gave
+290 ps, 74.95 mV, 2.97 mV and no reversal, and 0 hold flips. The threshold
+decks read the second decision of each run, because the first decision
+after the operating point was off by up to 6 mV by a different amount at
+each code, which made the 5-bit step read 7.6 mV at the fast corner. The
+mid-code offset of the nominal sampler is -2.9 to -3.9 mV. The wider trim
+raised the sampler's clock load from 33 to 59 fF and its energy per
+decision from 685 to 899 fJ at the typical corner.
+
+The ripple deck printed 3.23 mV at the typical corner on commit 8483e6a,
+above its 3 mV row, with a mean shift of -1.1 mV. A vref capacitor of
+fourteen plates moved it only to 3.22 mV, so the deviation follows the data
+pattern at low frequency rather than the kickback, and the row stands in the
+pending list. The lane's own vref ripple meets 3 mV at every corner
+(Section 5).
+
+The sampler mismatch bench (bench ``sampler``) runs one sampler with inp
+through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF) and vref through
+500 ohm with rx_vrefcap. In the deck it runs the trim search of the logic
+with cal high, six steps of one decision each, and then bisects the
+threshold with cal low at the final code. Thirty fixed seeds of commit
+8483e6a gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+   * - Untrimmed offset, mV
+     - -42.5 to 19.0, sigma 16.4
+     - see the CI run
+   * - Final codes
+     - 16 to 42, none at 0 or 63
+     - see the CI run
+   * - Offset after trim, magnitude, mV
+     - 0.61 to 26.1, 9 above 10
+     - 0.19 to 12.0, 2 above 10
+
+The row sampler_offset is missed. The untrimmed sigma is 16.4 mV against the
+plan's 9 mV, and the code found with cal high often disagrees with the
+threshold with cal low by more than one step (one seed with +18 mV untrimmed
+ends at code 31 and 26 mV). The likely cause is the kickback path through the
+series gate and its tie, which differs between the two modes. It is not yet
+proven, and the row stands in the pending list.
+
 The series calibration gate is about 6 kohm at mid-rail, which with the
 comparator's gate forms a pole near 1.8 GHz inside the sampler. The lane
 figures of Section 5 include it.
@@ -404,7 +465,7 @@ through 100 ohm. Every block group has its own supply for the energy
 figure, and the whole forwarded-clock path and both slice dividers count
 against the one lane.
 
-The deck runs 400 UI. Its timeline is given below.
+The deck runs 280 UI. Its timeline is given below.
 
 .. list-table::
    :header-rows: 1
@@ -416,39 +477,52 @@ The deck runs 400 UI. Its timeline is given below.
      - TX phases start, tx rstb low
    * - 1 ns
      - tx rstb released
-   * - words 0 to 21
-     - PRBS7 from seed 7F, 176 bits, for the pick's LOCK
-   * - words 22 to 27
+   * - words 0 to 3
+     - PRBS7 from seed 7F, a preamble while the receiver starts
+   * - words 4 to 9
      - the alignment word 16'h0F35 three times, bit 0 first
-   * - words 28 on
+   * - words 10 on
      - PRBS7 from seed 55 to the end, the checked part
    * - 12 ns
      - rx rstb released
-   * - 200 ns
+   * - 140 ns
      - end of the run
 
-The bench script ``benches/lane/lane.py`` captures d0 to d23 at every
-rising rx clk250 edge of the transient and hands the sample lines to the
-RX logic in Icarus (``benches/lane/lane_rx_tb.sv``). The logic locks from
-its edge histogram, tracks, aligns on the alignment word and checks PRBS7.
-The script then compares the logic's output words with the bits sent,
-independently of the logic's own checker. In this first lane the pick is
-found by the RX logic on the lane's own samples, and every trim code is the
-mid code 16. Later work applies the pick and the codes that the logic finds
-on the model.
+The channel is the padded trace, with 200 fF of pad and ESD capacitance at
+each end of every line. Earlier lane runs used the bare trace, which left
+the pads out of the lane figures, and this is corrected here.
+
+Before the transient, the bench script ``benches/lane/lane.py`` runs the
+block simulations of the model at the run's corner, builds the model, writes
+the taps of the lane's own natural skew (the nominal sampler's offset on all
+twelve samplers, the decision noise alone, because the transistor lane has
+neither noise nor jitter) and trains the slice RTL on them in Verilator. The
+pick and the twelve trim codes that the RTL found for the lane are applied to
+the transistor lane. After the transient the script captures d0 to d23 at
+every rising rx clk250 edge and hands the sample lines to the RX logic in
+Icarus (``benches/lane/lane_rx_tb.sv``) with that pick loaded, so the logic
+skips LOCK, aligns on the alignment word and checks PRBS7. The script then
+compares the logic's output words with the bits sent, independently of the
+logic's own checker, and folds the model's waveform on the same bits with
+the same aggressor patterns for the model eye.
 
 The figures are defined as follows. The eye is taken at the sampler input
 (the RX pad against vref) over the PRBS parts, centred between the
-crossings. The energy is the supply energy of every group over one PRBS7
+crossings. The gate eye is the same fold of sampler 0's comparator gate
+against its vref gate, behind the series calibration gate, where the
+decision is made. The model eye error is the difference of the model's eye
+height and the transistor eye height on the same bits, over the transistor
+eye height. The energy is the supply energy of every group over one PRBS7
 period (127 UI) of the checked part, divided by 127. The latency runs from
 the start of a bit's UI at the RX pad to the rx clk250 edge that loads its
 word into the aligner's output register, for the worst bit of each word
-and the worst word. The d-bus margins are the least time from any d
-transition to the capture edge and from the edge to the next transition.
+and the worst word. The pad peak and trough are the extremes of the RX pad
+over the whole PRBS run.
 
 The results of the lane bench are given below. They come from the
 schematic with estimated wire loads, through ``signoff sim`` of the bench
-``lane`` at each corner on the committed design. Every figure is a
+``lane`` at each corner on commit 8483e6a, the design that CI runs except
+for documents and the sampler's crossed-corner rows. Every figure is a
 transient figure with devices that are silent in transient, and the bit
 counts prove no error rate.
 
@@ -461,54 +535,99 @@ counts prove no error rate.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Bits simulated
-     - 400
-     - 400
-     - 400
-   * - Bits compared after lock, and bit errors
-     - 176, 0
-     - 176, 0
-     - 176, 0
+     - 280
+     - 280
+     - 280
+   * - Bits compared after alignment, and bit errors
+     - 192, 0
+     - 192, 0
+     - 192, 0
+   * - PRBS7 bits checked by the RX logic
+     - 144
+     - 144
+     - 144
+   * - Pick found on the model and loaded
+     - 1
+     - 0
+     - 2
+   * - Trim codes found on the model
+     - 31
+     - 31
+     - 31 to 32
    * - Eye height at the sampler input, mV
-     - 1794
-     - 1659
-     - 1877
+     - 1753
+     - 1623
+     - 1812
    * - Eye width at the sampler input, UI
-     - 0.96
-     - 0.92
-     - 0.98
+     - 0.97
+     - 0.91
+     - 0.97
+   * - Model eye height on the same bits, mV
+     - 1716
+     - 1556
+     - 1802
+   * - Model eye error against the transistor eye, %
+     - 2.1
+     - 4.1
+     - 0.5
+   * - Eye at sampler 0's gate, mV and UI
+     - 1612, 0.95
+     - 1504, 0.89
+     - 1700, 0.95
+   * - Model eye at the gate, mV, and its error, %
+     - 1625, 0.8
+     - 1435, 4.6
+     - 1766, 3.8
    * - Latency, pad to word, ns
-     - 20.99
-     - 21.16
-     - 20.88
+     - 21.01
+     - 21.17
+     - 20.89
    * - Energy, pJ/bit
-     - 7.93
-     - 7.31
-     - 8.57
+     - 9.59
+     - 8.75
+     - 10.50
    * - d-bus setup and hold margin, ns
-     - 1.93, 2.05
-     - 1.92, 2.07
-     - 1.96, 2.03
+     - 1.92, 2.06
+     - 1.90, 2.09
+     - 1.95, 2.04
    * - vref ripple, peak to peak, mV
-     - 4.29
-     - 3.85
-     - 5.32
+     - 2.04
+     - 1.59
+     - 2.50
+   * - Receive pad peak and trough, V
+     - 1.959, -0.176
+     - 1.867, -0.174
+     - 2.050, -0.176
    * - TX launch delay from Liberty, ns
      - 1.345
      - 2.443
      - 0.905
    * - Lane bench CPU time, s
-     - 1096
+     - 967
      - 981
-     - 1293
+     - 1381
 
-The vref ripple in the lane is above the 3 mV that the eye height budget
-allows for kickback, while the sampler's own ripple deck, with twelve
-samplers on twelve phases, stays under 3 mV. The difference is not yet
-explained, and the row lane_vref_ripple stands in the pending list. Against
-the 1.8 V eye at the sampler input it costs no margin.
+The pad overshoots the 1.95 V to which the kit's documentation holds the
+1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
+FET and 1.8V PMOS FET, operating voltages where the SPICE models are valid)
+at the typical and fast corners, 1.959 V and 2.05 V, and the row pad_peak
+stands in the pending list. Its cause is not yet separated between the
+driver's source resistance against the line and the aggressors' far-end
+crosstalk. The vref ripple in the lane meets its 3 mV row at every corner
+with rx_vrefcap at ten 18 by 18 um MIM plates. In the lane at the typical
+corner, before that change, vref stepped by +2.15 mV at each rising pad
+edge and -1.87 mV at each falling one, about 5 fC per pad edge coupled
+through the twelve samplers, and the earlier gap to the sampler ripple deck
+was a difference of measure (peak to peak in the lane, largest deviation
+from vdd/2 in the deck).
+
+The lane bench takes 967 to 1,381 CPU-seconds per corner, against an aim of
+12 CPU-minutes. The attempts to cut it are recorded in the design failure
+note on the lane's CPU time.
 
 The energy splits over the block groups as given below (typical corner,
-same run).
+same run). The samplers and their phase buffers grew with the 6-bit trim,
+whose legs raised each sampler's clock load from 33 to 59 fF.
 
 .. list-table::
    :header-rows: 1
@@ -518,83 +637,822 @@ same run).
      - Data lane
      - Clock lane
    * - Serialiser and mux
-     - 0.218
-     - 0.185
+     - 0.219
+     - 0.186
    * - Driver
-     - 1.837
-     - 1.528
+     - 2.127
+     - 1.854
    * - TX phase buffers
-     - 0.207
-     - 0.207
+     - 0.221
+     - 0.221
    * - Sampling phase buffers, rx_clkrx
-     - 0.974
+     - 1.242
      - 0.080
    * - Samplers
-     - 2.043
+     - 2.780
      -
    * - Demultiplexer
-     - 0.298
+     - 0.299
      -
    * - Slice dividers and their buffers, TX and RX
-     - 0.184, 0.172
+     - 0.191, 0.172
      -
    * - Total
-     - 7.93
+     - 9.59
      -
 
 The eye of the typical run is shown below. It is made by
-``scripts/plot_eye.py`` from the run's waveform.
+``scripts/plot_eye.py`` from that run's waveform.
 
 .. image:: eye_typical.png
 
-6. Receive logic
-================
+6. Statistical model
+====================
 
-The receive logic of one lane is synthesisable SystemVerilog in ``rtl/``.
-Every register runs on rx_clk250, and the 125 MHz word rate is an enable
-rather than a divided clock, so the lane has one clock. The modules built
-for this first lane are listed below.
+6.1 Equations
+-------------
+
+The model in ``toulane/model.py`` is built at each corner from four short
+block simulations (``toulane/blocks.py`` with the decks in
+``benches/model/``) and the channel's per-unit-length parameters. Each lane
+is driven by an open-circuit source with levels 0 and VDD, bits of one UI
+and linear edges. The ramp time is fitted so that the driver deck's 20-80 %
+pad edge into 50 ohm and 200 fF is reproduced. The source sits behind
+Z_d(f), the mean of the pull-up and pull-down output impedance at mid-rail
+from an AC run of the driver.
+
+The chain matrix of each lane is the source impedance, the 200 fF pads, the
+coupled line and the pads again. The far-end voltages are
+V_far = (A + B Y_L)^-1 V_s, with the receiver load
+Y_L = 12 Y_s(f) + j w 30 fF, where Y_s is the sampler's input admittance
+(the mean of precharge and evaluation) and 30 fF is the estimated wire. The
+voltage at the comparator's gate is H_g(f) V_pad, with H_g the AC transfer
+of the series calibration gate.
+
+The decision at clock time t weighs the gate voltage through a Gaussian
+aperture of centre mu and width sigma_a, so the decision transfer is
+D(f) = H_g V_pad exp(j 2 pi f mu) exp(-2 pi^2 sigma_a^2 f^2). The aperture
+is fitted to the input step times that flip the decision at 20, 50 and
+80 %. The decision noise is the integral of the gate noise density S_g(f)
+from ``.noise`` (without KLU) under the aperture,
+sigma_n^2 = integral of S_g(f) exp(-(2 pi f sigma_a)^2) df.
+
+For a clock phase t the interference X is the sum of +-d(t - kUI) over the
+other victim bits and of the two crosstalk responses over all aggressor
+bits, plus N(0, sigma_n^2). The error rate of a threshold y is
+
+  BER(t, y) = 1/2 [P(X < y - d(t)) + P(X > y + d(t))]
+
+Jitter of 5 ps rms at the TX and 5 ps rms in the clock path (7.1 ps in all)
+is folded over phase as a Gaussian. The eye height is twice the smaller of
+the top and bottom openings at BER 1e-12, less one trim step for the
+residual offset after trim, and the reported height is the worst within
+UI/6 of the eye centre, so a pick up to UI/6 off centre and one step of
+hunting are carried. The eye width is read at BER 1e-12 with the threshold
+half a trim step either side of vref. Every BER figure is an estimate with
+this noise and jitter.
+
+The natural position of sampler 0 is the forwarded clock's pad crossing
+plus the rx_clkrx delay, the bench DLL's delay and the rx_clkbuf delay,
+taken modulo 4 UI, because the forwarded clock rises at the start of every
+bit 4j+2. The taps written for the logic are
+h_r(j) = d((j - D) UI + r UI/3 + skew) for the three sample phases r, with
+the noise sigma of the decision and of the jitter on the rms data slope.
+The assumptions are listed below.
+
+* The linear model is taken at mid-rail.
+* Untrimmed offsets are drawn with a sigma of 9 mV (the plan's first-cut
+  figure, fixed seed 17), plus the nominal sampler's own offset.
+* The comparator's regeneration noise is not included, because a DC
+  ``.noise`` with the clock high sits in the regenerated state and gave a
+  meaningless 34 mV.
+* The demultiplexer's load on phases 3 and 9 (0.6 ps at the typical
+  corner) is ignored.
+
+6.2 Figures
+-----------
+
+The block figures and model results of bench ``model`` are given below.
+They come from ``signoff sim`` runs of that bench on the schematic with
+the 6-bit sampler, made while the model was written, and the CI run
+replaces them in ``build/signoff/toulane/spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Driver resistance, small-signal, ohm
+     - 54.1
+     - 62.9
+     - 45.7
+   * - Source ramp, 0-100 %, ps
+     - 59.6
+     - 72.7
+     - 45.6
+   * - Sampler input capacitance, fF
+     - 20.7
+     - 21.4
+     - 20.2
+   * - Series gate time constant, ps
+     - 79.3
+     - 91.9
+     - 40.6
+   * - Aperture centre and sigma after the clock buffer, ps
+     - 126.8, 27.5
+     - 184.9, 54.2
+     - 64.7, 14.8
+   * - Decision noise, uV rms
+     - 624
+     - 634
+     - 554
+   * - Natural skew of sampler 0, UI
+     - 2.565
+     - 2.693
+     - 2.469
+   * - Pulse peak and crosstalk peak at the decision, mV
+     - 861, 29
+     - 776, 25
+     - 939, 37
+   * - Statistical eye height at 1e-12, mV
+     - 883
+     - 713
+     - 1150
+   * - Statistical eye width at 1e-12, UI
+     - 0.75
+     - 0.74
+     - 0.77
+   * - BER estimate at the nominal pick
+     - below 1e-30
+     - below 1e-30
+     - below 1e-30
+   * - Training: worst word clocks, bit errors, reach
+     - 287, 0, 2 UI
+     - 287, 0, 2 UI
+     - 287, 0, 2 UI
+   * - Bench CPU time, of which block decks, s
+     - 123, 49
+     - 132, 51
+     - 112, 48
+
+The training sweep covers 193 static skews from -2 to +2 UI about the
+natural position in steps of UI/48, on seventeen lanes in twelve taps
+files, and checks 1,228,800 bits per corner after training. The bathtub of
+the slow corner is shown below. It is made by ``scripts/plot_bathtub.py``
+from a model run.
+
+.. image:: bathtub.png
+
+7. Slice logic
+==============
+
+7.1 Modules
+-----------
+
+The slice logic is synthesisable SystemVerilog in ``rtl/``. It contains
+seventeen TX lanes and seventeen RX lanes (sixteen data lanes and the
+spare), the training sequencer, the sideband and the APB3 register block.
+The data paths run on tx_clk250 and rx_clk250 from the transistor dividers,
+with the 125 MHz word rate as an enable. The registers and every time-out
+run on pclk, so APB accesses complete and training ends with a report when
+the forwarded clock is missing. Every crossing between clocks is a two-flop
+synchroniser or a toggle handshake. Every output is 0 or 1 after reset, and
+the trim codes reset to the mid code 32. The modules are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
 
    * - Module
      - Function
    * - toulane_rx_lane
-     - 2:1 stage to 48 samples per word, a window over samples -4 to 47,
-       sixteen phase-detecting cells, the vote and the four-vote loop filter
+     - 2:1 stage to 48 samples per word, window over samples -4 to 47,
+       sixteen phase-detecting cells, vote and four-vote loop filter
    * - toulane_pick
-     - edge histogram over eight words, pick range and clamp
+     - edge histogram over eight words, pick range and clamp, loaded pick
    * - toulane_align
      - word alignment on 16'h0F35, whose sixteen rotations are distinct
    * - toulane_prbs
-     - parallel PRBS7 generator and self-seeding checker, 16 bits per word
+     - parallel PRBS7 generator and self-seeding checker
+   * - toulane_tx_lane
+     - idle word, PRBS7 from seed 7'h7F, the alignment word or the user
+       word, as two bytes with d0 first
+   * - toulane_trim
+     - successive approximation of the twelve 6-bit trim codes of a lane
+       with cal asserted, 16 decisions per step, final count reported
+   * - toulane_train
+     - CAL, LOCK, ALIGN, CHECK, REPAIR, CHECK again and ACTIVE, with
+       time-outs, per-lane flags and masking
+   * - toulane_sideband
+     - requests to the partner TX, one toggle each, accepting only an
+       acknowledge edge that follows the toggle
+   * - toulane_sideband_tx
+     - applies the partner's request and answers with its own toggle
+   * - toulane_repair
+     - shifts logical lanes from the failed index up by one toward the
+       spare, on TX and RX
+   * - toulane_deskew
+     - unwraps lane rotations against the first usable lane and delays
+       each lane to the latest word
+   * - toulane_regs
+     - APB3 registers, with handshake access to lane registers
+   * - toulane_sync
+     - two-flop synchroniser
+   * - toulane_top
+     - the slice
 
 The pick is an offset p from the centre sample of each bit, and bit b of a
 word uses sample 3b-1+p. LOCK sets p in -1 to 1 opposite the busiest pair
 of adjacent sample phases, and may re-frame across a bit boundary. From
 ALIGN on, tracking moves p within -2 to 2 without re-framing, and only a
 vote pointing further out at -2 or 2 counts against the clamp. Sixteen such
-votes in a row set a sticky flag and return the lane to LOCK. The numbering
-3b-1+p never needs a sample of the next word, so the pick adds no word of
-latency. A phase-detecting cell votes UP when the sample before the pick
-differs from the pick and the sample after it, and DOWN in the mirror case,
-which is this design's reading of the phase-detecting cells of the digital
-PLL in the low-EMI digital video interface (IEEE JSSC, May 1998, Section
-IV.B).
+votes in a row set a sticky flag and return the lane to LOCK. A loaded pick
+(register override, or the lane bench) takes effect at once as a settled,
+clamped pick. A phase-detecting cell votes UP when the sample before the
+pick differs from the pick and the sample after it, and DOWN in the mirror
+case, which is this design's reading of the phase-detecting cells of the
+digital PLL in the low-EMI digital video interface (IEEE JSSC, May 1998,
+Section IV.B).
 
-The Icarus testbenches in ``tests/rtl/`` check the PRBS7 generator and
-checker, the aligner at all sixteen rotations, the histogram start at 48
-skews per UI, a pick started on the crossing, a skew sweep from -2 to +2 UI
-in UI/48 steps with an eye of 0.8 UI and rare jitter, and the case of
-crossings midway between two picks over 2,000 words. They run from
-``tests/test_rtl.py`` and passed 50 of 50 in the clean-clone CI runs. A
-generic Yosys synthesis run made while the logic was written mapped the
-three modules to 2,205 cells with no latch. It is not part of CI.
+7.2 Training
+------------
 
-7. Parts not built yet
-======================
+The training states are listed below. Each sideband request has its own
+acknowledge time-out (TIMEOUT_ACK, 256 pclk cycles), and a state's time-out
+starts at its acknowledge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 14 30 18 20
+
+   * - State
+     - Code
+     - TX pattern
+     - Ends when
+     - Time-out
+     - Lane flagged when
+   * - CAL
+     - 1
+     - idle
+     - every lane's search is done
+     - TIMEOUT_CAL, 1024 pclk
+     - search failed or not done
+   * - LOCK
+     - 2
+     - PRBS7
+     - every unmasked lane is locked, has shown a transition and has
+       settled for LOCK_WORDS (32) words
+     - TIMEOUT_LOCK, 1024 pclk
+     - not locked
+   * - ALIGN
+     - 3
+     - alignment word
+     - every unmasked lane is aligned
+     - TIMEOUT_ALIGN, 1024 pclk
+     - not aligned
+   * - CHECK
+     - 4
+     - PRBS7
+     - SETTLE_WORDS (8) words dropped and CHECK_WORDS (64) checked
+     - TIMEOUT_CHECK, 1024 pclk
+     - PRBS errors or no word checked
+   * - REPAIR
+     - 5
+     - PRBS7, repair at the flagged index
+     - acknowledge
+     - TIMEOUT_ACK
+     - none
+   * - CHECK again
+     - 6
+     - PRBS7, repaired
+     - as CHECK
+     - TIMEOUT_CHECK
+     - any error fails the slice
+   * - ACTIVE
+     - 7
+     - user data
+     -
+     -
+     -
+   * - FAILED
+     - 8
+     - unchanged
+     - a new start
+     -
+     -
+
+A flagged lane is masked, and the remaining lanes finish training. After
+CHECK, one flagged data lane is repaired onto the spare. A flagged spare
+disables repair and sets STATUS[16]. The slice fails in the current state
+when two data lanes, or a data lane and the spare, are flagged. A missing
+rx_clk250 (63 pclk cycles without a ping echo) fails CAL and sets
+STATUS[17].
+
+A trim search fails a sampler only when it ends on code 0 with more than 8
+ones in 16, or on code 63 with fewer than 8. The final count is reported in
+TRIM_COUNT and not judged. Lane deskew is correct while every lane lies
+within 7 UI of the reference lane, against at most 4 UI between lanes that
+the 2 UI skew limit allows.
+
+7.3 Ports
+---------
+
+The ports of toulane_top are listed below. Lane l of a bus of W bits per
+lane is ``bus[W*l +: W]``, and sampler k of lane l has its trim code at
+``trim[6*(12*l+k) +: 6]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 12 12 34
+
+   * - Port
+     - Dir
+     - Width
+     - Clock
+     - Function
+   * - rst_n
+     - in
+     - 1
+     - async
+     - slice reset, released by two flops in each clock domain
+   * - pclk, paddr, psel, penable, pwrite, pwdata
+     - in
+     - 1, 12, 1, 1, 1, 32
+     - pclk
+     - APB3
+   * - prdata, pready, pslverr
+     - out
+     - 32, 1, 1
+     - pclk
+     - APB3
+   * - train_start
+     - in
+     - 1
+     - pclk
+     - a rising edge starts training
+   * - tx_clk250, tx_data
+     - in
+     - 1, 16x16
+     - tx_clk250
+     - user words of the logical lanes, bit 0 sent first
+   * - tx_ready
+     - out
+     - 1
+     - tx_clk250
+     - tx_data is taken on this edge, every second cycle
+   * - tx_word
+     - out
+     - 17x8
+     - tx_clk250
+     - d0..d7 of each physical lane toward tx_ser2
+   * - rx_clk250, rx_samples
+     - in
+     - 1, 17x24
+     - rx_clk250
+     - d0..d23 of each lane's rx_demux
+   * - cal, trim
+     - out
+     - 17, 17x12x6
+     - rx_clk250
+     - toward the samplers
+   * - rx_data, rx_valid
+     - out
+     - 16x16, 1
+     - rx_clk250
+     - words of the logical lanes, one valid cycle per word in ACTIVE
+   * - sb_req_pattern, sb_req_repair, sb_req_index, sb_req_toggle
+     - out
+     - 2, 1, 4, 1
+     - pclk
+     - request to the partner TX
+   * - sb_req_ack
+     - in
+     - 1
+     - async
+     - the partner's acknowledge toggle
+   * - sb_tx_pattern, sb_tx_repair, sb_tx_index, sb_tx_toggle
+     - in
+     - 2, 1, 4, 1
+     - async
+     - the partner's request to this TX
+   * - sb_tx_ack
+     - out
+     - 1
+     - tx_clk250
+     - acknowledge toggle of this TX
+   * - train_state, fail_state
+     - out
+     - 4, 4
+     - pclk
+     - state codes of Section 7.2
+   * - train_active, train_failed, lane_fail
+     - out
+     - 1, 1, 17
+     - pclk
+     - status
+
+The sideband pattern codes are 0 idle, 1 PRBS7, 2 alignment word and 3
+user data. Two slices A and B are wired A.sb_req_* to B.sb_tx_*,
+B.sb_tx_ack to A.sb_req_ack, and the same the other way.
+
+7.4 Registers
+-------------
+
+The registers are listed below. Addresses from 0x800 are read on rx_clk250
+through a handshake, and with rx_clk250 missing such a read ends after 64
+pclk cycles with pslverr and data 0. A settings write waits until both lane
+clocks have taken the previous settings, and with a lane clock missing it
+ends after 64 pclk cycles with pslverr while the register still takes the
+value. Unmapped addresses give pslverr. Lane l runs from 0 to 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 48 8 12
+
+   * - Address
+     - Name
+     - Fields
+     - Access
+     - Reset
+   * - 0x000
+     - CTRL
+     - [0] start (reads 0), [1] tx_force, [3:2] tx_pattern
+     - RW
+     - 0
+   * - 0x004
+     - STATUS
+     - [3:0] state, [7:4] fail_state, [8] active, [9] failed,
+       [10] ack_timeout, [16] repair_disabled, [17] rx_clock_missing
+     - RO
+     - 0
+   * - 0x008
+     - FLAGS_CAL
+     - [16:0] lanes flagged in CAL
+     - RO
+     - 0
+   * - 0x00C
+     - FLAGS_LOCK
+     - [16:0] lanes flagged in LOCK
+     - RO
+     - 0
+   * - 0x010
+     - FLAGS_ALIGN
+     - [16:0] lanes flagged in ALIGN
+     - RO
+     - 0
+   * - 0x014
+     - FLAGS_CHECK
+     - [16:0] lanes flagged in either CHECK
+     - RO
+     - 0
+   * - 0x018
+     - LANE_MAP
+     - [16:0] mask, [20] repair enable, [27:24] repair index
+     - RO
+     - 0
+   * - 0x020
+     - TIMEOUT_ACK
+     - [15:0] pclk cycles
+     - RW
+     - 256
+   * - 0x024 to 0x030
+     - TIMEOUT_CAL, _LOCK, _ALIGN, _CHECK
+     - [15:0] pclk cycles
+     - RW
+     - 1024
+   * - 0x034
+     - LOCK_WORDS
+     - [15:0] word clocks
+     - RW
+     - 32
+   * - 0x038
+     - CHECK_WORDS
+     - [15:0] word clocks
+     - RW
+     - 64
+   * - 0x03C
+     - SETTLE_WORDS
+     - [15:0] word clocks
+     - RW
+     - 8
+   * - 0x040
+     - TRIM_SETTLE
+     - [7:0] rx_clk250 lines dropped after each code change
+     - RW
+     - 4
+   * - 0x044
+     - TRIM_OVERRIDE
+     - [16:0] lane takes TRIM_SET and skips the search
+     - RW
+     - 0
+   * - 0x048
+     - PICK_OVERRIDE
+     - [16:0] lane holds PICK_SET
+     - RW
+     - 0
+   * - 0x100 + 4l
+     - PICK_SET
+     - [2:0] signed pick, -2 to 2
+     - RW
+     - 0
+   * - 0x400 + 16l + 4j
+     - TRIM_SET
+     - code of sampler 4j+i in [8i+5:8i], j = 0 to 2
+     - RW
+     - 32
+   * - 0x800 + 4l
+     - LANE_STATUS
+     - [2:0] pick, [3] locked, [4] tracking, [5] sticky, [6] aligned,
+       [10:7] rotation, [12:11] word delay, [13] trim done, [14] lock
+       done, [15] check bad, [27:16] trim fail per sampler
+     - RO
+     - 0
+   * - 0x880 + 4l
+     - ERRORS
+     - PRBS7 bit errors of the last check
+     - RO
+     - 0
+   * - 0x900 + 4l
+     - BITS
+     - bits checked in the last check
+     - RO
+     - 0
+   * - 0xA00 + 16l + 4j
+     - TRIM_CODE
+     - code in use of sampler 4j+i in [8i+5:8i]
+     - RO
+     - 32
+   * - 0xC00 + 16l + 4j
+     - TRIM_COUNT
+     - final count of sampler 4j+i in [8i+4:8i]
+     - RO
+     - 0
+
+8. Logic verification
+=====================
+
+The unit testbenches in ``tests/rtl/`` run in Icarus from
+``tests/test_rtl.py``. The slice logic is verified in a self-checking
+testbench (bench ``logic``) that loops toulane_top back through a model of
+the channel (``benches/logic/model_channel.sv``). Every sample of the
+seventeen lanes is computed from a taps file written by the model at the
+typical corner, decided against the sampler's offset less its current trim
+with seeded Gaussian noise, and reaches the logic five rx_clk250 edges
+after its TX word. The sideband request and acknowledge are looped back
+through transport delays with per-bit skew from a fixed seed. This bench
+runs in Verilator, because the model channel took about 36 ms per line in
+Icarus and one training there cost about 20 CPU-seconds. The reset test
+(``benches/logic/reset_tb.sv``) runs in Icarus and fails on any output bit
+at X or Z.
+
+The results of bench ``logic`` are given below, from a ``signoff sim`` run
+of the bench while it was written (RTL, no corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failed checks, 43 cases
+     - 0
+     - 0
+   * - Cases in which calibration cannot succeed
+     - at least 1
+     - 5
+   * - Output bits inspected by the reset test
+     - at least 256
+     - 1705
+   * - Output bits at X or Z after reset
+     - 0
+     - 0
+
+The cases that the review findings ask for are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Finding
+     - Cases
+   * - R1
+     - offsets across the range at 0, 0.5 and 2 mV noise with no lane
+       flagged, and two samplers beyond the range on one lane flagged at
+       each noise level, 5 mV past the range ends (the 6-bit range is about
+       +-97 mV at the typical corner, so +-60 mV lies inside it)
+   * - calibration
+     - one sampler at least 20 mV beyond the end of its trim range on a
+       data lane, at each end, flagged in CAL and repaired onto the spare
+   * - R6
+     - lane 5 dead with the sideband delay at 0, 1, 4, 8, 12, 16 and 20
+       word clocks and 0 to 6 ns of per-bit skew, repair index checked and
+       user data error-free
+   * - R8
+     - rx_clk250 stopped: the lane register read ends with pslverr, and
+       training fails in CAL after 1,035 pclk cycles with rx_clock_missing
+   * - S2, F1
+     - a marker word on all lanes with the word start swept over 16 bit
+       positions and lanes from -2 to +2 UI, and a slice of 16 lanes after
+       a repair, the marker arriving in one word each time
+   * - S3, F2
+     - lanes 0, 5 and 15 dead in turn and repaired, the spare dead alone
+       giving ACTIVE with STATUS[16], lane 5 and the spare dead failing
+   * - S4, F3
+     - the acknowledge stuck over three starts, each failing in CAL at the
+       same time with ack_timeout set
+   * - F4
+     - picks forced to +2 and -2 through PICK_SET, data error-free
+
+The pick started on the crossing (R5) is covered by the unit testbench
+``pick_tb`` and not by a case of bench ``logic``.
+
+A Yosys run of toulane_top (``read_slang``, ``synth``) gave 89,985 generic
+cells with 11,602 flip-flops and no latch. This run is not part of CI.
+
+The training trace below shows lane 11 of one sweep file of a model run at
+the typical corner, at a static skew of +0.708 UI, reaching ACTIVE after
+287 word clocks. It is made by ``scripts/plot_training.py``.
+
+.. image:: training_trace.png
+
+9. Crossed corners
+==================
+
+The block decks were run once outside CI by ``make corners`` (configuration
+``benches/corners/crossed.toml``, results written to
+``build/corners/results.md``) at the crossings that the specification's
+ranges allow: the slow process at -40 C and 1.71 or 1.89 V, the fast
+process at 125 C and 1.71 V, the sf and fs processes at 25 C and 1.80 V
+with the resistors and capacitors high and low, and sf and fs at -40 C and
+1.71 V. Every figure is from the schematic.
+
+Every row of the TX blocks, rx_clkrx, rx_clkbuf (with its thirty mismatch
+seeds), rx_clkdiv and rx_demux is met at the nine crossed corners. The TX
+clock buffer first missed its duty row at sf, -40 C and 1.71 V (11.4 ps),
+because its input stage drove its internal node far more slowly than the
+input edge, so process skew and temperature in the output stage became duty
+error. The input stage was widened, and the duty error is now at most
+4.9 ps over all twelve corners. The slow process at -40 C and 1.71 V gives
+the worst driver edge, mux jitter and shortest mux bit, so these rows, the
+driver pull-up and the TX clock buffer's duty are held again at -40 C in CI.
+The figures below come from the ``signoff sim`` runs of those rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 24 22 24
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+   * - driver_edge_cold
+     - at most 80 ps
+     - 60.4 ps
+     - ss_125C_1v71 at -40 C
+   * - driver_rout_pu_cold
+     - 37.5 to 62.5 ohm
+     - 59.3 ohm
+     - ss_125C_1v71 at -40 C
+   * - clkbuf_dcd_cold
+     - at most 10 ps
+     - 4.7 ps
+     - ss_125C_1v71 at -40 C
+   * - mux_min_ui_cold
+     - at least 475 ps
+     - 485.5 ps
+     - ss_125C_1v71 at -40 C
+   * - mux_ddj_cold
+     - at most 20 ps
+     - 14.5 ps
+     - ss_125C_1v71 at -40 C
+
+The sampler fails at the slow crossings. The figures below come from the
+rx_sampler deck on the 6-bit sampler of the first trim commit, before its
+precharge and tail were widened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - Decision, ps (at most 400)
+     - Trim range, mV (at least 45)
+     - Trim step, mV (at most 3)
+     - Reversals (0)
+   * - ss, -40 C, 1.71 V
+     - 4600, later 600
+     - 0
+     - no step found
+     - 4
+   * - sf, -40 C, 1.71 V, rc high
+     - 304
+     - 30.4
+     - 3.95
+     - 1
+   * - fs, -40 C, 1.71 V, rc high
+     - 4824, later 824 to 915
+     - 41.5
+     - 3.87
+     - 0
+   * - ff, 125 C, 1.71 V
+     - 240
+     - 47.4
+     - 1.65
+     - 0
+
+The mid-code offset of the nominal sampler is -22 mV at ss, -40 C and 1.71 V
+and -32 mV at fs, -40 C and 1.71 V. The first decision after the operating
+point is slow there, and the trim legs lose range. The slow-cold case is
+held in CI by the rows sampler_decision_cold and trim_range_cold, which
+stand in the pending list. The sf and fs cases cannot be held by a row,
+because a row can change temperature and supply but not process, and they
+are listed there too. The sampler hold deck failed at the CI corners and at
+the crossed corners on that same commit (2 to 5 flips), which led to the
+wider precharge of Section 4.2. rx_sampler_cal and rx_sampler_ripple were
+not run at any crossed corner.
+
+10. Verification and run time
+=============================
+
+``make test`` runs the pytest suite on four workers and then ``signoff run
+signoff/toulane.toml`` whole, which runs every bench at the three corners of
+the specification. Only its last line, SIGNOFF PASS, is a sign-off. Every
+row or part that is not met yet stands in ``signoff/pending`` with its
+reason, and CI prints that file.
+
+Three faults are planted as patches that signoff applies to a copy of the
+project, each turning its row from met to missed. They are listed below
+with the runs that showed each one caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 18 18
+
+   * - Fault
+     - Slip
+     - Row
+     - Copy, design
+   * - tx_clkdiv_one_sync_flop
+     - the second reset synchroniser flop of tx_clkdiv dropped
+     - tx_clkdiv_phase_slips
+     - 20 slips, 0 (typical)
+   * - align_last_rotation
+     - the aligner's rotation search never tries rotation 15
+     - logic_failures
+     - 28 of 43 cases, 0
+   * - rx_sampler_trim_copy_on
+     - every switch of the sampler's fixed trim copy tied on
+     - skew_training_errors
+     - no run of twelve trains, 1,228,800 bits counted in error; 0 (slow)
+
+The fourth fault belongs to the sampler layout, which is not drawn yet.
+
+The CPU time of the benches, as measured in the ``signoff sim`` runs that
+closed them on the shared eight-core machine, is given below. Loaded runs
+read higher than quiet ones, and the clean-clone CI run gives its own wall
+time at the end of its output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - CPU s per corner
+     - Note
+   * - lane
+     - 967 to 1,381
+     - over the 12 CPU-minute aim, see Section 5
+   * - model
+     - 112 to 132
+     - of which 48 to 51 for the block decks
+   * - sampler, mismatch
+     - about 10 per seed
+     - thirty seeds at each corner
+   * - logic
+     - about 100
+     - one run, no corner, mostly the Verilator build
+   * - rx_sampler
+     - about 600 (wall, loaded)
+     - run again at -40 C for the cold rows
+   * - rx_sampler_ripple
+     - about 800 (wall, loaded)
+     -
+   * - rx_sampler_hold, rx_sampler_cal
+     - about 220 and 80 (wall, loaded)
+     -
+   * - other block decks
+     - under 60 each
+     - tx_mux4, tx_driver and tx_clkbuf run again at -40 C
+   * - pytest suite
+     - about 490 in all, serial
+     - one run on four workers, not per corner
+
+11. Parts not built yet
+=======================
 
 The parts below belong to the specification and are listed in the pending
 list that CI prints, each with its reason.
@@ -605,99 +1463,17 @@ list that CI prints, each with its reason.
 
    * - Part
      - State
-   * - Model bench
-     - the statistical eye from pulse responses, block parameters taken
-       from the block decks, and the RTL trained on seventeen lanes over
-       the skew sweep are not built
-   * - Sampler mismatch bench
-     - thirty fixed seeds at three corners with the trim search, not built
-   * - Logic bench
-     - the self-checking bench around the model, with the calibration
-       failure case and the reset test, not built
-   * - TX logic, trim, sequencer, sideband, repair, registers
-     - not built. The rules below are part of their description.
-   * - OpenROAD flow
-     - not run
    * - Sampler layout
      - not drawn, so every figure in this datasheet is from the schematic
-   * - Faults
-     - none of the four is planted yet
-
-The training sequencer, when it is built, must keep a fail flag per lane
-in CAL, LOCK and ALIGN, mask a flagged data lane and repair it after CHECK,
-and disable repair when the spare itself is flagged. After ALIGN it must
-unwrap each lane's rotation against a passing reference lane and delay
-every lane to the latest word, so that lanes skewed across a word boundary
-deliver the same transmitted word together. Every sideband request starts
-an acknowledge time-out on the APB clock, and only an acknowledge edge seen
-after the request is accepted.
-
-8. Verification and run time
-============================
-
-``make test`` runs the pytest suite and then ``signoff run
-signoff/toulane.toml`` whole, which runs every bench at the three corners
-of the specification. Only its last line, SIGNOFF PASS, is a sign-off.
-Every row or part that is not met yet stands in ``signoff/pending`` with
-its reason, and CI prints that file.
-
-The CPU time of each bench per corner is given below, as measured in the
-runs that closed each block with ``signoff sim`` on the shared eight-core
-machine. Loaded runs read somewhat higher than quiet ones.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Bench
-     - CPU s per corner
-     - Note
-   * - lane
-     - 981 to 1293
-     - over the 15 CPU-minute aim of the lane bench, see below
-   * - rx_demux
-     - 44 to 59
-     -
-   * - rx_sampler
-     - 109 to 134
-     -
-   * - rx_sampler_ripple
-     - 72 to 91
-     -
-   * - rx_sampler_cal
-     - 37 to 41
-     -
-   * - rx_clkdiv
-     - 34 to 41
-     -
-   * - tx_ser2
-     - 20 to 23
-     - includes tx_clkdiv and tx_mux4
-   * - tx_clkdiv, tx_mux4
-     - 11 to 14
-     -
-   * - rx_clkbuf
-     - about 30
-     - with its thirty-seed mismatch row
-   * - tx_driver, tx_clkbuf, rx_clkrx, rx_sampler_hold, channel
-     - under 5 each
-     -
-   * - pytest suite
-     - about 60 in all
-     - one run, not per corner
-
-The lane bench takes 16 to 22 CPU-minutes per corner against an aim of 15.
-Its cost is the transient of about 2,100 MOSFETs over 400 UI, about 15 ms
-per time point with KLU, plus about 2 minutes that ngspice spends
-expanding the kit's device subcircuits, which grows with the square of the
-device count. The serialiser and the demultiplexer were rewritten with
-shared clocks (460 to 190 and 1,186 to 628 devices), and the deck runs KLU
-at a relative tolerance of 2e-3. In a pair of typical-corner lane runs made
-before the last sampler change, 2e-3 against 1e-3 moved the eye height by
-2.5 mV, the eye width by under 0.01 UI and the energy by 0.1 %, and cut the
-CPU time from 1,266 s to 986 s.
-
-``.ci/run`` prints its wall time at the end of every run. Runs of it on a
-clean clone with an empty HOME, on the eight-core machine, took 1,081 to
-1,276 s, of which signoff's spec check took 1,026 to 1,215 s with the three
-lane runs side by side. This is within the 30 minutes that CI aims at.
+       or the model, and the rows that ask for the extracted sampler are
+       met on the schematic only
+   * - Layout fault
+     - waits for the sampler layout
+   * - OpenROAD flow
+     - not run, so the flow rows have no figure
+   * - Sampler offset after trim
+     - the mismatch bench runs, and the row is missed (Section 4.2)
+   * - Sampler at slow and cold crossings
+     - decision time and trim range missed at -40 C and 1.71 V (Section 9)
+   * - Receive pad peak
+     - above 1.95 V at the typical and fast corners (Section 5)

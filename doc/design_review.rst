@@ -35,7 +35,7 @@ in the pending list that CI prints.
        reported, not judged.
      - Logic bench with noiseless, 0.5 mV and 2 mV model samplers and
        offsets across the range, and offsets of 60 mV flagged.
-     - not yet
+     - yes, bench logic
    * - R2
      - With cal high, twelve switches tied the pad to vref while the
        partner's driver held the pad at a rail through about 50 ohm, which
@@ -64,7 +64,7 @@ in the pending list that CI prints.
        sampler input at the slow corner, with 0.5 UI as the floor.
      - Lane bench eye width at the slow corner, and the model bench skew
        sweep with the stated jitter.
-     - lane yes, model not yet
+     - yes, lane and model benches
    * - R5
      - A pick on the crossing drew balanced votes and never moved, and a
        pick near a bit edge wrapped and slipped bits after alignment.
@@ -74,7 +74,7 @@ in the pending list that CI prints.
        C1 in Section 2).
      - RTL cases in the pick testbench, one starting on the crossing, and
        the model bench skew sweep.
-     - RTL yes, model not yet
+     - yes, pick testbench and model bench
    * - R6
      - The 3-bit sideband could not carry a repair map, and its bits could
        be seen changing one at a time.
@@ -82,7 +82,7 @@ in the pending list that CI prints.
      - A held request qualified by one synchronised toggle, an acknowledge
        toggle, and CHECK run again after REPAIR.
      - Logic bench with lane 5 dead and the sideband delay swept.
-     - not yet
+     - yes, bench logic
    * - R7
      - Per-lane dividers released at an arbitrary time could start in
        opposite phases.
@@ -99,7 +99,7 @@ in the pending list that CI prints.
      - Registers and time-outs run on the APB clock, and a missing
        rx_clk250 is reported as a failure of CAL.
      - Logic bench case with rx_clk250 stopped.
-     - not yet
+     - yes, bench logic
    * - R9
      - The trim range covered the kit's mismatch only for larger devices
        than the plan asked for.
@@ -108,7 +108,7 @@ in the pending list that CI prints.
        at least 45 mV each way.
      - Sampler deck for range and step, and the sampler mismatch bench
        with the untrimmed offset and final codes.
-     - deck yes, mismatch not yet
+     - deck yes, mismatch bench built, row not met
    * - R10
      - Kickback of twelve samplers through 500 ohm moved vref by 15 to
        20 mV during the decision.
@@ -166,7 +166,7 @@ they touch were designed.
        latest one.
      - Logic bench with a marker word on all lanes, the word start swept
        over 16 bit positions and skews on both sides of the wrap.
-     - not yet
+     - yes, bench logic
    * - S3
      - An open data trace times out LOCK or ALIGN, so REPAIR is never
        reached and the spare stays unused.
@@ -175,7 +175,7 @@ they touch were designed.
        masked, the other lanes finish training, and REPAIR follows CHECK.
        A flagged spare disables repair.
      - Logic bench with lanes 0, 5, 15 and the spare open in turn.
-     - not yet
+     - yes, bench logic
    * - S4
      - With the acknowledge wire open or the partner in reset, each state
        waits for an acknowledge that never comes and training hangs with no
@@ -186,7 +186,7 @@ they touch were designed.
        the request is accepted.
      - Logic bench with the partner held in reset over three training
        restarts.
-     - not yet
+     - yes, bench logic
    * - S5
      - rx_demux retimed s6 to s11 of one cycle together with s0 to s5 of
        the next, so bit pairs left the demultiplexer out of time order.
@@ -229,7 +229,7 @@ built, into their description and the pending list.
        out. The same sweep then gave none misaligned.
      - Logic bench with a marker word, as for S2, with 17 lanes and with 16
        after a repair.
-     - not yet
+     - yes, bench logic
    * - F2
      - A dead spare is the only flagged lane, so REPAIR shifts logical lane
        15 onto it and a slice with sixteen good lanes reports failure.
@@ -237,7 +237,7 @@ built, into their description and the pending list.
      - A flagged spare disables repair and sets a status bit. A flagged data
        lane is masked and REPAIR follows CHECK.
      - Logic bench with the spare open.
-     - not yet
+     - yes, bench logic
    * - F3
      - After an acknowledge time-out the request and acknowledge toggles are
        out of step, so the next attempt is acknowledged at once, before the
@@ -246,7 +246,7 @@ built, into their description and the pending list.
      - Accept only an acknowledge edge seen after the request is issued,
        and hold new requests until the sideband is resynchronised.
      - Logic bench with the acknowledge stuck over three restarts.
-     - not yet
+     - yes, bench logic
    * - F4
      - Numbering bit b's centre as sample 3b+1 makes p = +2 read sample 48
        of the next word, adding 4 to 8 ns to a latency budget that C2's
@@ -256,4 +256,81 @@ built, into their description and the pending list.
        The framing offset is absorbed by the aligner's rotation.
      - Lane bench latency, and a logic bench case with p forced to -2 and
        +2.
-     - lane yes, logic not yet
+     - yes, lane bench and bench logic
+
+4. Review of the first lane
+===========================
+
+The first lane, as it landed, was read against the specification, the plan
+and its own runs. The findings L1 to L6 below were fixed in this design,
+each with the test or run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 17 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The trim step was listed as out of reach at 3.8 to 7.6 mV, while a
+       wider code meets both the 3 mV step and the 45 mV range.
+     - medium
+     - The trim is widened to six bits with mid code 32, the unit leg is a
+       0.64/0.15 over a 0.64/0.33 device, and the threshold decks read the
+       second decision of each run.
+     - Sampler deck rows trim_range, trim_step and trim_monotonic at the
+       three corners.
+     - yes
+   * - L2
+     - The lane's vref ripple was 3.8 to 5.3 mV against the 3 mV budget.
+       vref followed the data pattern, about 1.5 mV above mid-rail while
+       the pad was high and below it while low, so the path ran from the
+       pad into vref through the samplers.
+     - medium
+     - rx_vrefcap is raised to ten 18 by 18 um MIM plates. The gap to the
+       ripple deck was a difference of measure, peak to peak in the lane
+       and largest deviation from vdd/2 in the deck.
+     - Row lane_vref_ripple of bench lane at the three corners, and the
+       sampler ripple deck driven as the lane drives it.
+     - lane yes, ripple deck row missed
+   * - L3
+     - The lane cost 16 to 22 CPU-minutes per corner, and a clean-clone CI
+       took 1,995 s before the model, mismatch and logic benches existed.
+     - medium
+     - The lane takes its pick and codes from the model and runs 280 UI,
+       and pytest runs on four workers.
+     - CPU time of every bench in the clean-clone CI run, recorded in the
+       datasheet.
+     - partly, see the datasheet
+   * - L4
+     - On a machine whose Python is the system's, the README's set-up
+       failed at pip install.
+     - medium
+     - The Makefile builds a virtual environment under build/, and
+       ``.ci/run`` installs python3-venv.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+     - yes
+   * - L5
+     - The eye was measured at the pad, while the comparator decides
+       behind the series calibration gate loaded by the input pair.
+     - medium
+     - The model forms the eye at the comparator's gate and at the
+       decision, and the lane bench prints the eye at sampler 0's gate
+       beside the pad eye, each compared with the model.
+     - Figures gate_eye_height_mv and model_gate_eye_error_pct of bench
+       lane.
+     - yes
+   * - L6
+     - The receive pad overshot the supply, 2.00 V at the typical corner
+       and 2.10 V at the fast corner, with troughs near -0.23 V. The lane
+       deck also had no pad and ESD capacitance on its channel.
+     - medium
+     - The lane runs on the padded channel, and the pad peak and trough are
+       held to the kit's 1.95 V operating limit of the 1.8 V devices. The
+       peak is not fixed yet (1.959 V typical, 2.05 V fast).
+     - Rows pad_peak and pad_trough of bench lane at the three corners.
+     - rows yes, peak missed

@@ -34,7 +34,6 @@ AGGRESSOR_START_NS = 8.25
 AGGRESSOR_EDGE_NS = 0.1
 AGGRESSOR_SEEDS = (0x1FF, 0x0A5)
 TRIM_BITS = 6
-MID_CODE = 32
 
 GROUPS = ["txser", "txdrv", "txclk", "rxclk", "samp", "demux",
           "ckser", "ckdrv", "ckclk", "clkrx", "txdiv", "rxdiv"]
