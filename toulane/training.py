@@ -23,6 +23,8 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from toulane import model
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [
     *sorted((ROOT / "rtl").glob("toulane_*.sv")),
@@ -166,15 +168,14 @@ def parse_output(text):
 
 
 def read_skews(taps_path):
-    """Skew of every lane in UI, from the lane lines of a taps file."""
-    skews = {}
-    for line in Path(taps_path).read_text().splitlines():
-        match = re.match(r"^lane (\d+) skew_fs (-?\d+) ", line)
-        if match:
-            skews[int(match.group(1))] = int(match.group(2)) / UI_FS
-    if sorted(skews) != list(range(LANES)):
-        raise TrainingError(f"{taps_path}: lane lines missing or out of order")
-    return [skews[lane] for lane in range(LANES)]
+    """Skew of every lane in UI, from a taps file."""
+    try:
+        taps = model.read_taps(taps_path)
+    except model.ModelError as error:
+        raise TrainingError(str(error)) from None
+    if len(taps["lanes"]) != LANES:
+        raise TrainingError(f"{taps_path}: {len(taps['lanes'])} lanes, not {LANES}")
+    return [lane["skew_fs"] / UI_FS for lane in taps["lanes"]]
 
 
 # ---------------------------------------------------------------------------
