@@ -10,7 +10,9 @@ network. The mismatch showed as a difference between the lane's pad ringing
 and the channel deck's pulse response.
 
 The two Xchan lines now use toulane_channel3_pads and toulane_channel1_pads.
-With the pads in place the lane was rerun at the three corners. The eye
-height at the sampler input fell from 1794/1659/1877 mV to
-1753/1623/1812 mV (tt/ss/ff, schematic, 280 UI), and the receive pad's
-peak and trough became figures of their own (rows pad_peak and pad_trough).
+The eye height at the sampler input was 1794/1659/1877 mV (tt/ss/ff,
+schematic) in the 400-UI runs before the change and 1753/1623/1812 mV in
+the 280-UI runs after it, which also carried the sampler's 6-bit trim, so
+the pads' own share of that drop was not measured separately. The receive
+pad's peak and trough became figures of their own (rows pad_peak and
+pad_trough).
