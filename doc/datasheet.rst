@@ -261,10 +261,15 @@ then drives a shared node through two-device branches.
      - 5.7
      - driver_cin, at most 10
    * - TX phase buffer edge, ps
-     - 40.4
-     - 49.3
-     - 33.2
+     - 37.2
+     - 43.8
+     - 31.1
      - clkbuf_edge, at most 60
+   * - TX phase buffer duty error, ps
+     - 0.4
+     - 4.3
+     - 2.1
+     - clkbuf_dcd, at most 10
    * - tx_clkdiv phase slips over 20 releases
      - 0
      - 0
@@ -289,8 +294,10 @@ then drives a shared node through two-device branches.
 The TX phase buffer's input stage was widened for the crossed corners of
 Section 9 (Xp1 7 um, Xn1 2.6 um, Xn2 5.25 um), which cut its delay at the
 typical corner from 91 to 73 ps and raised its input capacitance from 6.8 to
-11.8 fF. The buffer figures in the table above come from the runs before
-that change, and the CI run of the committed design gives the new ones.
+11.8 fF. Its figures in the table above come from the tx_clkbuf deck run on
+that design at each corner (schematic, signoff sim, commit fbf8418). Held at
+-40 C, its duty error is 1.6, 4.7 and 2.1 ps at the three corners (row
+clkbuf_dcd_cold).
 
 4.2 Receiver
 ------------
