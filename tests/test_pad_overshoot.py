@@ -31,10 +31,10 @@ def lossless(include):
     return edit
 
 
-def run(tmp_path, resistance, include=None):
+def run(tmp_path, resistance, kick=1e-18, include=None):
     edit = lossless(include or standin("channel_lossless"))
     return deckrun.run("pad_overshoot", [standin("tx_driver_thevenin")], tmp_path,
-                       params=dict(standin_rout=resistance), edit=edit)
+                       params=dict(standin_rout=resistance, standin_ckick=kick), edit=edit)
 
 
 # ---------------------------------------------------------------------------
@@ -55,6 +55,16 @@ def test_overshoot_not_halved(tmp_path):
     result = run(tmp_path, 25.0)
     assert result.figure("pad_own_overshoot_mv") == pytest.approx(600, rel=0.03)
     assert result.figure("pad_own_overshoot_mv") != pytest.approx(300, rel=0.3)
+
+
+def test_kick_found_in_the_other_window(tmp_path):
+    """A matched source has no overshoot after its edges, so the kick ahead
+    of the fall sets the overshoot and the kick ahead of the rise the
+    undershoot, the opposite windows to those of a low resistance. The
+    windows left over read under 60 mV each."""
+    result = run(tmp_path, 50.0, kick=10e-15)
+    assert result.figure("pad_own_overshoot_mv") > 120
+    assert result.figure("pad_own_undershoot_mv") > 120
 
 
 def test_no_crosstalk_without_coupling(tmp_path):
