@@ -11,9 +11,9 @@ pad_overshoot receive pad excursions of the driven coupled trio
 
 Vdd   vdd 0 {vdd}
 
-* Pad levels as seen at the near end, each inverted once by the kit
-* inverter ahead of its driver. Both aggressors carry the same pattern, the
-* worst case for the victim.
+* Each source is the inverse of its pad, because a kit inverter stands
+* ahead of every driver. Both aggressors carry the same pattern, the worst
+* case for the victim. Events at the pads
 *   3 ns    victim rises, aggressors low       own overshoot
 *   5 ns    aggressors rise on a high victim   crosstalk peak
 *   7 ns    aggressors fall on a high victim
