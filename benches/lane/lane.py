@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from toulane import blocks, liberty, measure, model, prbs, training  # noqa: E402
+from toulane import blocks, channel, liberty, measure, model, prbs, training  # noqa: E402
 
 DECK = ROOT / "benches/lane/lane.sp"
 CHANNEL = ROOT / "build/channel/channel.spice"
@@ -24,8 +24,8 @@ LEVELS = ["spice/lane_data.spice", "spice/lane_clock.spice", "spice/slice.spice"
 RX_BENCH = ROOT / "benches/lane/lane_rx_tb.sv"
 
 UI = 0.5e-9
-TSTOP = 140e-9
-TOTAL_BITS = 280
+TSTOP = 122e-9
+TOTAL_BITS = 240
 PREAMBLE_BITS = 32
 FOLD_SKIP_BITS = 16
 ENERGY_BITS = 127
@@ -52,6 +52,13 @@ def env(name):
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ---------------------------------------------------------------------------
@@ -88,12 +95,19 @@ def write_trims(run, codes, vdd):
 
 
 def write_aggressors(run, vdd):
+    """Aggressor sources as a B-source pwl of time.
+
+    A PWL source would set a breakpoint at each of its corners, and ngspice
+    cuts the step of the whole lane to a tenth at every breakpoint.
+    """
     lines = ["* aggressor PRBS9 patterns on the victim's UI grid"]
     for n, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         bits = prbs.prbs9(TOTAL_BITS, seed)
         points = prbs.bits_pwl(bits, UI * 1e9, AGGRESSOR_START_NS, AGGRESSOR_EDGE_NS, 0.0, vdd)
-        body = " ".join(f"{t:.4f}n {v:.4g}" for t, v in points)
-        lines.append(f"Vagg{n} agg{n}s 0 PWL({body})")
+        pairs = [f"{t:.4f}n, {v:.4g}" for t, v in points]
+        lines.append(f"Bagg{n} agg{n}s 0 V = pwl(time,")
+        for k in range(0, len(pairs), 8):
+            lines.append("+ " + ", ".join(pairs[k:k + 8]) + ("," if k + 8 < len(pairs) else ")"))
     (run / "aggressors.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -140,7 +154,7 @@ def run_rtl(run, cycles, pick):
 
 
 def main():
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = cpu_seconds()
     run = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     corner = env("SIGNOFF_CORNER")
@@ -157,6 +171,7 @@ def main():
 
     # pick and trim codes the RTL finds on the model of this corner
     taps, built = lane_taps(run, header, netlist, corner, vdd)
+    blocks_done = cpu_seconds()
     trained = training.train_lane(str(taps), str(run / "training"))
     if not trained["active"] or not trained["clean"]:
         raise BenchError(f"the RTL did not train the lane on the model: {trained}")
@@ -166,6 +181,7 @@ def main():
     write_trims(run, codes, vdd)
     write_aggressors(run, vdd)
     shutil.copy(DECK, run / "lane.sp")
+    training_done = cpu_seconds()
 
     # transient
     raw = run / "lane.raw"
@@ -177,6 +193,7 @@ def main():
     if (result.returncode != 0 or "lane_run_done = 1" not in text or "aborted" in text
             or not raw.is_file()):
         raise BenchError(f"ngspice failed (exit {result.returncode}), see {run / 'lane.log'}")
+    transient_done = cpu_seconds()
     figures, (t0, fold) = measure_run(run, pattern, vdd, pick)
 
     # model eye on the same bits, like for like at the sampler input
@@ -200,8 +217,12 @@ def main():
     figure("trim_code_max", max(codes))
     for name, value in figures:
         figure(name, value)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("lane_cpu_s", used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime)
+    finished = cpu_seconds()
+    figure("lane_blocks_cpu_s", blocks_done - started)
+    figure("lane_training_cpu_s", training_done - blocks_done)
+    figure("lane_transient_cpu_s", transient_done - training_done)
+    figure("lane_measure_cpu_s", finished - transient_done)
+    figure("lane_cpu_s", finished - started)
 
 
 def check_rtl(run, pattern, edges, t0, cycles, pick):
@@ -300,8 +321,6 @@ def measure_run(run, pattern, vdd, pick):
 
 def model_blocks(run, header, netlist, corner, vdd):
     """Block simulations at the run's corner, in run/blocks."""
-    from toulane import blocks, channel, model
-
     parameters = channel.load_parameters()
     return blocks.simulate(run / "blocks", header, netlist, corner, vdd,
                            lambda driver: model.clock_pad_edge(driver, parameters))
@@ -314,8 +333,6 @@ def lane_taps(run, header, netlist, corner, vdd, victim_start=None):
     decision noise alone, which keeps the trim search from wandering. The
     model serves model.lane_eye once the transient has placed bit 0.
     """
-    from toulane import model
-
     found = model_blocks(run, header, netlist, corner, vdd)
     built = model.build(found, model.lane_ends(found))
     path = model.write_lane_taps(run / "lane.taps", built, built.noise, victim_start)
@@ -323,19 +340,7 @@ def lane_taps(run, header, netlist, corner, vdd, victim_start=None):
 
 
 def main_model():
-    from toulane import blocks, model
-
-    try:
-        run_model()
-    except (blocks.BlockError, model.ModelError, ImportError) as error:
-        raise BenchError(str(error)) from None
-
-
-def run_model():
-    from toulane import blocks, model
-
-    started = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = cpu_seconds()
     run = Path(env("SIGNOFF_DIR"))
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     corner = env("SIGNOFF_CORNER")
@@ -345,8 +350,7 @@ def run_model():
     found = model_blocks(run, header, netlist, corner, vdd)
     for name, value in blocks.figures(found):
         figure(name, value)
-    decks = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("model_blocks_cpu_s", decks.ru_utime + decks.ru_stime - children.ru_utime - children.ru_stime)
+    figure("model_blocks_cpu_s", cpu_seconds() - started)
 
     # statistical eye at the decision, with the stated noise and jitter
     built = model.build(found)
@@ -379,7 +383,6 @@ def run_model():
     # RTL trained on the skew sweep
     paths = model.write_sweep(run / "sweep", built, noise)
     figure("sweep_files", len(paths))
-    from toulane import training
     try:
         result = training.sweep([str(p) for p in paths], str(run / "training"))
     except Exception as error:
@@ -391,11 +394,7 @@ def run_model():
         if isinstance(value, (int, float)) and not isinstance(value, bool):
             figure(name, float(value) if isinstance(value, float) else int(value))
 
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    done = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime + used.ru_stime - started.ru_utime - started.ru_stime
-           + done.ru_utime + done.ru_stime - children.ru_utime - children.ru_stime)
-    figure("model_cpu_s", cpu)
+    figure("model_cpu_s", cpu_seconds() - started)
 
 
 if __name__ == "__main__":

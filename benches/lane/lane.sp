@@ -3,7 +3,7 @@ toulane lane: one data lane and the forwarded clock through the channel
 * lane.sp    data lane and clock lane through the package channel
 * ---------------------------------------------------------------------------
 
-* Timeline at 0.5 ns per UI, 280 UI in all
+* Timeline at 0.5 ns per UI, 244 UI in all
 *   0 ns       TX phases start, tx rstb low
 *   1 ns       tx rstb released, tx_clkdiv starts on ck0 two ck180 edges later
 *   first clk250 edge    TX word 0 registered, one word per edge after it
@@ -11,7 +11,7 @@ toulane lane: one data lane and the forwarded clock through the channel
 *   words 4-9            alignment word 0f35 three times, bit 0 first
 *   words 10 on          PRBS7 from seed 55 to the end, the checked part
 *   12 ns      rx rstb released, rx_clkdiv starts two ph9 edges later
-*   140 ns     end
+*   122 ns     end, ten aligned RX words after the first alignment word
 
 * corner, cells, channel, levels and launch delay, written by lane.py
 .include lane_setup.spice
@@ -37,10 +37,14 @@ Vrxdiv  vrxdiv  0 {vdd}
 * TX phases and resets
 * ---------------------------------------------------------------------------
 
-Vck0    ck0s    0 PULSE(0 {vdd} 0.25n 50p 50p 0.95n 2n)
-Vck90   ck90s   0 PULSE(0 {vdd} 0.75n 50p 50p 0.95n 2n)
-Vck180  ck180s  0 PULSE(0 {vdd} 1.25n 50p 50p 0.95n 2n)
-Vck270  ck270s  0 PULSE(0 {vdd} 1.75n 50p 50p 0.95n 2n)
+* The phases are B-sources with the PULSE waveform (50 ps edges, 0.95 ns
+* high, 2 ns period). Each PULSE corner is a breakpoint, after which ngspice
+* restarts the whole lane at first order and a tenth of the step.
+.func phase(t, delay) {max(t - delay, 0) - 2n*floor(max(t - delay, 0)/2n)}
+Bck0    ck0s    0 V = pwl(phase(time, 0.25n), 0, 0, 50p, vdd, 1n, vdd, 1.05n, 0, 2n, 0)
+Bck90   ck90s   0 V = pwl(phase(time, 0.75n), 0, 0, 50p, vdd, 1n, vdd, 1.05n, 0, 2n, 0)
+Bck180  ck180s  0 V = pwl(phase(time, 1.25n), 0, 0, 50p, vdd, 1n, vdd, 1.05n, 0, 2n, 0)
+Bck270  ck270s  0 V = pwl(phase(time, 1.75n), 0, 0, 50p, vdd, 1n, vdd, 1.05n, 0, 2n, 0)
 Rck0    ck0s    ck0    100
 Rck90   ck90s   ck90   100
 Rck180  ck180s  ck180  100
@@ -231,7 +235,8 @@ save v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout1
 save v(dout16) v(dout17) v(dout18) v(dout19) v(dout20) v(dout21) v(dout22) v(dout23)
 save i(vtxser) i(vtxdrv) i(vtxclk) i(vrxclk) i(vsamp) i(vdemux)
 save i(vckser) i(vckdrv) i(vckclk) i(vclkrx) i(vtxdiv) i(vrxdiv)
-tran 20p 140n 0 50p
+tran 20p 122n 0 50p
+rusage all
 write lane.raw
 echo lane_run_done = 1
 quit
