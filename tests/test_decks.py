@@ -8,6 +8,7 @@ import pytest
 
 import deckrun
 from deckrun import DeckError, cell, standin
+from toulane import prbs
 
 
 def parallel(a, b):
@@ -314,3 +315,72 @@ def test_sampler_garbled_deck_line(deck):
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("offset_trimmed_mv")
+
+
+# ---------------------------------------------------------------------------
+# rx_sampler_ripple.sp
+# ---------------------------------------------------------------------------
+
+OPEN = 1e15
+
+
+def coupled_vref(source, rcouple, rup, rdown, vdd=1.8):
+    """Static vref under twelve coupled stand-ins, with the deck's 500 ohm
+    from mid-rail and 51 ohm from the source."""
+    g = 12 / rcouple
+    a11 = 1 / 500 + g + 12 / rup + 12 / rdown
+    a22 = 1 / 51 + g
+    b1 = vdd / 2 / 500 + 12 * vdd / rup
+    b2 = source / 51
+    return (b1 * a22 + g * b2) / (a11 * a22 - g * g)
+
+
+def coupled_sampler(deck, rcouple, rup, rdown):
+    params = dict(standin_rcouple=rcouple, standin_rup=rup, standin_rdown=rdown)
+    return deck("rx_sampler_ripple", [standin("rx_sampler_coupled"), standin("rx_vrefcap_small")],
+                params)
+
+
+# About 1 mV either way from the coupling, and 2 mV on one side when a pull
+# to a rail is added, so a peak-to-peak reading or a one-sided maximum is
+# off by a factor of 2.
+@pytest.mark.parametrize("rup, rdown", [
+    (OPEN, OPEN),
+    (OPEN, 5.4e6),
+    (5.4e6, OPEN),
+], ids=["coupled", "pulled low", "pulled high"])
+def test_ripple_known_divider(deck, rup, rdown):
+    rcouple = 5.4e6
+    high = coupled_vref(1.8, rcouple, rup, rdown) - 0.9
+    low = coupled_vref(0.0, rcouple, rup, rdown) - 0.9
+    run = coupled_sampler(deck, rcouple, rup, rdown)
+    assert run.figure("vref_ripple_mv") == pytest.approx(1e3 * max(abs(high), abs(low)), abs=0.01)
+    assert run.figure("vref_startup_mv") == pytest.approx(1e3 * max(abs(high), abs(low)), abs=0.01)
+    assert run.figure("vref_mean_shift_mv") == pytest.approx(1e3 * (64 * high + 63 * low) / 127,
+                                                             abs=0.01)
+
+
+def test_ripple_pattern_is_one_prbs7_period():
+    text = (deckrun.DECKS / "rx_sampler_ripple.sp").read_text()
+    table = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))]
+    words = table.replace("+", " ").replace("{vdd}", "1").split()
+    points = [(float(words[i].rstrip("n")), int(words[i + 1])) for i in range(0, len(words), 2)]
+    bits = []
+    for k in range(127):
+        centre = 0.45 + 0.5 * k
+        level = [v for t, v in points if t <= centre][-1]
+        bits.append(level)
+    reference = prbs.prbs7(127).tolist()
+    assert bits == reference
+    assert points[0][1] == points[-1][1] == reference[-1]
+    assert points[-1][0] == pytest.approx(63.5)
+
+
+def test_ripple_garbled_deck_line(deck):
+    old = "let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)"
+    run = deck("rx_sampler_ripple", [standin("rx_sampler_coupled"), standin("rx_vrefcap_small")],
+               dict(standin_rcouple=5.4e6, standin_rup=OPEN, standin_rdown=OPEN),
+               edit=replace_once((old, old.replace("vrefr", "vrefx"))), key="garbled")
+    assert run.failed
+    with pytest.raises(DeckError):
+        run.figure("vref_ripple_mv")
