@@ -98,12 +98,15 @@ def write_aggressors(run, vdd):
     """Aggressor sources as a B-source pwl of time.
 
     A PWL source would set a breakpoint at each of its corners, and ngspice
-    cuts the step of the whole lane to a tenth at every breakpoint.
+    cuts the step of the whole lane to a tenth at every breakpoint. A B-source
+    pwl extends its last segment past the end, so a flat point closes it.
     """
     lines = ["* aggressor PRBS9 patterns on the victim's UI grid"]
+    end_ns = AGGRESSOR_START_NS + (TOTAL_BITS + 1) * UI * 1e9
     for n, seed in enumerate(AGGRESSOR_SEEDS, start=1):
         bits = prbs.prbs9(TOTAL_BITS, seed)
         points = prbs.bits_pwl(bits, UI * 1e9, AGGRESSOR_START_NS, AGGRESSOR_EDGE_NS, 0.0, vdd)
+        points.append((end_ns, points[-1][1]))
         pairs = [f"{t:.4f}n, {v:.4g}" for t, v in points]
         lines.append(f"Bagg{n} agg{n}s 0 V = pwl(time,")
         for k in range(0, len(pairs), 8):
