@@ -36,7 +36,7 @@ lane: setup channel
 test: pytest signoff
 
 pytest: setup channel
-	$(PYTHON) -m pytest -q -n 4 tests
+	$(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
 
 signoff: setup channel
 	signoff run $(CONFIG)

@@ -131,10 +131,18 @@ def case_lines(text):
     return found
 
 
+# pytest-xdist builds a session fixture again on every worker that draws one
+# of its tests. The tests of a bench share an xdist group, so under --dist
+# loadgroup each bench is simulated once.
+def bench_params():
+    for bench in CASES:
+        yield pytest.param(bench, marks=pytest.mark.xdist_group(bench), id=bench)
+
+
 def case_params():
     for bench, names in CASES.items():
         for name in names:
-            marks = []
+            marks = [pytest.mark.xdist_group(bench)]
             if (bench, name) in MISSES:
                 marks.append(pytest.mark.xfail(strict=True, reason=MISSES[(bench, name)]))
             yield pytest.param(bench, name, marks=marks, id=f"{bench}-{name}")
@@ -144,7 +152,7 @@ def case_params():
 # Bench cases
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("bench", list(CASES))
+@pytest.mark.parametrize("bench", list(bench_params()))
 def test_bench_runs_whole(bench, bench_output):
     result = bench_output(bench)
     text = result.stdout + result.stderr
