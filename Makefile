@@ -33,7 +33,17 @@ lane: setup channel
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # Tests and sign-off
-test: pytest signoff
+# pytest runs beside signoff run, and its output is printed after signoff's.
+# A failure of either fails the target, and a missing status counts as one.
+test: setup channel
+	@rm -f build/pytest.log build/pytest.status
+	@( $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests > build/pytest.log 2>&1; \
+	   echo $$? > build/pytest.status ) & \
+	signoff run $(CONFIG); status=$$?; \
+	wait; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "--- pytest"; cat build/pytest.log; \
+	test $$status -eq 0 && test "$$(cat build/pytest.status 2>/dev/null)" = 0
 
 pytest: setup channel
 	$(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
