@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 
+import numpy
 import pytest
 
 import deckrun
@@ -322,6 +324,27 @@ def test_sampler_garbled_deck_line(deck):
 # ---------------------------------------------------------------------------
 
 OPEN = 1e15
+RIPPLE_DECK = deckrun.DECKS / "rx_sampler_ripple.sp"
+
+
+def ripple_source():
+    """The deck's PRBS table as (ns, level) points, and its window in ns."""
+    text = RIPPLE_DECK.read_text()
+    table = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))]
+    words = table.replace("+", " ").replace("{vdd}", "1").split()
+    points = [(float(words[i].rstrip("n")), int(words[i + 1])) for i in range(0, len(words), 2)]
+    start = float(re.search(r"let span = time ge ([\d.]+)n", text).group(1))
+    stop = float(re.search(r"^tran 5p ([\d.]+)n", text, re.M).group(1))
+    return points, start, stop
+
+
+def high_fraction(points, start, stop, step=1e-4):
+    """Time fraction of the source at vdd over the window, edges included."""
+    times = [t for t, _ in points]
+    levels = [v for _, v in points]
+    count = round((stop - start) / step)
+    samples = [start + (n + 0.5) * step for n in range(count)]
+    return sum(numpy.interp(samples, times, levels)) / count
 
 
 def coupled_vref(source, rcouple, rup, rdown, vdd=1.8):
@@ -335,10 +358,10 @@ def coupled_vref(source, rcouple, rup, rdown, vdd=1.8):
     return (b1 * a22 + g * b2) / (a11 * a22 - g * g)
 
 
-def coupled_sampler(deck, rcouple, rup, rdown):
+def coupled_sampler(deck, rcouple, rup, rdown, edit=None, key=None):
     params = dict(standin_rcouple=rcouple, standin_rup=rup, standin_rdown=rdown)
     return deck("rx_sampler_ripple", [standin("rx_sampler_coupled"), standin("rx_vrefcap_small")],
-                params)
+                params, edit=edit, key=key)
 
 
 # About 1 mV either way from the coupling, and 2 mV on one side when a pull
@@ -353,34 +376,32 @@ def test_ripple_known_divider(deck, rup, rdown):
     rcouple = 5.4e6
     high = coupled_vref(1.8, rcouple, rup, rdown) - 0.9
     low = coupled_vref(0.0, rcouple, rup, rdown) - 0.9
+    points, start, stop = ripple_source()
+    mean = low + (high - low) * high_fraction(points, start, stop)
     run = coupled_sampler(deck, rcouple, rup, rdown)
     assert run.figure("vref_ripple_mv") == pytest.approx(1e3 * max(abs(high), abs(low)), abs=0.01)
     assert run.figure("vref_startup_mv") == pytest.approx(1e3 * max(abs(high), abs(low)), abs=0.01)
-    assert run.figure("vref_mean_shift_mv") == pytest.approx(1e3 * (64 * high + 63 * low) / 127,
-                                                             abs=0.01)
+    assert run.figure("vref_mean_shift_mv") == pytest.approx(1e3 * mean, abs=0.01)
 
 
-def test_ripple_pattern_is_one_prbs7_period():
-    text = (deckrun.DECKS / "rx_sampler_ripple.sp").read_text()
-    table = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))]
-    words = table.replace("+", " ").replace("{vdd}", "1").split()
-    points = [(float(words[i].rstrip("n")), int(words[i + 1])) for i in range(0, len(words), 2)]
-    bits = []
-    for k in range(127):
-        centre = 0.45 + 0.5 * k
-        level = [v for t, v in points if t <= centre][-1]
-        bits.append(level)
-    reference = prbs.prbs7(127).tolist()
-    assert bits == reference
-    assert points[0][1] == points[-1][1] == reference[-1]
-    assert points[-1][0] == pytest.approx(63.5)
+def test_ripple_pattern_is_prbs7():
+    points, start, stop = ripple_source()
+    count = round((stop - 0.2) / 0.5)
+    bits = [[v for t, v in points if t <= 0.45 + 0.5 * k][-1] for k in range(count)]
+    stream = prbs.prbs7(127 + count).tolist()
+    assert bits == stream[90:90 + count]
+    assert points[0][1] == 0
+
+    # the window holds the longest runs
+    first = math.ceil((start - 0.2) / 0.5)
+    inside = "".join(map(str, bits[first:]))
+    assert "1111111" in inside and "000000" in inside
 
 
 def test_ripple_garbled_deck_line(deck):
     old = "let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)"
-    run = deck("rx_sampler_ripple", [standin("rx_sampler_coupled"), standin("rx_vrefcap_small")],
-               dict(standin_rcouple=5.4e6, standin_rup=OPEN, standin_rdown=OPEN),
-               edit=replace_once((old, old.replace("vrefr", "vrefx"))), key="garbled")
+    run = coupled_sampler(deck, 5.4e6, OPEN, OPEN,
+                          edit=replace_once((old, old.replace("vrefr", "vrefx"))), key="garbled")
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("vref_ripple_mv")

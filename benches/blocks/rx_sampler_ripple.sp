@@ -6,31 +6,24 @@ rx_sampler vref ripple deck, twelve phases with cal low
 vsup     vdd   0     {vdd}
 vmid     mid   0     {vdd/2}
 
-* PRBS7 (x^7 + x^6 + 1, register all ones), one full period of 127 bits at
-* 2 Gb/s with 30 ps edges, bit k from 0.2 ns + k UI, repeated from t = 0
+* PRBS7 (x^7 + x^6 + 1, register all ones) from its bit 90, 72 bits at
+* 2 Gb/s with 30 ps edges, bit k from 0.2 ns + k UI. The stream opens in a
+* run of zeros, so the operating point is taken with the pad low, which
+* cuts the samplers' start-up charge by about a quarter. Bits 30 to 42
+* hold the longest runs, seven ones and then six zeros.
 vprbs    prbs  0     pwl(
-+ 0 {vdd} 0.200n {vdd} 0.230n 0 3.200n 0 3.230n {vdd} 3.700n {vdd}
-+ 3.730n 0 6.200n 0 6.230n {vdd} 7.200n {vdd} 7.230n 0 9.200n 0
-+ 9.230n {vdd} 9.700n {vdd} 9.730n 0 10.200n 0 10.230n {vdd} 10.700n {vdd}
-+ 10.730n 0 12.200n 0 12.230n {vdd} 14.200n {vdd} 14.230n 0 15.200n 0
-+ 15.230n {vdd} 15.700n {vdd} 15.730n 0 17.200n 0 17.230n {vdd} 17.700n {vdd}
-+ 17.730n 0 18.200n 0 18.230n {vdd} 19.200n {vdd} 19.230n 0 20.200n 0
-+ 20.230n {vdd} 21.700n {vdd} 21.730n 0 22.200n 0 22.230n {vdd} 22.700n {vdd}
-+ 22.730n 0 23.200n 0 23.230n {vdd} 23.700n {vdd} 23.730n 0 24.700n 0
-+ 24.730n {vdd} 27.200n {vdd} 27.230n 0 27.700n 0 27.730n {vdd} 28.200n {vdd}
-+ 28.230n 0 30.200n 0 30.230n {vdd} 31.700n {vdd} 31.730n 0 33.200n 0
-+ 33.230n {vdd} 33.700n {vdd} 33.730n 0 34.700n 0 34.730n {vdd} 35.200n {vdd}
-+ 35.230n 0 36.200n 0 36.230n {vdd} 37.200n {vdd} 37.230n 0 37.700n 0
-+ 37.730n {vdd} 38.700n {vdd} 38.730n 0 39.200n 0 39.230n {vdd} 39.700n {vdd}
-+ 39.730n 0 40.200n 0 40.230n {vdd} 41.200n {vdd} 41.230n 0 41.700n 0
-+ 41.730n {vdd} 43.700n {vdd} 43.730n 0 44.200n 0 44.230n {vdd} 45.200n {vdd}
-+ 45.230n 0 46.700n 0 46.730n {vdd} 47.700n {vdd} 47.730n 0 48.200n 0
-+ 48.230n {vdd} 48.700n {vdd} 48.730n 0 49.700n 0 49.730n {vdd} 50.200n {vdd}
-+ 50.230n 0 50.700n 0 50.730n {vdd} 52.200n {vdd} 52.230n 0 52.700n 0
-+ 52.730n {vdd} 54.200n {vdd} 54.230n 0 55.200n 0 55.230n {vdd} 56.200n {vdd}
-+ 56.230n 0 57.200n 0 57.230n {vdd} 57.700n {vdd} 57.730n 0 58.200n 0
-+ 58.230n {vdd} 58.700n {vdd} 58.730n 0 59.200n 0 59.230n {vdd} 59.700n {vdd}
-+ 59.730n 0 60.200n 0 60.230n {vdd} 63.500n {vdd} ) r=0
++ 0 0 1.700n 0 1.730n {vdd} 2.700n {vdd} 2.730n 0 3.200n 0
++ 3.230n {vdd} 3.700n {vdd} 3.730n 0 4.700n 0 4.730n {vdd} 5.200n {vdd}
++ 5.230n 0 5.700n 0 5.730n {vdd} 7.200n {vdd} 7.230n 0 7.700n 0
++ 7.730n {vdd} 9.200n {vdd} 9.230n 0 10.200n 0 10.230n {vdd} 11.200n {vdd}
++ 11.230n 0 12.200n 0 12.230n {vdd} 12.700n {vdd} 12.730n 0 13.200n 0
++ 13.230n {vdd} 13.700n {vdd} 13.730n 0 14.200n 0 14.230n {vdd} 14.700n {vdd}
++ 14.730n 0 15.200n 0 15.230n {vdd} 18.700n {vdd} 18.730n 0 21.700n 0
++ 21.730n {vdd} 22.200n {vdd} 22.230n 0 24.700n 0 24.730n {vdd} 25.700n {vdd}
++ 25.730n 0 27.700n 0 27.730n {vdd} 28.200n {vdd} 28.230n 0 28.700n 0
++ 28.730n {vdd} 29.200n {vdd} 29.230n 0 30.700n 0 30.730n {vdd} 32.700n {vdd}
++ 32.730n 0 33.700n 0 33.730n {vdd} 34.200n {vdd} 34.230n 0 35.700n 0
++ 35.730n {vdd} )
 
 * ---------------------------------------------------------------------------
 * Ripple lane: twelve samplers on twelve phases, cal low, PRBS at the pad
@@ -108,22 +101,23 @@ csb11 sb11 0 5f
 set num_threads=1
 let vd = @vsup[dc]
 let vh = vd/2
-tran 5p 79.5n
+tran 5p 36n
 
-* Window of one whole PRBS7 period from 16 ns. At the operating point every
-* tail sits near gp less a threshold, up to 1.4 V with the pad high, while
-* in 1 ns of precharge it only climbs back to 0.3 to 0.8 V. The first clock
-* edges therefore draw about 60 fC from vref through the copy gates on gn,
-* a start-up step of several millivolts that settles with 500 ohm and the
-* vref capacitor (about 3 ns), so it is excluded and printed on its own.
-* The legs' bias vb recovers from its own start-up through 220 kohm and
-* 3 pF (about 0.7 us), which keeps vref near 1 mV low over the window.
-let startup = time lt 16n
-let span = time ge 16n
+* The operating point has every tail at about 0.6 V with the input pair
+* nearly off. Once clocked, each tail spends every evaluation near 0 V, so
+* the input devices hold more channel charge on average. The first clock
+* edges draw that charge, about 40 fC, from vref through the copy gates on
+* gn, a start-up dip of a few mV that settles with 500 ohm and the vref
+* capacitor (about 3 ns). The window opens at 12 ns, four time constants
+* later, and the dip is printed on its own. The legs' bias vb recovers from
+* the same start-up through 220 kohm and 3 pF (about 0.7 us), which keeps
+* vref below mid-rail by a further 0.7 mV or so over the whole window.
+let startup = time lt 12n
+let span = time ge 12n
 let vref_startup_mv = 1000*vecmax(abs(v(vrefr) - vh)*startup)
 let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)
 let shift_area = integ((v(vrefr) - vh)*span)
-let vref_mean_shift_mv = 1000*shift_area[length(shift_area) - 1]/(79.5n - 16n)
+let vref_mean_shift_mv = 1000*shift_area[length(shift_area) - 1]/(36n - 12n)
 echo "vref_ripple_mv = $&vref_ripple_mv"
 echo "vref_mean_shift_mv = $&vref_mean_shift_mv"
 echo "vref_startup_mv = $&vref_startup_mv"
