@@ -83,8 +83,9 @@ divided by two, three and four. The pad deck then read 1.985 V, 1.962 V and
 1.952 V at ff_n40C_1v89, and from a third of the coupling on the output
 stage kick decides the peak. With the pull-up's turn-off device cut from
 30 to 12 um the kick falls from 31 to 18 mV and the quarter-coupled pad
-reads 1.941 V, while the pull-down row, edges and energy still hold (fall
-edge 41 ps at tt_025C_1v80 and 54 ps at ss_125C_1v71, crowbar 0.71 pJ). That
+reads 1.941 V, while the driver rows still hold in the block bench at the
+three corners and at ss_125C_1v71 with -40 C (fall edge 41 ps at
+tt_025C_1v80 and 54 ps at ss_125C_1v71, crowbar 0.71 pJ). That
 change gains nothing on the present channel, so it is not made. The pad
 rows need less coupling between neighbours, or a lower swing, and stay open
 until then.
