@@ -82,5 +82,5 @@ or of the cells in the run folder, and all are schematic runs.
 
 The whole-period deck took 771 s of wall time at ss_125C_1v71 on a loaded
 machine and was cut to the committed 36 ns deck for CI time. That deck took
-299 and 308 CPU seconds of ngspice at tt_025C_1v80 and ff_n40C_1v89, against
+299, about 300 and 308 CPU seconds of ngspice at tt, ss and ff, against
 225 s for the 24 ns deck at tt_025C_1v80.
