@@ -8,21 +8,21 @@ deviation of vref from vdd/2 after 6 ns. A vref capacitor of fourteen
 plates had moved the typical figure only from 3.23 to 3.22 mV.
 
 The figure was the samplers' start-up, not their ripple. At the operating
-point every tail sits near the higher gate less a threshold (1.4 V with the
-pad high) and the input pair is nearly off. Once clocked, each tail spends
+point every tail sits near the higher gate less a threshold (about 1.4 V
+with the pad high) and the input pair is nearly off. Once clocked, each tail spends
 every evaluation near 0 V, and the input devices hold more channel charge
 on average. In the first 2 ns, one clock edge for each sampler, about
 54 fC was drawn from vref at the typical corner through the always-on copy
-gates on gn, which pulled vref 6.5 mV low at 1 to 2 ns. That dip settles with 500 ohm and the vref
-capacitor, about 3 ns, and was still 3.2 mV at 6 ns, where the deck's
-maximum fell on the first point of its window. The trim legs' bias vb
+gates on gn, which pulled vref 6.5 mV low at 1 to 2 ns. That dip settles
+with 500 ohm and the vref capacitor, about 3 ns, and was still 3.2 mV at
+6 ns, where the deck's maximum fell on the first point of its window. The trim legs' bias vb
 starts the same way, and its recovery through 220 kohm and 3 pF (about
 0.7 us) draws a steady 1.5 uA from vref, which lowers it by a further
 0.75 mV over the whole run.
 
 The rise did not come from the tail. The figure grew when rx_vrefcap went
-from four to ten plates in the same session, because the larger capacitor
-makes the start-up dip settle more slowly. With four plates the dip was
+from four to ten plates in the commit after the widening, because the
+larger capacitor makes the start-up dip settle more slowly. With four plates the dip was
 deeper (12.3 mV) but had decayed to 2.1 mV by 6 ns, and the maximum lay in
 the pattern (2.62 mV at 18.4 ns). With ten plates the pre-widening sizes
 gave 3.27 mV at the typical corner, slightly more than the widened ones.
@@ -48,8 +48,11 @@ operating point is taken with the pad low and the start-up charge falls
 from 54 to 39 fC at the typical corner. The deck runs 36 ns and reads from
 12 ns, four time constants after the start, over 24 ns that hold the
 seven-ones and six-zeros runs. The start-up dip is printed on its own as
-vref_startup_mv. The vb recovery is left in the window, which keeps the
-figure on the safe side. The sampler and rx_vrefcap are unchanged.
+vref_startup_mv (5.26, 4.30 and 6.45 mV at tt, ss and ff). The vb recovery
+is left in the window, and at the typical corner the window's largest
+deviation lies at 12.1 ns, after a falling edge, where roughly 0.1 mV of
+the dip remains. Both keep the figure on the safe side. The sampler and
+rx_vrefcap are unchanged.
 
 The attempts are listed below. Runs marked private used a copy of the deck
 or of the cells in the run folder, and all are schematic runs.
