@@ -363,9 +363,9 @@ clock whose select is clk250 sampled on ph3.
      - 0
      - cal_code_spread, at most 1
    * - vref ripple, twelve samplers on twelve phases, mV
-     - 2.38
-     - 2.10
-     - 2.95
+     - 1.76
+     - 1.64
+     - 2.09
      - vref_ripple, at most 3
    * - Forwarded-clock receiver duty cycle, %
      - 50.6
@@ -410,12 +410,47 @@ mid-code offset of the nominal sampler is -2.9 to -3.9 mV. The wider trim
 raised the sampler's clock load from 33 to 59 fF and its energy per
 decision from 685 to 899 fJ at the typical corner.
 
-The ripple deck printed 3.23 mV at the typical corner on commit 8483e6a,
-above its 3 mV row, with a mean shift of -1.1 mV. A vref capacitor of
-fourteen plates moved it only to 3.22 mV, so the deviation follows the data
-pattern at low frequency rather than the kickback, and the row stands in the
-pending list. The lane's own vref ripple meets 3 mV at every corner
-(Section 5).
+The ripple deck runs twelve samplers on twelve phases with cal low, PRBS7
+at inp through 51 ohm and vref through 500 ohm with rx_vrefcap. It reads the
+largest deviation of vref from vdd/2 between 12 and 36 ns, a window that
+holds the pattern's longest runs of seven ones and six zeros. The first
+clock edges after the operating point draw about 40 fC from vref through the
+copy gates on gn, because every tail moves from its DC level to its clocked
+one. The dip this leaves (4.3 to 6.5 mV) settles in about 3 ns, lies before
+the window and is printed on its own (vref_startup_mv). The trim legs' bias
+vb recovers from the same start-up through 220 kohm and 3 pF over about
+0.7 us, which holds vref 0.7 to 0.9 mV below mid-rail through the window.
+Within the pattern the pad reaches vref through the tail, which floats in
+precharge and is charged by the data input to between 0.25 and 0.9 V. At the
+typical corner each rising pad edge puts about 7 fC into vref and each
+falling edge takes about 5 fC, summed over the twelve samplers. The deck's
+earlier figure of 3.12 to 3.45 mV was read from 6 ns, where this start-up
+dip had not yet settled, and it rose when rx_vrefcap went from four to ten
+plates because the larger capacitor settles the dip more slowly.
+
+The ripple deck's figures are given below (signoff sim of commit 9a00e26,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - vref ripple, 12 to 36 ns, mV
+     - 1.76
+     - 1.64
+     - 2.09
+   * - vref mean shift over the window, mV
+     - -0.78
+     - -0.71
+     - -0.89
+   * - Start-up dip before the window, mV
+     - 5.26
+     - 4.30
+     - 6.45
 
 The sampler mismatch bench (bench ``sampler``) runs one sampler with inp
 through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF) and vref through
@@ -624,9 +659,9 @@ crosstalk. The vref ripple in the lane meets its 3 mV row at every corner
 with rx_vrefcap at ten 18 by 18 um MIM plates. In the lane at the typical
 corner, before that change, vref stepped by +2.15 mV at each rising pad
 edge and -1.87 mV at each falling one, about 5 fC per pad edge coupled
-through the twelve samplers, and the earlier gap to the sampler ripple deck
-was a difference of measure (peak to peak in the lane, largest deviation
-from vdd/2 in the deck).
+through the twelve samplers. The earlier gap to the sampler ripple deck
+came mainly from the samplers' start-up, which the deck's window held until
+it was moved to 12 ns (Section 4.2).
 
 The lane bench takes 967 to 1,381 CPU-seconds per corner, against an aim of
 12 CPU-minutes. The attempts to cut it are recorded in the design failure
