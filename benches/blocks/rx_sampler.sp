@@ -42,18 +42,6 @@ xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
 cq       q     0     5f
 cqb      qb    0     5f
 
-* ---------------------------------------------------------------------------
-* Copy for the small-signal input load
-* ---------------------------------------------------------------------------
-
-vmid2    vref2 0     {vdd/2}
-vin2     in2x  vref2 dc 0 ac 1
-rin2     in2x  inp2  51
-vclk2    clk2  0     0
-xload    inp2 vref2 clk2 0 0 0 0 0 0 vdd q2 qb2 vdd 0 rx_sampler
-cq2      q2    0     5f
-cqb2     qb2   0     5f
-
 .control
 set num_threads=1
 let vd = @vsup[dc]
@@ -68,13 +56,18 @@ let cin = vector(2)
 * The first decision after the operating point sits up to 6 mV and a
 * code-dependent amount away from every later one, because the trim bias
 * has not yet seen a clock edge. Code 0 is searched over the whole window
-* and every later code just below the previous threshold.
+* and code 1 from 7 mV below to 1.5 mV above the previous threshold. Every
+* later code is searched within 1 mV of the previous threshold less the
+* previous step, and a search that ends on that window's edge is run again
+* in the wide window, where an edge counts as clipped.
 let th = vector(64)
 let clipped = 0
 let code = 0
 let lo = -0.10
 let hi = 0.20
 let steps = 14
+let wide = 1
+let last_step = 0
 while code < 64
   let rest = code
   let bit = 0
@@ -84,33 +77,61 @@ while code < 64
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  let floor_probe = lo
-  let ceiling_probe = hi
-  let step = 0
-  while step < steps
-    let probe = (lo + hi)/2
-    alter vofs dc = $&probe
-    tran 5p 3.2n
-    let last = length(v(q)) - 1
-    if v(q)[last] > v(qb)[last]
-      let hi = probe
-    else
-      let lo = probe
+  let searching = 1
+  while searching > 0
+    let floor_probe = lo
+    let ceiling_probe = hi
+    let step = 0
+    while step < steps
+      let probe = (lo + hi)/2
+      alter vofs dc = $&probe
+      tran 5p 3.2n
+      let last = length(v(q)) - 1
+      if v(q)[last] > v(qb)[last]
+        let hi = probe
+      else
+        let lo = probe
+      end
+      destroy all
+      let step = step + 1
     end
-    destroy all
-    let step = step + 1
-  end
-  let found = (lo + hi)/2
-  if found < floor_probe + 0.05e-3
-    let clipped = clipped + 1
-  end
-  if found > ceiling_probe - 0.05e-3
-    let clipped = clipped + 1
+    let found = (lo + hi)/2
+    let at_edge = 0
+    if found < floor_probe + 0.05e-3
+      let at_edge = 1
+    end
+    if found > ceiling_probe - 0.05e-3
+      let at_edge = 1
+    end
+    let searching = 0
+    if at_edge > 0
+      if wide > 0
+        let clipped = clipped + 1
+      else
+        let lo = previous - 7e-3
+        let hi = previous + 1.5e-3
+        let steps = 9
+        let wide = 1
+        let searching = 1
+      end
+    end
   end
   let th[code] = (found - 0.01)*1000
-  let lo = found - 7e-3
-  let hi = found + 1.5e-3
-  let steps = 9
+  if code > 0
+    let last_step = previous - found
+  end
+  let previous = found
+  if code > 0
+    let lo = found - last_step - 1e-3
+    let hi = found - last_step + 1e-3
+    let steps = 7
+    let wide = 0
+  else
+    let lo = found - 7e-3
+    let hi = found + 1.5e-3
+    let steps = 9
+    let wide = 1
+  end
   let code = code + 1
 end
 
@@ -200,12 +221,20 @@ destroy all
 * Input load at inp, precharge and evaluate
 * ---------------------------------------------------------------------------
 
+* The load is taken on the sampler itself at code 32, with inp and vref
+* both at vdd/2 and vref held by vmid through 1 mohm. A second sampler kept
+* for the load alone would double the device count of every transient above.
+alter rref = 1e-3
+alter vsq dc = 0
+alter vofs dc = 0
+alter vofs acmag = 1
+alter vclk dc = 0
 ac lin 1 100meg 100meg
-let iin = vin2#branch
+let iin = vofs#branch
 let cin[0] = abs(imag(iin))/6.283185e8*1e15
-alter vclk2 dc = $&vd
+alter vclk dc = $&vd
 ac lin 1 100meg 100meg
-let iin = vin2#branch
+let iin = vofs#branch
 let cin[1] = abs(imag(iin))/6.283185e8*1e15
 let sampler_cin_ff = cin[0]
 if cin[1] > cin[0]
