@@ -9,23 +9,33 @@
 * ---------------------------------------------------------------------------
 
 * cal inverter
-xcal_n   calb cal   vss  vss sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ logic only
-xcal_p   calb cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26   $ logic only
+xcal_n   calb cal   vss  vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ holds calb against the pad edges coupled through xpad_n
+xcal_p   calb cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ holds calb against the pad edges coupled through xpad_n
 
-* series gate, open while cal is high
-xsw_n    inp  calb  gp   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ about 6 kohm at mid-rail with the pfet
-xsw_p    inp  cal   gp   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ flat resistance near the rails
+* Each decision kicks gp, and the kick drains through the series gate and
+* then through the pad switch in operation or the tie during cal. The
+* series gate carries both, and the pad switch and tie are four times its
+* width, so their mismatch moves the cal code little. A tie on gp itself
+* put the cal code up to 21 mV from the threshold with cal low.
 
-* Gate side tied to vref while cal is high. The tie is as strong as the
-* series gate, so gp recovers from its kick as fast as gn does. A minimum
-* tie put the cal code two codes further from the code found with cal low.
-xtie_n   vref cal   gp   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ matches xsw_n
-xtie_p   vref calb  gp   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches xsw_p
+* pad switch, open while cal is high
+xpad_n   inp  calb  gp_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ low resistance against the series gate
+xpad_p   inp  cal   gp_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ flat resistance near the rails
 
-* Copy of the series gate, always on, so the vref input sees the same
-* source resistance and kickback path as the data input.
-xref_n   vref vdd   gn   vss sky130_fd_pr__nfet_01v8 w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ matches xsw_n
-xref_p   vref vss   gn   vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches xsw_p
+* tie to vref while cal is high
+xtie_n   vref cal   gp_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matches xpad_n
+xtie_p   vref calb  gp_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matches xpad_p
+
+* series gate, always on
+xsw_n    gp_in vdd  gp   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 3.9 kohm with the pfet, 5 kohm with the pad switch
+xsw_p    gp_in vss  gp   vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ flat resistance near the rails
+
+* Copy of the pad switch and series gate, always on, so the vref input
+* sees the same source resistance and kickback path as the data input.
+xrefpad_n vref vdd  gn_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matches xpad_n
+xrefpad_p vref vss  gn_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matches xpad_p
+xref_n   gn_in vdd  gn   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsw_n
+xref_p   gn_in vss  gn   vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xsw_p
 
 * ---------------------------------------------------------------------------
 * StrongARM comparator
@@ -135,6 +145,8 @@ Cw_o1     o1   vss 1f
 Cw_o2     o2   vss 1f
 Cw_gp     gp   vss 0.5f
 Cw_gn     gn   vss 0.5f
+Cw_gp_in  gp_in vss 0.5f
+Cw_gn_in  gn_in vss 0.5f
 Cw_tail   tail vss 1f
 
 .ends rx_sampler

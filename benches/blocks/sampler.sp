@@ -100,8 +100,8 @@ let trim_code = code
 * Threshold at the found code and at code 32, cal low
 * ---------------------------------------------------------------------------
 
-* Bisection of vofs. The window is printed as failing when the threshold
-* lies outside it.
+* Bisection of vofs in twelve steps, which resolve 0.07 mV. The window is
+* printed as failing when the threshold lies outside it.
 let level = 0
 alter vcal dc = $&level
 let offsets = vector(2)*0
@@ -122,7 +122,7 @@ while pass < 2
   let lo = -0.14
   let hi = 0.16
   let step = 0
-  while step < 14
+  while step < 12
     let probe = (lo + hi)/2
     alter vofs dc = $&probe
     tran 5p 3.2n
