@@ -290,6 +290,26 @@ then drives a shared node through two-device branches.
      - 2.6
      - 2.3
      - mux_ddj, at most 20
+   * - Receive pad peak, pad deck, V
+     - 1.972
+     - 1.864
+     - 2.079
+     - pad_overshoot_peak, at most 1.95
+   * - Receive pad trough, pad deck, V
+     - -0.180
+     - -0.165
+     - -0.195
+     - pad_overshoot_trough, at least -0.3
+   * - Pad crosstalk on a settled victim, high and low, mV
+     - 172, 180
+     - 154, 165
+     - 189, 195
+     - printed
+   * - Driver overshoot and undershoot of its own edges, mV
+     - 34, 14
+     - 34, 13
+     - 31, 12
+     - printed
 
 The TX phase buffer's input stage was widened for the crossed corners of
 Section 9 (Xp1 7 um, Xn1 2.6 um, Xn2 5.25 um), which cut its delay at the
@@ -653,9 +673,27 @@ The pad overshoots the 1.95 V to which the kit's documentation holds the
 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
 FET and 1.8V PMOS FET, operating voltages where the SPICE models are valid)
 at the typical and fast corners, 1.959 V and 2.05 V, and the row pad_peak
-stands in the pending list. Its cause is not yet separated between the
-driver's source resistance against the line and the aggressors' far-end
-crosstalk. The vref ripple in the lane meets its 3 mV row at every corner
+stands in the pending list.
+
+The pad_overshoot block deck drives the victim and both neighbours with the
+driver through the channel ladder and its pads, with the lane's far-end
+loads, and holds the pad in about 20 s per corner. It reads 1.972 V,
+1.864 V and 2.079 V at the three corners (signoff sim, schematic), close to
+the lane's 1.959 V, 1.867 V and 2.05 V. Almost all of the excursion comes
+from the neighbours. When both rise on a settled high victim the pad rises
+172 mV above the supply at the typical corner and 189 mV at the fast corner.
+The victim's own edges give 5 to 7 mV of overshoot, and the output stage
+adds a kick of about 33 mV ahead of each falling edge. The neighbours' edges
+reflect at their open far ends and couple backward onto the victim, which is
+open at the same end, so the pulse follows the neighbours' swing and edge
+and the victim's driver changes it only a little. Within the driver's rows
+the pad cannot be brought below about 2.03 V at the fast corner, and the
+three driver attempts are recorded in the design failure note on the pad
+overshoot. The rows pad_peak and pad_overshoot_peak therefore stay in the
+pending list. On a ladder with a quarter of the present mutual terms (a
+private what-if, not the committed channel) the deck reads 1.952 V at the
+fast corner, and 1.941 V with a smaller pull-up turn-off device as well.
+The vref ripple in the lane meets its 3 mV row at every corner
 with rx_vrefcap at ten 18 by 18 um MIM plates. In the lane at the typical
 corner, before that change, vref stepped by +2.15 mV at each rising pad
 edge and -1.87 mV at each falling one, about 5 fC per pad edge coupled
