@@ -80,3 +80,9 @@ digit. At ff the old deck needed dynamic gmin stepping for the operating
 point of each of its 584 analyses and the new one for none, so its first
 decision, and with it the whole threshold curve, sits up to 0.09 mV away
 (a thirtieth of a step).
+
+At ss and -40 C, where the sampler misses its rows, the new deck gave the
+same failing figures as the old one (two clipped searches, three reversals,
+smallest step -1.49 mV, decision 4,652 ps), thresholds within 0.025 mV, and
+four searches repeated in the wide window (494 transients). Its energy read
+530.4 fJ against 546.6 fJ.
