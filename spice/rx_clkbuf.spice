@@ -9,8 +9,8 @@ Xmn1 mid in  vss vss sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=
 Xmp1 mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=6.75 l=0.15 ad=1.958 as=1.958 pd=14.08 ps=14.08 ; 2.25x nfet for a centred threshold
 
 * output stage
-Xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; 25 fF sampler plus wire under 50 ps at ss
-Xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=18   l=0.15 ad=5.22  as=5.22  pd=36.58 ps=36.58 ; rising edge starts the sampler
+Xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58 ; falls within 50 ps into one sampler and wire at ss
+Xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=22   l=0.15 ad=6.38  as=6.38  pd=44.58 ps=44.58 ; rising edge starts the sampler, one sampler and wire under 50 ps at ss
 
 * wiring estimate
 Cwmid mid vss 1f
