@@ -131,3 +131,11 @@ the operating point needs gmin stepping (1,363 and 2,325 iterations), as it
 did before.
 Rejected time points are now a quarter of the total, against a sixth
 before, since the sources' corners are no longer breakpoints.
+
+Two options were tried at the typical corner on the deck of commit
+0b8759f and dropped. With trtol=14 the run gave 42,985 transient iterations
+against 43,003 and 2,266 rejected points against 2,270, because ngspice
+sets trtol to xtrtol (7) for the whole circuit once XSPICE devices are
+present. With itl4=30 instead of 10 Newton iterations per point the counts
+were the same 42,985 and 2,266, so the rejected points are not Newton
+failures.
