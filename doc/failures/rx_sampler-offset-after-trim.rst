@@ -101,3 +101,8 @@ stays near the old 5.6 kohm, so the kick and the trim range hardly
 change. The cal inverter was widened from 0.42/0.84 um to 6/12 um, because
 with the minimum inverter the pad edges coupled through xpad_n moved calb
 and through it vref by 3.06 mV (1.21 mV with 2/4 um, 0.47 mV with 6/12 um).
+
+The cost is input load. The pad now sees the wide pad switch and gp_in
+without the series gate in between, so the input capacitance in
+evaluation rose from 23.2 fF to 68.4 fF at tt_025C_1v80 in the rx_sampler
+deck.
