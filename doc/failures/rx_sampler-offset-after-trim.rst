@@ -100,7 +100,8 @@ four times the area. The vref side has the same two-stage copy. The total
 stays near the old 5.6 kohm, so the kick and the trim range hardly
 change. The cal inverter was widened from 0.42/0.84 um to 6/12 um, because
 with the minimum inverter the pad edges coupled through xpad_n moved calb
-and through it vref by 3.06 mV (1.21 mV with 2/4 um, 0.47 mV with 6/12 um).
+and through it vref by 3.06 mV at ss_125C_1v71 (1.21 mV with 2/4 um,
+0.47 mV with 6/12 um).
 
 The cost is input load. The pad now sees the wide pad switch and gp_in
 without the series gate in between, so the input capacitance in
