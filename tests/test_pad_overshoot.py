@@ -10,7 +10,7 @@ from deckrun import DeckError, standin
 VDD = 1.8
 Z0 = 50.0
 CHANNEL = f".include {deckrun.ROOT}/build/channel/channel.spice"
-LOADS = ["Cvfar vfar 0 270f", "Cafar afar 0 150f", "Cbfar bfar 0 150f"]
+LOADS = ["Cvfar vfar 0 850f", "Cafar afar 0 850f", "Cbfar bfar 0 850f"]
 
 
 def far_step(resistance):

@@ -30,7 +30,7 @@ RX_WIRE             = 30e-15
 CLOCK_RX_WIRE       = 10e-15
 LANE_AGGRESSOR_OHM  = 50.0
 LANE_AGGRESSOR_EDGE = 100e-12
-LANE_AGGRESSOR_LOAD = 150e-15
+LANE_AGGRESSOR_LOAD = 850e-15
 
 # stated assumptions
 TX_JITTER      = 5e-12
@@ -121,7 +121,7 @@ def slice_ends(blocks):
 
 
 def lane_ends(blocks):
-    """The lane deck's aggressors: 50 ohm sources with 100 ps edges into 150 fF."""
+    """The lane deck's aggressors: 50 ohm sources with 100 ps edges into 850 fF."""
     edge = source_edge(blocks)
 
     def bench_source(f):

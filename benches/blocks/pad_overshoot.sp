@@ -51,11 +51,12 @@ Xagg2 aggin bnear vdd 0 tx_driver
 
 Xchan anear vnear bnear afar vfar bfar 0 toulane_channel3_pads
 
-* Twelve sampler inputs of about 20 fF each and 30 fF of wire on the
-* victim, and the lane's 150 fF on each aggressor.
-Cvfar vfar 0 270f
-Cafar afar 0 150f
-Cbfar bfar 0 150f
+* Every line ends in a receiver of twelve sampler inputs (about 68 fF each
+* in evaluation at the typical corner, the sampler deck's input load) and
+* 30 fF of wire.
+Cvfar vfar 0 850f
+Cafar afar 0 850f
+Cbfar bfar 0 850f
 
 .tran 1p 21.5n
 .option klu

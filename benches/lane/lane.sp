@@ -120,9 +120,9 @@ Xchan1  cktxpad ckrxpad 0 toulane_channel1_pads
 Ragg1   agg1s   aggn1  50
 Ragg2   agg2s   aggn2  50
 
-* aggressor receivers, twelve sampler inputs and their wire each
-Caggf1  aggf1   0 150f
-Caggf2  aggf2   0 150f
+* aggressor receivers, twelve sampler inputs of about 68 fF and their wire
+Caggf1  aggf1   0 850f
+Caggf2  aggf2   0 850f
 
 * ---------------------------------------------------------------------------
 * RX bench
