@@ -331,9 +331,15 @@ and the longer bottom device sets the step. The legs on x1 follow the code,
 and the copy on x2 is fixed at code 32. Their gates sit on a local node fed
 from vref through 220 kohm of kit poly and held by 3 pF of nfet gate
 capacitance, so the legs' kickback never reaches vref. Devices placed with
-m also carry mult, because the kit divides its mismatch by mult. While cal is high, a
-series transmission gate opens between inp and the comparator, and only the
-comparator side is tied to vref. The demultiplexer retimes s0 to s5 on ph9
+m also carry mult, because the kit divides its mismatch by mult.
+
+While cal is high, a pad switch (6/12 um) between inp and the node gp_in
+opens, and a tie of the same size holds gp_in at vref. An always-on series
+gate (2/4 um, about 3.9 kohm at mid-rail) joins gp_in to the comparator's
+gate gp, so the kick of each decision drains through the same series gate
+in operation and in calibration. The vref input reaches gn through the same
+two-stage path. The cal inverter is 6/12 um, so that pad edges coupled
+through the open pad switch do not move calb and, through it, vref. The demultiplexer retimes s0 to s5 on ph9
 and s6 to s11 on ph3, holds the earlier cycle in a second ph9 register, and
 loads all 24 outputs on every second ph9 edge through a glitch-free gated
 clock whose select is clk250 sampled on ph3.
@@ -348,19 +354,19 @@ clock whose select is clk250 sampled on ph3.
      - ff_n40C_1v89
      - Row
    * - Sampler decision for 10 mV, ps
-     - 290
-     - 397
-     - 177
+     - 284
+     - 392
+     - 174
      - sampler_decision, at most 400
    * - Trim range, smaller end, mV
-     - 74.8
-     - 50.6
-     - 64.0
+     - 69.5
+     - 48.9
+     - 56.5
      - trim_range, at least 45
    * - Largest trim step, mV
-     - 2.96
-     - 1.99
-     - 2.64
+     - 2.60
+     - 1.83
+     - 2.41
      - trim_step, at most 3
    * - Output flips while the input moves in precharge, of 10
      - 0
@@ -368,14 +374,14 @@ clock whose select is clk250 sampled on ph3.
      - 0
      - sampler_hold_flips, 0
    * - Sampler input capacitance in evaluation, fF
-     - 23.2
-     - 23.9
-     - 23.0
+     - 68.4
+     - 73.0
+     - 64.9
      -
    * - vref shift with cal high, inp at 0 V, vdd or PRBS7, mV
-     - 0.36
+     - 0.35
      - 0.47
-     - 0.36
+     - 0.28
      - cal_vref_shift, at most 1
    * - Spread of calibration codes over those inputs
      - 0
@@ -418,17 +424,19 @@ sampler now presents about 59 fF of clock load in the lane. The lane's own
 figures include the real load, and the buffer deck's load has not been
 raised yet.
 
-The sampler's trim rows come from ``signoff sim`` runs of the rx_sampler
-deck while the 6-bit trim was designed (the fast corner's decision time
-with the 34 um tail, and its trim figures from a search at codes 0, 1, 32,
-62 and 63). A later run of commit 8483e6a at the typical corner gave
-290 ps, 74.95 mV, 2.97 mV and no reversal, and 0 hold flips. The threshold
-decks read the second decision of each run, because the first decision
-after the operating point was off by up to 6 mV by a different amount at
-each code, which made the 5-bit step read 7.6 mV at the fast corner. The
-mid-code offset of the nominal sampler is -2.9 to -3.9 mV. The wider trim
-raised the sampler's clock load from 33 to 59 fF and its energy per
-decision from 685 to 899 fJ at the typical corner.
+The sampler's figures in the table above come from ``signoff sim`` runs of
+the rx_sampler, rx_sampler_cal and rx_sampler_hold decks on commit fea5d86
+(schematic). The threshold decks read the second decision of each run,
+because the first decision after the operating point was off by up to 6 mV
+by a different amount at each code. The mid-code offset of the nominal
+sampler is about -0.1 mV at the typical corner. The 6-bit trim and the wider
+tail raised the sampler's clock load from 33 to 59 fF. Its energy per
+decision is 735 fJ at the typical corner, taken on the sampler alone. The
+calibration path raised the input capacitance from about 23 to 65 to 73 fF,
+because the pad now sees the wide pad switch and gp_in, so every line of the
+lane ends in about 850 fF of receivers and wire. The sampler's hold margin at
+the fast corner is thin, with q peaking at 0.74 V against a 0.945 V
+threshold during precharge.
 
 The ripple deck runs twelve samplers on twelve phases with cal low, PRBS7
 at inp through 51 ohm and vref through 500 ohm with rx_vrefcap. It reads the
@@ -476,36 +484,42 @@ The sampler mismatch bench (bench ``sampler``) runs one sampler with inp
 through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF) and vref through
 500 ohm with rx_vrefcap. In the deck it runs the trim search of the logic
 with cal high, six steps of one decision each, and then bisects the
-threshold with cal low at the final code. Thirty fixed seeds of commit
-8483e6a gave the figures below.
+threshold with cal low at the final code in twelve steps. Thirty fixed seeds
+at each corner of commit fea5d86 (schematic) gave the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 24 24 24
 
    * - Figure
      - tt_025C_1v80
      - ss_125C_1v71
+     - ff_n40C_1v89
    * - Untrimmed offset, mV
-     - -42.5 to 19.0, sigma 16.4
-     - see the CI run
+     - -18.3 to 20.4, sigma 10.8
+     - -15.2 to 16.9, sigma 8.4
+     - -16.6 to 21.2, sigma 10.8
    * - Final codes
-     - 16 to 42, none at 0 or 63
-     - see the CI run
+     - 24 to 42
+     - 23 to 43
+     - 24 to 44
    * - Offset after trim, magnitude, mV
-     - 0.61 to 26.1, 9 above 10
-     - 0.19 to 12.0, 2 above 10
+     - 0.04 to 4.50, none above 10
+     - 0.26 to 3.11, none above 10
+     - 0.04 to 2.82, none above 10
 
-The row sampler_offset is missed. The untrimmed sigma is 16.4 mV against the
-plan's 9 mV, and the code found with cal high often disagrees with the
-threshold with cal low by more than one step (one seed with +18 mV untrimmed
-ends at code 31 and 26 mV). The likely cause is the kickback path through the
-series gate and its tie, which differs between the two modes. It is not yet
-proven, and the row stands in the pending list.
+The row sampler_offset is met. In the earlier design the code found with cal
+high disagreed with the operating threshold by up to 21 mV, because each
+decision's kick on gp drained through the series gate in operation and
+through the tie during calibration, and the threshold mismatch of those
+nfets, which have little overdrive at mid-rail, gave the two paths different
+resistances. The runs that showed it and the three designs tried are in the
+design failure note on the offset after trim.
 
-The series calibration gate is about 6 kohm at mid-rail, which with the
-comparator's gate forms a pole near 1.8 GHz inside the sampler. The lane
-figures of Section 5 include it.
+The calibration path totals about 5 kohm at mid-rail, and with the
+comparator's gate it forms a time constant of about 102 ps at the typical
+corner, which the model measures at every corner. The lane figures of
+Section 5 include it.
 
 5. Lane
 =======
