@@ -110,8 +110,8 @@ The signal conventions below hold between the blocks.
      - offset binary, code 32 is the mid code, code 63 lowers the threshold
        most
    * - cal
-     - high opens the series gate between inp and the comparator and ties
-       the comparator side to vref
+     - high opens the pad switch in front of the series gate and ties the
+       series gate's input to vref
 
 3. Channel
 ==========
