@@ -291,12 +291,15 @@ each with the test or run named.
        the pad was high and below it while low, so the path ran from the
        pad into vref through the samplers.
      - medium
-     - rx_vrefcap is raised to ten 18 by 18 um MIM plates. The gap to the
-       ripple deck was a difference of measure, peak to peak in the lane
-       and largest deviation from vdd/2 in the deck.
-     - Row lane_vref_ripple of bench lane at the three corners, and the
-       sampler ripple deck driven as the lane drives it.
-     - lane yes, ripple deck row missed
+     - rx_vrefcap is raised to ten 18 by 18 um MIM plates. The ripple
+       deck's earlier 3.12 to 3.45 mV was the samplers' start-up dip, read
+       from 6 ns before it settled. The deck now opens with the pad low
+       and reads 12 to 36 ns, which holds the longest PRBS7 runs, and
+       prints the start-up on its own.
+     - Row lane_vref_ripple of bench lane and row vref_ripple of bench
+       rx_sampler_ripple at the three corners (1.76, 1.64 and 2.09 mV on
+       commit 9a00e26), with known-answer tests of the deck's figures.
+     - yes
    * - L3
      - The lane cost 16 to 22 CPU-minutes per corner, and a clean-clone CI
        took 1,995 s before the model, mismatch and logic benches existed.
@@ -331,6 +334,13 @@ each with the test or run named.
      - medium
      - The lane runs on the padded channel, and the pad peak and trough are
        held to the kit's 1.95 V operating limit of the 1.8 V devices. The
-       peak is not fixed yet (1.959 V typical, 2.05 V fast).
-     - Rows pad_peak and pad_trough of bench lane at the three corners.
-     - rows yes, peak missed
+       pad_overshoot deck separates the causes: the neighbours' edges,
+       reflected at their open far ends, couple onto the victim, while the
+       victim's own launch adds only 3 to 13 mV. Three driver attempts
+       within its rows left the fast corner above the limit. With every
+       line ending in the new samplers' 850 fF the deck reads 1.898, 1.801
+       and 1.996 V.
+     - Rows pad_peak and pad_trough of bench lane and pad_overshoot_peak
+       and pad_overshoot_trough of bench pad_overshoot at the three
+       corners.
+     - rows yes, peak missed at the fast corner
