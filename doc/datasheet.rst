@@ -541,7 +541,11 @@ through 100 ohm. Every block group has its own supply for the energy
 figure, and the whole forwarded-clock path and both slice dividers count
 against the one lane.
 
-The deck runs 280 UI. Its timeline is given below.
+The four TX phases and both aggressors are B-sources that follow the
+waveforms of a PULSE (50 ps edges, 0.95 ns high, 2 ns period) and of a PWL
+with 100 ps edges. A PULSE or PWL corner would be a breakpoint, at which
+ngspice restarts the whole lane at first order and a tenth of its time
+step. The deck runs 244 UI. Its timeline is given below.
 
 .. list-table::
    :header-rows: 1
@@ -561,8 +565,8 @@ The deck runs 280 UI. Its timeline is given below.
      - PRBS7 from seed 55 to the end, the checked part
    * - 12 ns
      - rx rstb released
-   * - 140 ns
-     - end of the run
+   * - 122 ns
+     - end of the run, ten aligned RX words after the first alignment word
 
 The channel is the padded trace, with 200 fF of pad and ESD capacitance at
 each end of every line. Earlier lane runs used the bare trace, which left
@@ -597,8 +601,8 @@ over the whole PRBS run.
 
 The results of the lane bench are given below. They come from the
 schematic with estimated wire loads, through ``signoff sim`` of the bench
-``lane`` at each corner on commit 8483e6a, the design that CI runs except
-for documents and the sampler's crossed-corner rows. Every figure is a
+``lane`` on commits 4302a08 (tt_025C_1v80), 2b4adf1 (ss_125C_1v71) and
+ab93569 (ff_n40C_1v89), which carry the same design. Every figure is a
 transient figure with devices that are silent in transient, and the bit
 counts prove no error rate.
 
@@ -611,91 +615,99 @@ counts prove no error rate.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Bits simulated
-     - 280
-     - 280
-     - 280
+     - 244
+     - 244
+     - 244
    * - Bits compared after alignment, and bit errors
-     - 192, 0
-     - 192, 0
-     - 192, 0
+     - 160, 0
+     - 160, 0
+     - 160, 0
    * - PRBS7 bits checked by the RX logic
-     - 144
-     - 144
-     - 144
-   * - Pick found on the model and loaded
-     - 1
-     - 0
-     - 2
+     - 112
+     - 96
+     - 112
+   * - Pick found on the model and loaded, pick at the end
+     - 2, 1
+     - 1, 0
+     - -1, -1
    * - Trim codes found on the model
      - 31
      - 31
-     - 31 to 32
+     - 31
    * - Eye height at the sampler input, mV
-     - 1753
-     - 1623
-     - 1812
+     - 1580
+     - 1416
+     - 1698
    * - Eye width at the sampler input, UI
-     - 0.97
-     - 0.91
-     - 0.97
+     - 0.94
+     - 0.89
+     - 0.94
    * - Model eye height on the same bits, mV
-     - 1716
-     - 1556
-     - 1802
+     - 1522
+     - 1365
+     - 1657
    * - Model eye error against the transistor eye, %
-     - 2.1
-     - 4.1
-     - 0.5
+     - 3.7
+     - 3.7
+     - 2.4
    * - Eye at sampler 0's gate, mV and UI
-     - 1612, 0.95
-     - 1504, 0.89
-     - 1700, 0.95
+     - 1447, 0.94
+     - 1286, 0.87
+     - 1632, 0.92
    * - Model eye at the gate, mV, and its error, %
-     - 1625, 0.8
-     - 1435, 4.6
-     - 1766, 3.8
+     - 1389, 4.0
+     - 1163, 9.5
+     - 1620, 0.7
    * - Latency, pad to word, ns
-     - 21.01
-     - 21.17
-     - 20.89
+     - 20.98
+     - 21.15
+     - 20.86
    * - Energy, pJ/bit
-     - 9.59
-     - 8.75
-     - 10.50
+     - 9.96
+     - 9.09
+     - 10.94
    * - d-bus setup and hold margin, ns
      - 1.92, 2.06
-     - 1.90, 2.09
-     - 1.95, 2.04
+     - 1.91, 2.07
+     - 1.95, 2.03
    * - vref ripple, peak to peak, mV
-     - 2.04
-     - 1.59
-     - 2.50
+     - 2.23
+     - 1.67
+     - 2.89
    * - Receive pad peak and trough, V
-     - 1.959, -0.176
-     - 1.867, -0.174
-     - 2.050, -0.176
+     - 1.889, -0.106
+     - 1.791, -0.105
+     - 1.987, -0.108
    * - TX launch delay from Liberty, ns
      - 1.345
      - 2.443
      - 0.905
    * - Lane bench CPU time, s
-     - 967
-     - 981
-     - 1381
+     - 810
+     - 660
+     - 1316
+
+The lane's eye fell from 1753/1623/1812 mV on commit 8483e6a to the figures
+above, because the sampler's new calibration path raised the load at the
+end of every line to about 850 fF. The vref ripple at the fast corner is
+2.89 mV against its 3 mV row, the smallest margin of the lane.
 
 The pad overshoots the 1.95 V to which the kit's documentation holds the
 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
 FET and 1.8V PMOS FET, operating voltages where the SPICE models are valid)
-at the typical and fast corners, 1.959 V and 2.05 V, and the row pad_peak
-stands in the pending list.
+at the fast corner, 1.987 V, and the row pad_peak stands in the pending
+list.
 
 The pad_overshoot block deck drives the victim and both neighbours with the
 driver through the channel ladder and its pads, with the lane's far-end
-loads, and holds the pad in about 20 s per corner. It reads 1.972 V,
-1.864 V and 2.079 V at the three corners (signoff sim, schematic), close to
-the lane's 1.959 V, 1.867 V and 2.05 V. Almost all of the excursion comes
-from the neighbours. When both rise on a settled high victim the pad rises
-172 mV above the supply at the typical corner and 189 mV at the fast corner.
+loads, and holds the pad in about 20 s per corner. With every line ending in
+850 fF it reads 1.898 V, 1.801 V and 1.996 V at the three corners (signoff
+sim of commit 2934a10, schematic), close to the lane's 1.889 V, 1.791 V and
+1.987 V. With the earlier 270 fF load of the victim and 150 fF of each
+neighbour it read 1.972 V, 1.864 V and 2.079 V, and the excursion figures
+that follow are from that load. Almost all of the excursion comes from the
+neighbours. When both rise on a settled high victim the pad rises 172 mV
+above the supply at the typical corner and 189 mV at the fast corner.
 The victim's own edges give 5 to 7 mV of overshoot, and the output stage
 adds a kick of about 33 mV ahead of each falling edge. The neighbours' edges
 reflect at their open far ends and couple backward onto the victim, which is
@@ -715,9 +727,12 @@ through the twelve samplers. The earlier gap to the sampler ripple deck
 came mainly from the samplers' start-up, which the deck's window held until
 it was moved to 12 ns (Section 4.2).
 
-The lane bench takes 967 to 1,381 CPU-seconds per corner, against an aim of
-12 CPU-minutes. The attempts to cut it are recorded in the design failure
-note on the lane's CPU time.
+The lane bench takes 660 to 1,316 CPU-seconds per corner in the runs above,
+against an aim of 12 CPU-minutes. The aim is met at the slow corner and
+missed at the typical and fast ones. About 3.5 CPU-minutes of each run go to
+expanding the kit's subcircuits, the block simulations and the Verilator
+build of the training bench. The attempts to cut it are recorded in the
+design failure note on the lane's CPU time.
 
 The energy splits over the block groups as given below (typical corner,
 same run). The samplers and their phase buffers grew with the 6-bit trim,
