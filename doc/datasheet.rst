@@ -291,24 +291,24 @@ then drives a shared node through two-device branches.
      - 2.3
      - mux_ddj, at most 20
    * - Receive pad peak, pad deck, V
-     - 1.972
-     - 1.864
-     - 2.079
+     - 1.898
+     - 1.801
+     - 1.996
      - pad_overshoot_peak, at most 1.95
    * - Receive pad trough, pad deck, V
-     - -0.180
-     - -0.165
-     - -0.195
+     - -0.100
+     - -0.092
+     - -0.107
      - pad_overshoot_trough, at least -0.3
    * - Pad crosstalk on a settled victim, high and low, mV
-     - 172, 180
-     - 154, 165
-     - 189, 195
+     - 98, 100
+     - 91, 92
+     - 106, 107
      - printed
    * - Driver overshoot and undershoot of its own edges, mV
-     - 34, 14
-     - 34, 13
-     - 31, 12
+     - 20, 8
+     - 21, 8
+     - 18, 8
      - printed
 
 The TX phase buffer's input stage was widened for the crossed corners of
@@ -317,7 +317,9 @@ typical corner from 91 to 73 ps and raised its input capacitance from 6.8 to
 11.8 fF. Its figures in the table above come from the tx_clkbuf deck run on
 that design at each corner (schematic, signoff sim, commit fbf8418). Held at
 -40 C, its duty error is 1.6, 4.7 and 2.1 ps at the three corners (row
-clkbuf_dcd_cold).
+clkbuf_dcd_cold). The pad deck rows come from ``signoff sim`` of the bench
+pad_overshoot on commit 2934a10 (schematic), with every line ending in
+850 fF of samplers and wire, and are discussed in Section 5.
 
 4.2 Receiver
 ------------
