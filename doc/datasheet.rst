@@ -400,11 +400,21 @@ clock whose select is clk250 sampled on ph3.
      - 50.0
      - 50.8
      - clkrx_duty, 40 to 60
-   * - Phase buffer delay difference, 12 and 18 fF, ps
-     - 2.33
-     - 2.88
-     - 1.89
+   * - Phase buffer 20-80 % rise and 80-20 % fall, ps
+     - 36.9, 33.8
+     - 44.8, 43.3
+     - 31.7, 25.8
+     - rx_clkbuf_rise, rx_clkbuf_fall, at most 50
+   * - Phase buffer delay difference, one sampler each, ps
+     - 1.64
+     - 1.97
+     - 1.34
      - rx_clkbuf_phase_error, at most 10
+   * - The same, worst of 30 mismatch seeds, ps
+     - 3.69
+     - 4.80
+     - 2.90
+     - rx_clkbuf_phase_error_mismatch, at most 10
    * - rx_clkdiv phase slips over 20 releases
      - 0
      - 0
@@ -421,10 +431,14 @@ clock whose select is clk250 sampled on ph3.
      - 3.94
      - demux_stable, at least 3
 
-The rx_clkbuf rows load each phase buffer with 25 fF, while the 6-bit
-sampler now presents about 59 fF of clock load in the lane. The lane's own
-figures include the real load, and the buffer deck's load has not been
-raised yet.
+The phase buffer is an n3/p6.75 input stage driving an n8/p22 output stage
+(widths in um). Each phase drives one sampler, whose clock input is about
+59 fF, and the block bench loads every buffer with a real sampler at the mid
+trim code plus 5 or 11 fF of wire. With the earlier fixed loads of 12 to
+25 fF the output pull-up was 18 um, and on the real sampler it gave a
+50.2 ps rise at the slow corner, so it was widened to 22 um. The buffer
+figures come from ``signoff sim`` of the bench rx_clkbuf on commit eba0ba5
+(schematic).
 
 The sampler's figures in the table above come from ``signoff sim`` runs of
 the rx_sampler, rx_sampler_cal and rx_sampler_hold decks on commit fea5d86
