@@ -1416,7 +1416,9 @@ with the resistors and capacitors high and low, and sf and fs at -40 C and
 1.71 V. Every figure is from the schematic.
 
 Every row of the TX blocks, rx_clkrx, rx_clkbuf (with its thirty mismatch
-seeds), rx_clkdiv and rx_demux is met at the nine crossed corners. The TX
+seeds), rx_clkdiv and rx_demux is met at the nine crossed corners. The
+rx_clkbuf figures at those corners predate its real sampler load and 22 um
+pull-up of Section 4.2, and the deck has not been run there since. The TX
 clock buffer first missed its duty row at sf, -40 C and 1.71 V (11.4 ps),
 because its input stage drove its internal node far more slowly than the
 input edge, so process skew and temperature in the output stage became duty
@@ -1499,6 +1501,29 @@ are listed there too. The sampler hold deck failed at the CI corners and at
 the crossed corners on that same commit (2 to 5 flips), which led to the
 wider precharge of Section 4.2. rx_sampler_cal and rx_sampler_ripple were
 not run at any crossed corner.
+
+The cause at the slow process, -40 C and 1.71 V was found on the sampler of
+commit 8483e6a. The series gate between the pad and the comparator is made
+of standard devices at mid-rail, and its resistance rises from about 6 kohm
+to 61 kohm there (53 kohm at fs, -40 C). The comparator's gates then keep
+the kick of the previous decision, 10 to 20 mV apart at the next clock
+edge, which appears as -22 mV of offset, clipped trim searches and a
+-10 mV input decided high. The standard input pair is also near weak
+inversion there, so a correct decision still takes about 620 ps. The
+calibration path of commit fea5d86 has the same standard devices and
+reaches 47 kohm, and the rx_sampler deck on it gives 630 ps and a trim
+range of 0 mV at ss_125C_1v71 held at -40 C.
+
+A candidate with low-threshold nfets in the calibration path, a
+low-threshold input pair and trim legs whose top devices sit on a
+diode-biased node decides within 303 ps there and keeps 52.7 mV of range,
+and it meets both at sf and fs at -40 C in a short deck of codes 0, 32 and
+63. On the full deck at ss_125C_1v71 its largest trim step is 3.35 mV
+against the 3 mV row, because the pair's transconductance falls as the
+threshold moves below vref, so it is not in the design. Its attempts are
+recorded in the design failure note on the cold decision. A trim range that
+does not follow the pair's overdrive, or a seventh trim bit, is the likely
+way forward.
 
 10. Verification and run time
 =============================
