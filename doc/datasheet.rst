@@ -1528,9 +1528,11 @@ way forward.
 10. Verification and run time
 =============================
 
-``make test`` runs the pytest suite on four workers and then ``signoff run
+``make test`` runs the pytest suite on four workers beside ``signoff run
 signoff/toulane.toml`` whole, which runs every bench at the three corners of
-the specification. Only its last line, SIGNOFF PASS, is a sign-off. Every
+the specification. It prints signoff's output, the pending list and then
+pytest's output, and a failure of either fails the target. The tests of each
+Icarus bench share one worker, so every bench is simulated once. Only its last line, SIGNOFF PASS, is a sign-off. Every
 row or part that is not met yet stands in ``signoff/pending`` with its
 reason, and CI prints that file.
 
@@ -1574,32 +1576,41 @@ time at the end of its output.
      - CPU s per corner
      - Note
    * - lane
-     - 967 to 1,381
-     - over the 12 CPU-minute aim, see Section 5
+     - 660 to 1,316
+     - over the 12 CPU-minute aim at tt and ff, see Section 5
    * - model
      - 112 to 132
      - of which 48 to 51 for the block decks
    * - sampler, mismatch
-     - about 10 per seed
+     - 12 to 14 per seed
      - thirty seeds at each corner
    * - logic
      - about 100
      - one run, no corner, mostly the Verilator build
    * - rx_sampler
-     - about 600 (wall, loaded)
+     - about 190
      - run again at -40 C for the cold rows
    * - rx_sampler_ripple
-     - about 800 (wall, loaded)
+     - about 300
      -
-   * - rx_sampler_hold, rx_sampler_cal
-     - about 220 and 80 (wall, loaded)
+   * - rx_sampler_cal
+     - 80 to 140
+     -
+   * - pad_overshoot
+     - about 20
      -
    * - other block decks
      - under 60 each
      - tx_mux4, tx_driver and tx_clkbuf run again at -40 C
    * - pytest suite
-     - about 490 in all, serial
-     - one run on four workers, not per corner
+     - about 600 in all
+     - 220 s of wall time on four workers (374 tests), not per corner
+
+The rx_sampler deck took 860 to 990 s a run before a second sampler that
+served only its input-load measurement was removed and the threshold search
+of each code was narrowed to a 2 mV window from the previous step. Its
+thresholds moved by at most 0.09 mV, as the design failure note on the
+deck's run time records.
 
 11. Parts not built yet
 =======================
