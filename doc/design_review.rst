@@ -304,8 +304,10 @@ each with the test or run named.
      - The lane cost 16 to 22 CPU-minutes per corner, and a clean-clone CI
        took 1,995 s before the model, mismatch and logic benches existed.
      - medium
-     - The lane takes its pick and codes from the model and runs 280 UI,
-       and pytest runs on four workers.
+     - The lane takes its pick and codes from the model and runs 244 UI
+       with its phases and aggressors as B-sources without breakpoints.
+       The sampler deck lost a second sampler that served only its load
+       measurement, and pytest runs on four workers beside signoff run.
      - CPU time of every bench in the clean-clone CI run, recorded in the
        datasheet.
      - partly, see the datasheet
