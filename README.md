@@ -16,27 +16,29 @@ One data lane and the forwarded-clock lane are built in hand-written SPICE on th
 
 ## Results
 
-The table below gives the specification's rows and the main project rows. Each figure names its run and its source. "Schematic" means the transistor schematic with estimated wire loads (no block is drawn yet), "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Lane, sampler and model figures come from `signoff sim` of the named bench at each corner on commit 8483e6a. The lane's bit counts come from a 280-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
+The table below gives the specification's rows and the main project rows. Each figure names its run and its source. "Schematic" means the transistor schematic with estimated wire loads (no block is drawn yet), "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Lane figures come from `signoff sim` of bench `lane` on commits 4302a08 (tt), 2b4adf1 (ss) and ab93569 (ff), which carry the same design, and sampler figures from `signoff sim` of benches `sampler` and `rx_sampler` on commit fea5d86. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 192 | 0 of 192 | 0 of 192 | bench `lane`, schematic |
-| Eye height at the sampler input | at least 120 mV (slow) | 1753 mV | 1623 mV | 1812 mV | bench `lane`, schematic |
-| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.97 UI | 0.91 UI | 0.97 UI | bench `lane`, schematic |
-| Pad-to-word latency | at most 48 ns | 21.0 ns | 21.2 ns | 20.9 ns | bench `lane`, schematic and RTL |
-| Energy | at most 30 pJ/bit (typical) | 9.59 pJ/bit | 8.75 pJ/bit | 10.5 pJ/bit | bench `lane`, schematic |
-| Model eye against the transistor eye | within 20 % | 2.1 % | 4.1 % | 0.5 % | bench `lane`, model and schematic |
-| Sampler offset after trim | at most 10 mV | 26.1 mV, not met | 12.0 mV, not met | see CI | bench `sampler`, schematic, 30 seeds |
+| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | bench `lane`, schematic |
+| Eye height at the sampler input | at least 120 mV (slow) | 1580 mV | 1416 mV | 1698 mV | bench `lane`, schematic |
+| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.94 UI | 0.89 UI | 0.94 UI | bench `lane`, schematic |
+| Pad-to-word latency | at most 48 ns | 20.98 ns | 21.15 ns | 20.86 ns | bench `lane`, schematic and RTL |
+| Energy | at most 30 pJ/bit (typical) | 9.96 pJ/bit | 9.09 pJ/bit | 10.94 pJ/bit | bench `lane`, schematic |
+| Model eye against the transistor eye | within 20 % | 3.7 % | 3.7 % | 2.4 % | bench `lane`, model and schematic |
+| Sampler offset after trim | at most 10 mV | 4.50 mV | 3.11 mV | 2.82 mV | bench `sampler`, schematic, 30 seeds each |
 | Static skew trained, worst time | within 1,000 word clocks | 287 | 287 | 287 | bench `model`, model and RTL |
 | Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | bench `model`, model and RTL |
-| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 883 mV, 0.75 UI | 713 mV, 0.74 UI | 1150 mV, 0.77 UI | bench `model`, model |
+| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 685 mV, 0.74 UI | 536 mV, 0.71 UI | 919 mV, 0.78 UI | bench `model`, model |
 | Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | bench `logic`, RTL |
 | Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1705 | | | bench `logic`, RTL |
-| Receive pad peak (project row) | at most 1.95 V | 1.959 V, not met | 1.867 V | 2.05 V, not met | bench `lane`, schematic |
-| Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.96, 74.8 mV | 1.99, 50.6 mV | 2.64, 64.0 mV | bench `rx_sampler`, schematic |
+| Receive pad peak (project row) | at most 1.95 V | 1.889 V | 1.791 V | 1.987 V, not met | bench `lane`, schematic |
+| vref ripple, lane and sampler deck (project rows) | at most 3 mV | 2.23, 1.76 mV | 1.67, 1.64 mV | 2.89, 2.09 mV | benches `lane` and `rx_sampler_ripple` (commit 9a00e26), schematic |
+| Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.60, 69.5 mV | 1.83, 48.9 mV | 2.41, 56.5 mV | bench `rx_sampler`, schematic |
+| Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 630 ps, 0 mV, not met | | bench `rx_sampler` held at -40 C, schematic |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The logic bench's figures come from a `signoff sim` run of bench `logic` while it was written, and the model's figures from `signoff sim` runs of bench `model` with the 6-bit sampler. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
+The model's figures come from `signoff sim` of bench `model` on commit fea5d86 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from a `signoff sim` run of bench `logic` while it was written. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -45,7 +47,7 @@ Two commands do all the set-up on a fresh machine: a Python virtual environment 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the lane at the typical corner (`signoff sim signoff/toulane.toml lane --corner tt_025C_1v80`) |
-| `make test` | runs the tests (`pytest -n 4 tests`) and `signoff run signoff/toulane.toml` whole, then prints `signoff/pending` |
+| `make test` | runs the tests (`pytest -n 4 tests`) beside `signoff run signoff/toulane.toml` whole, then prints `signoff/pending` and pytest's output; a failure of either fails it |
 | `make corners` | runs the block decks once at the crossed corners, outside CI (about an hour) |
 
 The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice, Icarus Verilog and Verilator. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met the run ends in SIGNOFF OPEN, and every row and part that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
