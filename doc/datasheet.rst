@@ -858,9 +858,10 @@ The assumptions are listed below.
 -----------
 
 The block figures and model results of bench ``model`` are given below.
-They come from ``signoff sim`` runs of that bench on the schematic with
-the 6-bit sampler, made while the model was written, and the CI run
-replaces them in ``build/signoff/toulane/spec/values.csv``.
+They come from ``signoff sim`` runs of that bench on the schematic on commit
+fc3a103 at the slow and fast corners and on commit 9f4ea5c at the typical
+corner, which carry the same design, and the CI run replaces them in
+``build/signoff/toulane/spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -879,37 +880,41 @@ replaces them in ``build/signoff/toulane/spec/values.csv``.
      - 72.7
      - 45.6
    * - Sampler input capacitance, fF
-     - 20.7
-     - 21.4
-     - 20.2
-   * - Series gate time constant, ps
-     - 79.3
-     - 91.9
-     - 40.6
+     - 65.9
+     - 70.8
+     - 62.0
+   * - Calibration path time constant, ps
+     - 102.3
+     - 129.4
+     - 50.6
    * - Aperture centre and sigma after the clock buffer, ps
-     - 126.8, 27.5
-     - 184.9, 54.2
-     - 64.7, 14.8
+     - 113.7, 0.5
+     - 175.9, 42.6
+     - 58.2, 10.9
+   * - Aperture fit misfit, ps
+     - 11.8
+     - 10.6
+     - 4.7
    * - Decision noise, uV rms
-     - 624
-     - 634
+     - 766
+     - 646
      - 554
    * - Natural skew of sampler 0, UI
-     - 2.565
-     - 2.693
-     - 2.469
+     - 2.568
+     - 2.698
+     - 2.472
    * - Pulse peak and crosstalk peak at the decision, mV
-     - 861, 29
-     - 776, 25
-     - 939, 37
+     - 815, 20
+     - 709, 17
+     - 910, 24
    * - Statistical eye height at 1e-12, mV
-     - 883
-     - 713
-     - 1150
+     - 693
+     - 536
+     - 919
    * - Statistical eye width at 1e-12, UI
-     - 0.75
      - 0.74
-     - 0.77
+     - 0.71
+     - 0.78
    * - BER estimate at the nominal pick
      - below 1e-30
      - below 1e-30
@@ -919,15 +924,22 @@ replaces them in ``build/signoff/toulane/spec/values.csv``.
      - 287, 0, 2 UI
      - 287, 0, 2 UI
    * - Bench CPU time, of which block decks, s
-     - 123, 49
-     - 132, 51
-     - 112, 48
+     - 99, 41
+     - 169, 55
+     - 133, 60
+
+At the typical corner the aperture fit reaches its lower bound of 0.5 ps
+with a misfit of 11.8 ps, because the step lags of the comparator spread
+less than the 102 ps calibration-path pole alone would give. The model then
+carries the pole with almost no Gaussian part. Its eye agrees with the
+transistor eye within 3.7 % at that corner (Section 5), so the fit was left
+as it is, and the misfit is printed at every corner.
 
 The training sweep covers 193 static skews from -2 to +2 UI about the
 natural position in steps of UI/48, on seventeen lanes in twelve taps
 files, and checks 1,228,800 bits per corner after training. The bathtub of
 the slow corner is shown below. It is made by ``scripts/plot_bathtub.py``
-from a model run.
+from the block folder of the slow-corner run above (commit fc3a103).
 
 .. image:: bathtub.png
 
