@@ -859,7 +859,7 @@ The assumptions are listed below.
 
 The block figures and model results of bench ``model`` are given below.
 They come from ``signoff sim`` runs of that bench on the schematic on commit
-fc3a103 at the slow and fast corners and on commit 9f4ea5c at the typical
+fc3a103 at the slow and fast corners and on commit 21244a9 at the typical
 corner, which carry the same design, and the CI run replaces them in
 ``build/signoff/toulane/spec/values.csv``.
 

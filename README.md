@@ -29,7 +29,7 @@ The table below gives the specification's rows and the main project rows. Each f
 | Sampler offset after trim | at most 10 mV | 4.50 mV | 3.11 mV | 2.82 mV | bench `sampler`, schematic, 30 seeds each |
 | Static skew trained, worst time | within 1,000 word clocks | 287 | 287 | 287 | bench `model`, model and RTL |
 | Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | bench `model`, model and RTL |
-| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 685 mV, 0.74 UI | 536 mV, 0.71 UI | 919 mV, 0.78 UI | bench `model`, model |
+| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 693 mV, 0.74 UI | 536 mV, 0.71 UI | 919 mV, 0.78 UI | bench `model`, model |
 | Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | bench `logic`, RTL |
 | Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1705 | | | bench `logic`, RTL |
 | Receive pad peak (project row) | at most 1.95 V | 1.889 V | 1.791 V | 1.987 V, not met | bench `lane`, schematic |
@@ -38,7 +38,7 @@ The table below gives the specification's rows and the main project rows. Each f
 | Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 630 ps, 0 mV, not met | | bench `rx_sampler` held at -40 C, schematic |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The model's figures come from `signoff sim` of bench `model` on commit fea5d86 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from a `signoff sim` run of bench `logic` while it was written. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
+The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from a `signoff sim` run of bench `logic` while it was written. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
