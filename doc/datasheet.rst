@@ -217,7 +217,8 @@ The figures in this section come from the block decks in ``benches/blocks/``,
 run by ``signoff sim`` on the schematic with estimated wire loads at the
 three corners of the specification. No block is drawn yet, so no figure
 comes from an extracted layout. Each row that the configuration holds is
-named in the last column.
+named in the last column. A table whose run is not named otherwise gives the
+figures of the clean-clone CI run of commit 998341e.
 
 4.1 Transmitter
 ---------------
@@ -391,9 +392,9 @@ clock whose select is clk250 sampled on ph3.
      - 0
      - cal_code_spread, at most 1
    * - vref ripple, twelve samplers on twelve phases, mV
-     - 1.76
-     - 1.64
-     - 2.09
+     - 1.71
+     - 1.57
+     - 1.99
      - vref_ripple, at most 3
    * - Forwarded-clock receiver duty cycle, %
      - 50.6
@@ -751,8 +752,10 @@ build of the training bench. The attempts to cut it are recorded in the
 design failure note on the lane's CPU time.
 
 The energy splits over the block groups as given below (typical corner,
-same run). The samplers and their phase buffers grew with the 6-bit trim,
-whose legs raised each sampler's clock load from 33 to 59 fF.
+the clean-clone CI run of commit 998341e, schematic). The samplers and their
+phase buffers grew with the 6-bit trim, whose legs raised each sampler's
+clock load from 33 to 59 fF, and the driver with the 850 fF at the end of
+each line.
 
 .. list-table::
    :header-rows: 1
@@ -762,32 +765,33 @@ whose legs raised each sampler's clock load from 33 to 59 fF.
      - Data lane
      - Clock lane
    * - Serialiser and mux
-     - 0.219
-     - 0.186
+     - 0.218
+     - 0.185
    * - Driver
-     - 2.127
-     - 1.854
+     - 2.472
+     - 1.856
    * - TX phase buffers
-     - 0.221
-     - 0.221
+     - 0.223
+     - 0.223
    * - Sampling phase buffers, rx_clkrx
-     - 1.242
+     - 1.312
      - 0.080
    * - Samplers
-     - 2.780
+     - 2.724
      -
    * - Demultiplexer
      - 0.299
      -
    * - Slice dividers and their buffers, TX and RX
-     - 0.191, 0.172
+     - 0.193, 0.179
      -
    * - Total
-     - 9.59
+     - 9.96
      -
 
 The eye of the typical run is shown below. It is made by
-``scripts/plot_eye.py`` from that run's waveform.
+``scripts/plot_eye.py`` from the waveform of the typical-corner run of the
+table above (commit 4302a08).
 
 .. image:: eye_typical.png
 
@@ -1345,8 +1349,8 @@ Icarus and one training there cost about 20 CPU-seconds. The reset test
 (``benches/logic/reset_tb.sv``) runs in Icarus and fails on any output bit
 at X or Z.
 
-The results of bench ``logic`` are given below, from a ``signoff sim`` run
-of the bench while it was written (RTL, no corner).
+The results of bench ``logic`` are given below, from the clean-clone CI run
+of commit 998341e (RTL, no corner).
 
 .. list-table::
    :header-rows: 1
@@ -1438,7 +1442,8 @@ error. The input stage was widened, and the duty error is now at most
 4.9 ps over all twelve corners. The slow process at -40 C and 1.71 V gives
 the worst driver edge, mux jitter and shortest mux bit, so these rows, the
 driver pull-up and the TX clock buffer's duty are held again at -40 C in CI.
-The figures below come from the ``signoff sim`` runs of those rows.
+The figures below come from those rows in the clean-clone CI run of commit
+998341e (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1524,7 +1529,10 @@ edge, which appears as -22 mV of offset, clipped trim searches and a
 inversion there, so a correct decision still takes about 620 ps. The
 calibration path of commit fea5d86 has the same standard devices and
 reaches 47 kohm, and the rx_sampler deck on it gives 630 ps and a trim
-range of 0 mV at ss_125C_1v71 held at -40 C.
+range of 0 mV at ss_125C_1v71 held at -40 C. At -40 C and 1.71 V it gives
+320 ps, 46.1 mV of range and a largest trim step of 6.6 mV at sf (rc high),
+and at fs (rc high) its decision measures find no edge (rx_sampler deck of
+``benches/corners/crossed.toml`` by ``signoff sim`` on commit 998341e).
 
 A candidate with low-threshold nfets in the calibration path, a
 low-threshold input pair and trim legs whose top devices sit on a
@@ -1550,7 +1558,8 @@ reason, and CI prints that file.
 
 Three faults are planted as patches that signoff applies to a copy of the
 project, each turning its row from met to missed. They are listed below
-with the runs that showed each one caught.
+with the runs that showed each one caught, and the clean-clone CI run of
+commit 998341e caught all three again.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,7 @@ The table below gives the specification's rows and the main project rows. Each f
 | Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 630 ps, 0 mV, not met | | bench `rx_sampler` held at -40 C, schematic |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from a `signoff sim` run of bench `logic` while it was written. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
+The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from the clean-clone CI run of commit 998341e. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
