@@ -8,6 +8,7 @@ PYTHON  := $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
+PYTEST  := $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
 
 .PHONY: setup channel lane test pytest signoff plots corners clean
 
@@ -37,7 +38,7 @@ lane: setup channel
 # A failure of either fails the target, and a missing status counts as one.
 test: setup channel
 	@rm -f build/pytest.log build/pytest.status
-	@( $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests > build/pytest.log 2>&1; \
+	@( $(PYTEST) > build/pytest.log 2>&1; \
 	   echo $$? > build/pytest.status ) & \
 	signoff run $(CONFIG); status=$$?; \
 	wait; \
@@ -46,7 +47,7 @@ test: setup channel
 	test $$status -eq 0 && test "$$(cat build/pytest.status 2>/dev/null)" = 0
 
 pytest: setup channel
-	$(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
+	$(PYTEST)
 
 signoff: setup channel
 	signoff run $(CONFIG)
