@@ -10,7 +10,7 @@ CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
 PYTEST  := $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
 
-.PHONY: setup channel lane test pytest signoff plots corners clean
+.PHONY: setup channel lane layout test pytest signoff plots corners clean
 
 # Set-up
 setup: build/.setup
@@ -32,6 +32,18 @@ build/channel/channel.spice: setup channel/rlgc.toml toulane/channel.py
 # One lane at one corner
 lane: setup channel
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Sampler layout
+# Magic is fed from /dev/null, because after a script error it would wait
+# on its console. The outputs are removed first, so a failed run leaves none.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/rx_sampler.gds
+
+build/layout/rx_sampler.gds: layout/rx_sampler.tcl
+	rm -rf build/layout
+	$(MAGIC) layout/rx_sampler.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; false)
+	@test -f $@ || (grep -i error build/layout.log; false)
 
 # Tests and sign-off
 # pytest runs beside signoff run, and its output is printed after signoff's.

@@ -135,18 +135,4 @@ xsqb_p2  qb   q     vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0
 xsqb_n1  qb   q     sqb  vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
 xsqb_n2  sqb  o2    vss  vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-
-Cw_x1     x1   vss 1f
-Cw_x2     x2   vss 1f
-Cw_o1     o1   vss 1f
-Cw_o2     o2   vss 1f
-Cw_gp     gp   vss 0.5f
-Cw_gn     gn   vss 0.5f
-Cw_gp_in  gp_in vss 0.5f
-Cw_gn_in  gn_in vss 0.5f
-Cw_tail   tail vss 1f
-
 .ends rx_sampler
