@@ -1,0 +1,128 @@
+rx_sampler drawn deck: decision time at 10 mV about the mid-code threshold
+* ---------------------------------------------------------------------------
+* rx_sampler_drawn.sp    drawn sampler decision time at 10 mV
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Supply and reference
+* ---------------------------------------------------------------------------
+
+* cref has the value of rx_vrefcap at the low corner. The decap is not a
+* cell of the sampler's own configuration, so it is a bench element here.
+vsup     vdd   0     {vdd}
+vmid     mid   0     {vdd/2}
+rref     mid   vref  500
+cref     vref  0     5.8p
+
+* ---------------------------------------------------------------------------
+* Data input
+* ---------------------------------------------------------------------------
+
+* vofs is set by the threshold search. vsq starts 10 mV above vofs and
+* toggles by 20 mV in mid precharge, so the decisions alternate.
+vofs     ofs   mid   dc 0
+vsq      inx   ofs   pulse(0.01 -0.01 1.6n 30p 30p 1.97n 4n)
+rin      inx   inp   51
+
+* ---------------------------------------------------------------------------
+* Clock, controls and loads
+* ---------------------------------------------------------------------------
+
+* 500 MHz with 40 ps edges through 100 ohm
+vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
+rclk     clkx  clk   100
+
+* cal low, trim code 32
+vcal     cal   0     0
+vt0      t0    0     0
+vt1      t1    0     0
+vt2      t2    0     0
+vt3      t3    0     0
+vt4      t4    0     0
+vt5      t5    0     {vdd}
+
+xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
+
+* demux input copies
+cq       q     0     5f
+cqb      qb    0     5f
+
+.control
+set num_threads=1
+let vd = @vsup[dc]
+let vh = vd/2
+
+* ---------------------------------------------------------------------------
+* Mid-code threshold
+* ---------------------------------------------------------------------------
+
+* The second decision of each run is read, at 10 mV below vofs, because
+* the first decision after the operating point sits a few mV away from
+* every later one. Twelve halvings of the 80 mV window leave 0.02 mV.
+let lo = -0.04
+let hi = 0.04
+let step = 0
+while step < 12
+  let probe = (lo + hi)/2
+  alter vofs dc = $&probe
+  tran 5p 3.2n
+  let last = length(v(q)) - 1
+  if v(q)[last] > v(qb)[last]
+    let hi = probe
+  else
+    let lo = probe
+  end
+  destroy all
+  let step = step + 1
+end
+let found = (lo + hi)/2
+
+* A search that ends on the window's edge has not found the threshold, and
+* the decision times would be taken at the wrong overdrive.
+if found < -0.0399
+  echo "error: threshold search clipped at the low end"
+  quit 1
+end
+if found > 0.0399
+  echo "error: threshold search clipped at the high end"
+  quit 1
+end
+let centre = found - 0.01
+let decision_threshold_mv = centre*1000
+echo "decision_threshold_mv = $&decision_threshold_mv"
+
+* ---------------------------------------------------------------------------
+* Decision time at 10 mV about the threshold
+* ---------------------------------------------------------------------------
+
+* Decisions at the second and third clock edges, 10 mV below and then 10 mV
+* above the threshold. The first decision comes from the operating point.
+alter vofs dc = $&centre
+tran 1p 5.3n
+let dneg = -1
+let dpos = -1
+meas tran dneg trig v(clk) val=$&vh rise=2 targ v(qb) val=$&vh rise=1 td=2.2n
+meas tran dpos trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.2n
+
+* A failed measure keeps the value set above
+if dneg < 0
+  echo "error: qb did not rise after the second clock edge"
+  quit 1
+end
+if dpos < 0
+  echo "error: q did not rise after the third clock edge"
+  quit 1
+end
+
+let decision_neg_ps = dneg*1e12
+let decision_pos_ps = dpos*1e12
+let decision_10mv_ps = decision_pos_ps
+if decision_neg_ps > decision_10mv_ps
+  let decision_10mv_ps = decision_neg_ps
+end
+echo "decision_neg_ps = $&decision_neg_ps"
+echo "decision_pos_ps = $&decision_pos_ps"
+echo "decision_10mv_ps = $&decision_10mv_ps"
+.endc
+
+.end

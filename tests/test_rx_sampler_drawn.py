@@ -1,0 +1,65 @@
+# ---------------------------------------------------------------------------
+# test_rx_sampler_drawn.py    decision time of rx_sampler_drawn.sp
+# ---------------------------------------------------------------------------
+
+import pytest
+
+import deckrun
+from deckrun import DeckError, standin
+
+
+def drawn(tmp_path, pos_ps=200.0, neg_ps=200.0, offset_mv=0.0, dead=0, edit=None):
+    params = dict(standin_delay_pos=pos_ps * 1e-12, standin_delay_neg=neg_ps * 1e-12,
+                  standin_offset=offset_mv * 1e-3, standin_dead=dead)
+    return deckrun.run("rx_sampler_drawn", [standin("rx_sampler_delay")], tmp_path, params, edit)
+
+
+# The stand-in adds about 1 ps of clocked hold to each line delay
+@pytest.mark.parametrize("pos_ps, neg_ps", [(150.0, 260.0), (260.0, 150.0)])
+def test_worse_polarity(tmp_path, pos_ps, neg_ps):
+    run = drawn(tmp_path, pos_ps, neg_ps)
+    assert run.figure("decision_pos_ps") == pytest.approx(pos_ps, abs=3)
+    assert run.figure("decision_neg_ps") == pytest.approx(neg_ps, abs=3)
+    assert run.figure("decision_10mv_ps") == pytest.approx(max(pos_ps, neg_ps), abs=3)
+
+
+# The search resolves 0.02 mV
+@pytest.mark.parametrize("offset_mv", [6.0, -17.0])
+def test_threshold_found(tmp_path, offset_mv):
+    run = drawn(tmp_path, 180.0, 120.0, offset_mv=offset_mv)
+    assert run.figure("decision_threshold_mv") == pytest.approx(offset_mv, abs=0.03)
+    assert run.figure("decision_10mv_ps") == pytest.approx(180.0, abs=3)
+
+
+# The threshold window runs from -50 to +30 mV
+@pytest.mark.parametrize("offset_mv", [35.0, -55.0])
+def test_threshold_outside_window_fails(tmp_path, offset_mv):
+    run = drawn(tmp_path, offset_mv=offset_mv)
+    assert run.failed
+    assert "clipped" in run.output
+    assert "decision_10mv_ps" not in run.figures
+
+
+def test_dead_output_fails(tmp_path):
+    run = drawn(tmp_path, dead=1)
+    assert run.failed
+    assert "decision_10mv_ps" not in run.figures
+
+
+# q and qb swapped at the sampler turn every decision over
+def test_swapped_outputs_fail(tmp_path):
+    def swap(text):
+        old = "t5 q qb vdd 0 rx_sampler"
+        if text.count(old) != 1:
+            raise DeckError("sampler instance not found")
+        return text.replace(old, "t5 qb q vdd 0 rx_sampler")
+    run = drawn(tmp_path, edit=swap)
+    assert run.failed
+    assert "decision_10mv_ps" not in run.figures
+
+
+def test_missing_sampler_fails(tmp_path):
+    run = deckrun.run("rx_sampler_drawn", [], tmp_path)
+    assert run.failed
+    with pytest.raises(DeckError):
+        run.figure("decision_10mv_ps")
