@@ -38,12 +38,18 @@ lane: setup channel
 # on its console. The outputs are removed first, so a failed run leaves none.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/rx_sampler.gds
+layout: build/layout/rx_sampler_ext.spice
 
 build/layout/rx_sampler.gds: layout/rx_sampler.tcl
 	rm -rf build/layout
 	$(MAGIC) layout/rx_sampler.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; false)
 	@test -f $@ || (grep -i error build/layout.log; false)
+
+# Merged extraction that the lane simulates
+build/layout/rx_sampler_ext.spice: build/layout/rx_sampler.gds layout/extract.tcl spice/rx_sampler.spice
+	rm -f $@
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout_extract.log 2>&1 || (tail -5 build/layout_extract.log; false)
+	@test -f $@ || (grep -i error build/layout_extract.log; false)
 
 # Tests and sign-off
 # pytest runs beside signoff run, and its output is printed after signoff's.

@@ -675,6 +675,19 @@ rect m3 -1.37 $y_edge -1.03 [dict get $t1 bot1]
 
 draw_tracks
 
+# One label on each inner net, so that extractions keep the schematic's
+# names. A second label would let Magic join two pieces across an open.
+set ports {inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss}
+set named [dict create]
+dict for {key span} $tracks {
+    lassign $key net y
+    if {$net in $ports || [dict exists $named $net]} { continue }
+    dict set named $net 1
+    box values [i [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]] [i $y] \
+               [i [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]] [i $y]
+    label $net c metal2
+}
+
 set port_y(inp)  $A5
 set port_y(clk)  $A5
 set port_y(cal)  $L3
@@ -685,7 +698,7 @@ set port_y(vref) $L5
 foreach bit {0 1 2 3 4 5} { set port_y(trim$bit) [expr {$y_edge + 0.3}] }
 
 set index 1
-foreach name {inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss} {
+foreach name $ports {
     switch $name {
         vdd     { centred m1 $x_vdd $y_r3 0.5 0.4; set layer metal1 }
         vss     { centred m1 $x_vss $y_r2 0.5 0.4; set layer metal1 }
