@@ -23,16 +23,16 @@ def test_worse_polarity(tmp_path, pos_ps, neg_ps):
     assert run.figure("decision_10mv_ps") == pytest.approx(max(pos_ps, neg_ps), abs=3)
 
 
-# The search resolves 0.02 mV
-@pytest.mark.parametrize("offset_mv", [6.0, -17.0])
+# The search resolves 0.012 mV
+@pytest.mark.parametrize("offset_mv", [6.0, -17.0, 41.0])
 def test_threshold_found(tmp_path, offset_mv):
     run = drawn(tmp_path, 180.0, 120.0, offset_mv=offset_mv)
-    assert run.figure("decision_threshold_mv") == pytest.approx(offset_mv, abs=0.03)
+    assert run.figure("decision_threshold_mv") == pytest.approx(offset_mv, abs=0.02)
     assert run.figure("decision_10mv_ps") == pytest.approx(180.0, abs=3)
 
 
-# The threshold window runs from -50 to +30 mV
-@pytest.mark.parametrize("offset_mv", [35.0, -55.0])
+# The threshold window runs from -200 to +200 mV
+@pytest.mark.parametrize("offset_mv", [205.0, -205.0])
 def test_threshold_outside_window_fails(tmp_path, offset_mv):
     run = drawn(tmp_path, offset_mv=offset_mv)
     assert run.failed

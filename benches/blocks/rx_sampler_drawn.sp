@@ -18,10 +18,11 @@ cref     vref  0     5.8p
 * Data input
 * ---------------------------------------------------------------------------
 
-* vofs is set by the threshold search. vsq starts 10 mV above vofs and
-* toggles by 20 mV in mid precharge, so the decisions alternate.
+* vofs is set by the threshold search. vsq sets q with 30 mV at the first
+* decision, so that a first decision off by a few mV cannot leave qb high,
+* and then alternates between 10 mV below and above vofs in mid precharge.
 vofs     ofs   mid   dc 0
-vsq      inx   ofs   pulse(0.01 -0.01 1.6n 30p 30p 1.97n 4n)
+vsq      inx   ofs   pwl(0 0.03 1.6n 0.03 1.63n -0.01 3.6n -0.01 3.63n 0.01 5.6n 0.01 5.63n -0.01)
 rin      inx   inp   51
 
 * ---------------------------------------------------------------------------
@@ -56,16 +57,18 @@ let vh = vd/2
 * Mid-code threshold
 * ---------------------------------------------------------------------------
 
-* The second decision of each run is read, at 10 mV below vofs, because
-* the first decision after the operating point sits a few mV away from
-* every later one. Twelve halvings of the 80 mV window leave 0.02 mV.
-let lo = -0.04
-let hi = 0.04
+* The second decision of each run is read just before the third clock
+* edge, at 10 mV below vofs, because the first decision after the
+* operating point sits a few mV away from every later one. The window holds thresholds from -200 to +200 mV, so a
+* large offset still gets its decision time, and fifteen halvings leave
+* 0.012 mV.
+let lo = -0.19
+let hi = 0.21
 let step = 0
-while step < 12
+while step < 15
   let probe = (lo + hi)/2
   alter vofs dc = $&probe
-  tran 5p 3.2n
+  tran 5p 4.25n
   let last = length(v(q)) - 1
   if v(q)[last] > v(qb)[last]
     let hi = probe
@@ -79,11 +82,11 @@ let found = (lo + hi)/2
 
 * A search that ends on the window's edge has not found the threshold, and
 * the decision times would be taken at the wrong overdrive.
-if found < -0.0399
+if found < -0.1899
   echo "error: threshold search clipped at the low end"
   quit 1
 end
-if found > 0.0399
+if found > 0.2099
   echo "error: threshold search clipped at the high end"
   quit 1
 end
@@ -95,22 +98,22 @@ echo "decision_threshold_mv = $&decision_threshold_mv"
 * Decision time at 10 mV about the threshold
 * ---------------------------------------------------------------------------
 
-* Decisions at the second and third clock edges, 10 mV below and then 10 mV
-* above the threshold. The first decision comes from the operating point.
+* Decisions at the third and fourth clock edges, 10 mV above and then
+* 10 mV below the threshold, each after a decision the other way
 alter vofs dc = $&centre
-tran 1p 5.3n
-let dneg = -1
+tran 1p 7.3n
 let dpos = -1
-meas tran dneg trig v(clk) val=$&vh rise=2 targ v(qb) val=$&vh rise=1 td=2.2n
+let dneg = -1
 meas tran dpos trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.2n
+meas tran dneg trig v(clk) val=$&vh rise=4 targ v(qb) val=$&vh rise=1 td=6.2n
 
 * A failed measure keeps the value set above
-if dneg < 0
-  echo "error: qb did not rise after the second clock edge"
-  quit 1
-end
 if dpos < 0
   echo "error: q did not rise after the third clock edge"
+  quit 1
+end
+if dneg < 0
+  echo "error: qb did not rise after the fourth clock edge"
   quit 1
 end
 
