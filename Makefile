@@ -42,6 +42,7 @@ layout: build/layout/rx_sampler_ext.spice
 
 build/layout/rx_sampler.gds: layout/rx_sampler.tcl
 	rm -rf build/layout
+	mkdir -p build
 	$(MAGIC) layout/rx_sampler.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; false)
 	@test -f $@ || (grep -i error build/layout.log; false)
 

@@ -234,12 +234,12 @@ proc rail {type x1 x2 y} {
 
 # Track heights of a channel: lo tracks serve the row below, hi tracks the
 # row above, and a net on both sides is joined by a metal 3 line.
-proc channel {bottom nlo nhi} {
+proc channel {bottom nlo nhi {pitch 0.5}} {
     set ys [dict create]
-    for {set k 0} {$k < $nlo} {incr k} { dict set ys lo$k [expr {$bottom + 0.55 + 0.5 * $k}] }
-    set base [expr {$bottom + 0.55 + 0.5 * $nlo + 0.3}]
-    for {set k 0} {$k < $nhi} {incr k} { dict set ys hi[expr {$nhi - 1 - $k}] [expr {$base + 0.5 * $k}] }
-    return [list $ys [expr {$base + 0.5 * $nhi + 0.25}]]
+    for {set k 0} {$k < $nlo} {incr k} { dict set ys lo$k [expr {$bottom + 0.55 + $pitch * $k}] }
+    set base [expr {$bottom + 0.55 + $pitch * $nlo + 0.3}]
+    for {set k 0} {$k < $nhi} {incr k} { dict set ys hi[expr {$nhi - 1 - $k}] [expr {$base + $pitch * $k}] }
+    return [list $ys [expr {$base + $pitch * ($nhi - 1) + 0.55}]]
 }
 
 # Device extent above and below the row centre
@@ -248,8 +248,10 @@ proc reach {w kind} { return [expr {$w / 2.0 + ($kind eq "p" ? 0.49 : 0.45)}] }
 # A spot for a metal 3 line inside the spans that the net already has on
 # every height it joins, or in the gap between them, clear of via1 cuts
 # and of other lines
+set sensitive {x1 x2 o1 o2 gp gn}
+
 proc free_x {net ys} {
-    global tracks via1s lines
+    global tracks via1s lines sensitive
     set los [list]
     set his [list]
     foreach y $ys {
@@ -265,9 +267,9 @@ proc free_x {net ys} {
     set ylo [tcl::mathfunc::min {*}$ys]
     set yhi [tcl::mathfunc::max {*}$ys]
     set mid [expr {($lo + $hi) / 2.0}]
-    set steps [expr {int(($hi - $lo + 6.0) / 0.05) + 1}]
+    set steps [expr {int(($hi - $lo + 12.0) / 0.05) + 1}]
     for {set k 0} {$k <= $steps} {incr k} {
-        # search outwards from the middle, up to 3 um beyond the range
+        # search outwards from the middle, up to 6 um beyond the range
         set x [expr {$mid + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]
         set clear 1
         foreach v $via1s {
@@ -278,7 +280,9 @@ proc free_x {net ys} {
         }
         foreach other $lines {
             lassign $other onet ox olo ohi
-            if {abs($ox - $x) < 0.7 && $olo < $yhi + 0.5 && $ylo < $ohi + 0.5} { set clear 0 }
+            # lines of the comparator's inner nodes keep a wider gap
+            set gap [expr {$net in $sensitive || $onet in $sensitive ? 1.5 : 0.7}]
+            if {abs($ox - $x) < $gap && $olo < $yhi + 0.5 && $ylo < $ohi + 0.5} { set clear 0 }
         }
         if {$clear} { return [expr {round($x * 200) / 200.0}] }
     }
@@ -307,7 +311,8 @@ set legs_t2 {{4 a 8 2} {4 b 8 1} {3 a 8 0} {3 b 8 0} {2 b 4 0} {2 a 4 0}
 proc tier_heights {nslot} {
     set h [dict create]
     dict set h rail 0.25
-    for {set k 0} {$k < 3} {incr k} { dict set h bot$k [expr {1.05 + 0.5 * $k}] }
+    # tail lies next to the switches, the gate tracks under it
+    foreach {key y} {bot2 1.05 bot1 1.55 tail 2.05} { dict set h $key $y }
     set y [expr {2.45 + [reach 1.28 n]}]
     dict set h s $y
     lassign [channel [expr {$y + [reach 1.28 n]}] $nslot $nslot] c2 top
@@ -318,12 +323,13 @@ proc tier_heights {nslot} {
     dict set h c1 $c1
     set y [expr {$top + [reach 0.64 n]}]
     dict set h t $y
-    for {set k 0} {$k < 3} {incr k} { dict set h top$k [expr {$y + [reach 0.64 n] + 0.55 + 0.5 * $k}] }
-    dict set h height [expr {$y + [reach 0.64 n] + 0.55 + 1.0 + 0.45}]
+    # x1 and x2 are kept apart by vb, so that they do not couple
+    for {set k 0} {$k < 3} {incr k} { dict set h top$k [expr {$y + [reach 0.64 n] + 0.55 + 1.0 * $k}] }
+    dict set h height [expr {$y + [reach 0.64 n] + 0.55 + 2.0 + 0.45}]
     return $h
 }
 
-proc tier {name columns base nslot} {
+proc tier {name columns base nslot near} {
     global cursor row_y dev
     set h [tier_heights $nslot]
     set tier_y [dict create]
@@ -331,6 +337,11 @@ proc tier {name columns base nslot} {
     foreach {key value} [dict get $h c1] { dict set tier_y c1$key [expr {$base + $value}] }
     foreach {key value} [dict get $h c2] { dict set tier_y c2$key [expr {$base + $value}] }
     set Y $tier_y
+
+    # The drain track next to the legs alternates between tiers, so that
+    # x1 and x2 carry the same strip lengths.
+    dict set Y x1 [dict get $Y [expr {$near eq "x1" ? "top0" : "top2"}]]
+    dict set Y x2 [dict get $Y [expr {$near eq "x1" ? "top2" : "top0"}]]
 
     set left 1.0
     set seen [dict create]
@@ -353,9 +364,9 @@ proc tier {name columns base nslot} {
         }
 
         # top device: drain on x1 or x2, source to the upper node
-        sd leg$bit${side}_t_$tag odd $x12 [dict get $Y [expr {$side eq "a" ? "top0" : "top1"}]]
+        sd leg$bit${side}_t_$tag odd $x12 [dict get $Y $x12]
         sd leg$bit${side}_t_$tag even $node [dict get $Y c1hi$slot]
-        gate leg$bit${side}_t_$tag vb [dict get $Y top2]
+        gate leg$bit${side}_t_$tag vb [dict get $Y top1]
 
         # bottom device
         sd leg$bit${side}_b_$tag even $node [dict get $Y c1lo[expr {$slot + 1}]]
@@ -364,7 +375,7 @@ proc tier {name columns base nslot} {
 
         # switch to the tail
         sd leg$bit${side}_s_$tag odd $mid [dict get $Y c2lo$slot]
-        sd leg$bit${side}_s_$tag even tail [dict get $Y bot0]
+        sd leg$bit${side}_s_$tag even tail [dict get $Y tail]
         if {$side eq "a"} {
             gate leg$bit${side}_s_$tag trim$bit [dict get $Y bot[expr {max(1, $slot)}]]
         } elseif {$bit == 5} {
@@ -376,12 +387,12 @@ proc tier {name columns base nslot} {
         # the first column of a node carries its jumps
         if {![dict exists $seen $node]} {
             dict set seen $node 1
-            set x [expr {$left - 0.5}]
+            set x [expr {$left - 0.45}]
             foreach {net lo hi} [list $node c1lo[expr {$slot + 1}] c1hi$slot $mid c2lo$slot c2hi$slot] {
                 line $net $x [list [dict get $Y $lo] [dict get $Y $hi]]
             }
         }
-        set left [expr {$left + $width + 1.5}]
+        set left [expr {$left + $width + 1.1}]
     }
     dict set Y right $left
     return $Y
@@ -392,58 +403,57 @@ proc tier {name columns base nslot} {
 # ---------------------------------------------------------------------------
 
 set tier_height [dict get [tier_heights 3] height]
-set t2 [tier t2 $legs_t2 0.0 3]
-set t1 [tier t1 $legs_t1 $tier_height 3]
+set t2 [tier t2 $legs_t2 0.0 3 x1]
+set t1 [tier t1 $legs_t1 $tier_height 3 x2]
 set y_r2 [expr {2 * $tier_height + 0.25}]
 
 # ---------------------------------------------------------------------------
 # Floorplan: comparator and calibration path
 # ---------------------------------------------------------------------------
 
-# Tracks under the nfet row (A), between the rows (lo, hi) and over the
-# pfet row (C)
-for {set k 0} {$k < 7} {incr k} { set A$k [expr {$y_r2 + 0.8 + 0.5 * $k}] }
-set y_n [expr {$A6 + 0.45 + [reach 3.8 n]}]
-lassign [channel [expr {$y_n + [reach 3.8 n]}] 6 9] chan_b top
-foreach {key value} $chan_b { set [string toupper [string index $key 0]][string range $key 2 end] $value }
-set y_p [expr {$top + [reach 3 p]}]
-for {set k 0} {$k < 3} {incr k} { set C$k [expr {$y_p + [reach 3 p] + 0.55 + 0.5 * $k}] }
-set y_r3 [expr {$C2 + 0.7}]
+# Tracks under the comparator's nfet row (A), between its rows (L below,
+# H above) and over its pfet row (C). The inner nodes x1, x2, o1, o2, q and
+# qb are spaced 1 um apart, which keeps their load near that of a lone
+# wire; shields at the usual pitch would double it.
+foreach {name y} {A0 0 A5 0.5 A4 1.0 A3 1.5 A1 2.5 A2 3.5} { set $name [expr {$y_r2 + 0.8 + $y}] }
+set y_n [expr {$A2 + 0.45 + [reach 3.8 n]}]
+lassign [channel [expr {$y_n + [reach 3.8 n]}] 5 6 1.0] chan_b top
+foreach {name slot} {L1 lo0 L2 lo1 LQ lo2 LQB lo3 L0 lo4
+                     H1 hi0 H2 hi1 HQ hi2 HQB hi3 H3 hi4 H4 hi5} {
+    set $name [dict get $chan_b $slot]
+}
+set y_p [expr {$top + [reach 2 p]}]
+set C0 [expr {$y_p + [reach 2 p] + 0.55}]
+set y_r3 [expr {$C0 + 0.7}]
 
-# nfet row: calibration switches, input pair ABBA about the tail with
-# dummies, latch nfets, SR latch
+# nfet row of the comparator: the tail device, then the SR latch halves,
+# latch nfets and the input pair ABBA with dummies. The tail sits at the
+# end, because its load matters little and between the halves it would
+# lengthen o1 and o2.
 set row_y $y_n
 set cursor 1.0
-fet xpad_n   n 3   0.15 2
-fet xtie_n   n 3   0.15 2
-fet xsw_n    n 2   0.15 1
-fet xlat_n1  n 1   0.15 2
-fet dummy_l  n 2   0.15 2
-fet xin_p_l  n 2   0.15 2
-fet xin_n_l  n 2   0.15 2
-fet xtail    n 3.8 0.15 10
-fet xin_n_r  n 2   0.15 2
-fet xin_p_r  n 2   0.15 2
-fet dummy_r  n 2   0.15 2
-fet xlat_n2  n 1   0.15 2
-fet xref_n   n 2   0.15 1
-fet xrefpad_n n 3  0.15 2
-fet xcal_n   n 3   0.15 2
-fet xsq_n2   n 1   0.15 1
-fet xsq_n1   n 1   0.15 1
-fet xsqb_n1  n 1   0.15 1
-fet xsqb_n2  n 1   0.15 1
+fet xtail     n 3.8 0.15 10
+fet xsq_n2    n 1   0.15 1
+fet xsq_n1    n 1   0.15 1
+fet xlat_n1   n 1   0.15 2
+fet dummy_l   n 2   0.15 1
+fet xin_p_l   n 2   0.15 2
+fet xin_n_l   n 2   0.15 2
+fet xin_n_r   n 2   0.15 2
+fet xin_p_r   n 2   0.15 2
+fet dummy_r   n 2   0.15 1
+fet xlat_n2   n 1   0.15 2
+fet xsqb_n1   n 1   0.15 1
+fet xsqb_n2   n 1   0.15 1
 set right_n $cursor
+set x_centre [expr {([lindex [dict get $dev xin_n_l strips] end] + [lindex [dict get $dev xin_n_r strips] 0]) / 2.0}]
 
-sd   xpad_n even inp $A5
-sd   xpad_n odd gp_in $L0
-gate xpad_n calb $L4
-sd   xtie_n even vref $L5
-sd   xtie_n odd gp_in $L0
-gate xtie_n cal $L3
-sd   xsw_n 0 gp_in $L0
-sd   xsw_n 1 gp $A3
-gate xsw_n vdd $A6
+sd   xsq_n2 0 vss $y_r2 m1
+sd   xsq_n2 1 sq $L0
+gate xsq_n2 o1 $L1
+sd   xsq_n1 0 sq $L0
+sd   xsq_n1 1 q $LQ
+gate xsq_n1 qb $LQB
 sd   xlat_n1 even x1 $A1
 sd   xlat_n1 odd o1 $L1
 gate xlat_n1 o2 $L2
@@ -463,59 +473,34 @@ gate xtail clk $A5
 sd   xlat_n2 even x2 $A2
 sd   xlat_n2 odd o2 $L2
 gate xlat_n2 o1 $L1
-sd   xref_n 0 gn $A4
-sd   xref_n 1 gn_in $L0
-gate xref_n vdd $A6
-sd   xrefpad_n even vref $L5
-sd   xrefpad_n odd gn_in $L0
-gate xrefpad_n vdd $A6
-sd   xcal_n even vss $y_r2 m1
-sd   xcal_n odd calb $L4
-gate xcal_n cal $L3
-sd   xsq_n2 0 vss $y_r2 m1
-sd   xsq_n2 1 sq $L0
-gate xsq_n2 o1 $L1
-sd   xsq_n1 0 sq $L0
-sd   xsq_n1 1 q $A3
-gate xsq_n1 qb $A4
-sd   xsqb_n1 0 qb $A4
+sd   xsqb_n1 0 qb $LQB
 sd   xsqb_n1 1 sqb $L0
-gate xsqb_n1 q $A3
+gate xsqb_n1 q $LQ
 sd   xsqb_n2 0 sqb $L0
 sd   xsqb_n2 1 vss $y_r2 m1
 gate xsqb_n2 o2 $L2
 
-# pfet row: calibration switches, precharge and latch pfets mirrored
-# about the centre, SR latch
+# pfet row of the comparator, mirrored about the tail's centre line
 set row_y $y_p
-set cursor 1.0
-fet xpad_p    p 3   0.15 4
-fet xtie_p    p 3   0.15 4
-fet xsw_p     p 2   0.15 2
+set cursor [expr {max(1.0, $x_centre - 0.5 - (3 * 0.44 + 2 * 0.96 + 4 * 1.0))}]
+fet xsq_p1    p 2   0.15 1
+fet xsq_p2    p 2   0.15 1
 fet xpre_x1   p 1.5 0.15 2
 fet xpre_o1   p 1   0.15 1
 fet xlat_p1   p 1   0.15 2
 fet xlat_p2   p 1   0.15 2
 fet xpre_o2   p 1   0.15 1
 fet xpre_x2   p 1.5 0.15 2
-fet xref_p    p 2   0.15 2
-fet xrefpad_p p 3   0.15 4
-fet xcal_p    p 3   0.15 4
-fet xsq_p1    p 2   0.15 1
-fet xsq_p2    p 2   0.15 1
 fet xsqb_p2   p 2   0.15 1
 fet xsqb_p1   p 2   0.15 1
 set right_p $cursor
 
-sd   xpad_p even inp $C0
-sd   xpad_p odd gp_in $H0
-gate xpad_p cal $H5
-sd   xtie_p even vref $H7
-sd   xtie_p odd gp_in $H0
-gate xtie_p calb $H6
-sd   xsw_p odd gp_in $H0
-sd   xsw_p even gp $H8
-gate xsw_p vss $C1
+sd   xsq_p1 0 vdd $y_r3 m1
+sd   xsq_p1 1 q $HQ
+gate xsq_p1 o1 $H1
+sd   xsq_p2 0 q $HQ
+sd   xsq_p2 1 vdd $y_r3 m1
+gate xsq_p2 qb $HQB
 sd   xpre_x1 even vdd $y_r3 m1
 sd   xpre_x1 odd x1 $H3
 gate xpre_x1 clk $C0
@@ -534,34 +519,92 @@ gate xpre_o2 clk $C0
 sd   xpre_x2 even vdd $y_r3 m1
 sd   xpre_x2 odd x2 $H4
 gate xpre_x2 clk $C0
-sd   xref_p odd gn_in $H0
-sd   xref_p even gn $H8
-gate xref_p vss $C1
-sd   xrefpad_p even vref $H7
-sd   xrefpad_p odd gn_in $H0
-gate xrefpad_p vss $C1
-sd   xcal_p even vdd $y_r3 m1
-sd   xcal_p odd calb $H6
-gate xcal_p cal $H5
-sd   xsq_p1 0 vdd $y_r3 m1
-sd   xsq_p1 1 q $C0
-gate xsq_p1 o1 $H1
-sd   xsq_p2 0 q $C0
-sd   xsq_p2 1 vdd $y_r3 m1
-gate xsq_p2 qb $C2
 sd   xsqb_p2 0 vdd $y_r3 m1
-sd   xsqb_p2 1 qb $C2
-gate xsqb_p2 q $C0
-sd   xsqb_p1 0 qb $C2
+sd   xsqb_p2 1 qb $HQB
+gate xsqb_p2 q $HQ
+sd   xsqb_p1 0 qb $HQB
 sd   xsqb_p1 1 vdd $y_r3 m1
 gate xsqb_p1 o2 $H2
+
+# ---------------------------------------------------------------------------
+# Floorplan: calibration path
+# ---------------------------------------------------------------------------
+
+# pfet row on the vdd tap, nfet row above, gp side left of the centre line
+# and gn side right of it; D tracks lie between the two rows
+set y_p2 [expr {$y_r3 + 0.75 + [reach 3 p]}]
+lassign [channel [expr {$y_p2 + [reach 3 p]}] 7 7] chan_d top
+foreach {name slot} {P_in lo0 P_g lo1 P_cal lo2 P_calb lo3 P_vref lo4 P_inp lo5 P_vss lo6
+                     N_in hi0 N_g hi1 N_cal hi2 N_calb hi3 N_vref hi4 N_inp hi5 N_vdd hi6} {
+    set $name [dict get $chan_d $slot]
+}
+set y_n2 [expr {$top + [reach 3 n]}]
+set y_r5 [expr {$y_n2 + [reach 3 n] + 0.5}]
+
+set row_y $y_p2
+set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 1.92 + 0.96 + 2 * 1.0))}]
+fet xpad_p    p 3   0.15 4
+fet xtie_p    p 3   0.15 4
+fet xsw_p     p 2   0.15 2 3.0
+fet xref_p    p 2   0.15 2
+fet xrefpad_p p 3   0.15 4
+fet xcal_p    p 3   0.15 4
+set right_p2 $cursor
+
+sd   xpad_p even inp $P_inp
+sd   xpad_p odd gp_in $P_in
+gate xpad_p cal $P_cal
+sd   xtie_p even vref $P_vref
+sd   xtie_p odd gp_in $P_in
+gate xtie_p calb $P_calb
+sd   xsw_p odd gp_in $P_in
+sd   xsw_p even gp $P_g
+gate xsw_p vss $P_vss
+sd   xref_p odd gn_in $P_in
+sd   xref_p even gn $P_g
+gate xref_p vss $P_vss
+sd   xrefpad_p even vref $P_vref
+sd   xrefpad_p odd gn_in $P_in
+gate xrefpad_p vss $P_vss
+sd   xcal_p even vdd $y_r3 m1
+sd   xcal_p odd calb $P_calb
+gate xcal_p cal $P_cal
+
+set row_y $y_n2
+set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 0.96 + 0.44 + 2 * 1.0))}]
+fet xpad_n    n 3   0.15 2
+fet xtie_n    n 3   0.15 2
+fet xsw_n     n 2   0.15 1 3.0
+fet xref_n    n 2   0.15 1
+fet xrefpad_n n 3   0.15 2
+fet xcal_n    n 3   0.15 2
+set right_n2 $cursor
+
+sd   xpad_n even inp $N_inp
+sd   xpad_n odd gp_in $N_in
+gate xpad_n calb $N_calb
+sd   xtie_n even vref $N_vref
+sd   xtie_n odd gp_in $N_in
+gate xtie_n cal $N_cal
+sd   xsw_n 0 gp_in $N_in
+sd   xsw_n 1 gp $N_g
+gate xsw_n vdd $N_vdd
+sd   xref_n 0 gn $N_g
+sd   xref_n 1 gn_in $N_in
+gate xref_n vdd $N_vdd
+sd   xrefpad_n even vref $N_vref
+sd   xrefpad_n odd gn_in $N_in
+gate xrefpad_n vdd $N_vdd
+sd   xcal_n even vss $y_r5 m1
+sd   xcal_n odd calb $N_calb
+gate xcal_n cal $N_cal
 
 # ---------------------------------------------------------------------------
 # Floorplan: vb capacitor
 # ---------------------------------------------------------------------------
 
 # xcb is 16 gates of 5/5 in two rows of eight, sharing a vss tap between them
-set y_d  [expr {$y_r3 + 1.05}]
+set y_d  [expr {$y_r5 + 1.05}]
 set y_x1 [expr {$y_d + 0.5 + [reach 5 n]}]
 set y_r4 [expr {$y_x1 + [reach 5 n] + 0.5}]
 set y_x2 [expr {$y_r4 + 0.5 + [reach 5 n]}]
@@ -580,27 +623,31 @@ foreach {name y strap} [list xcb_1 $y_x1 $y_d xcb_2 $y_x2 $y_e] {
 # Joins between rows
 # ---------------------------------------------------------------------------
 
+# x1, x2 and tail rise through the middle of the legs to the pair
 foreach {net ys} [list \
-    gp_in [list $L0 $H0] o1 [list $L1 $H1] o2 [list $L2 $H2] cal [list $L3 $H5] \
-    calb [list $L4 $H6] gp [list $A3 $H8] gn [list $A4 $H8] clk [list $A5 $C0] \
-    inp [list $A5 $C0] q [list $A3 $C0] qb [list $A4 $C2]] {
+    x1   [list [dict get $t2 x1] [dict get $t1 x1] $A1 $H3] \
+    x2   [list [dict get $t2 x2] [dict get $t1 x2] $A2 $H4] \
+    tail [list [dict get $t2 tail] [dict get $t1 tail] $A0]] {
+    join_tracks $net $ys
+}
+
+foreach {net ys} [list \
+    o1 [list $L1 $H1] o2 [list $L2 $H2] q [list $LQ $HQ] qb [list $LQB $HQB] \
+    gp [list $A3 $P_g $N_g] gn [list $A4 $P_g $N_g] clk [list $A5 $C0] \
+    gp_in [list $P_in $N_in] gn_in [list $P_in $N_in] cal [list $P_cal $N_cal] \
+    calb [list $P_calb $N_calb] inp [list $P_inp $N_inp]] {
     set port_x($net) [join_tracks $net $ys]
 }
-# gn_in shares its track heights with gp_in, so it gets its own search
-set port_x(gn_in) [join_tracks gn_in [list $L0 $H0]]
 
 # ---------------------------------------------------------------------------
 # Margin lines, resistor and supplies
 # ---------------------------------------------------------------------------
 
-set x_m [expr {max([dict get $t2 right], [dict get $t1 right], $right_n, $right_p, [lindex [dict get $dev xcb_1 strips] end] + 1.0) + 0.5}]
-set x_vdd [expr {$x_m + 6.5}]
+set x_m [expr {max([dict get $t2 right], [dict get $t1 right], $right_n, $right_p, $right_n2, $right_p2, [lindex [dict get $dev xcb_1 strips] end] + 1.0) + 0.5}]
+set x_vdd [expr {$x_m + 3.8}]
 set x_vss -2.5
-set x_res [expr {$x_m + 4.4}]
+set x_res [expr {$x_m + 2.2}]
 
-line x1   [expr {$x_m + 0.8}] [list [dict get $t2 top0] [dict get $t1 top0] $A1 $H3]
-line x2   [expr {$x_m + 1.6}] [list [dict get $t2 top1] [dict get $t1 top1] $A2 $H4]
-line tail [expr {$x_m + 2.4}] [list [dict get $t2 bot0] [dict get $t1 bot0] $A0]
 
 # xrb runs up the right side from vb near the legs towards vref
 set p [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
@@ -634,11 +681,11 @@ foreach {net y} [list vb $y_vb vref $y_vref] {
     lappend via1s [list $x_res $y]
     touch $net $y $x_res
 }
-line vb   $x_m [list $y_vb [dict get $t2 top2] [dict get $t2 c1lo0] [dict get $t1 top2] [dict get $t1 c1lo0] $y_d $y_e]
-line vref [expr {$x_m + 3.2}] [list $y_vref $L5 $H7]
+line vb   $x_m [list $y_vb [dict get $t2 top1] [dict get $t2 c1lo0] [dict get $t1 top1] [dict get $t1 c1lo0] $y_d $y_e]
+line vref [expr {$x_m + 0.8}] [list $y_vref $P_vref $N_vref]
 
 # vss taps and the left strap, vdd tap and the right strap
-foreach y [list [dict get $t2 rail] [dict get $t1 rail] $y_r2 $y_r4] {
+foreach y [list [dict get $t2 rail] [dict get $t1 rail] $y_r2 $y_r5 $y_r4] {
     rail vss -1.8 [expr {$x_m - 0.4}] $y
     rect m1 [expr {$x_vss - 0.5}] [expr {$y - 0.25}] -1.8 [expr {$y + 0.25}]
 }
@@ -646,14 +693,14 @@ rect m1 [expr {$x_vss - 0.5}] [expr {[dict get $t2 rail] - 0.25}] [expr {$x_vss 
 rail vdd -0.5 [expr {$x_m - 0.4}] $y_r3
 rect m1 [expr {$x_m - 0.4}] [expr {$y_r3 - 0.25}] [expr {$x_vdd + 0.5}] [expr {$y_r3 + 0.25}]
 set y_low_vdd [dict get $t1 bot2]
-rect m1 [expr {$x_vdd - 0.5}] [expr {$y_low_vdd - 0.3}] [expr {$x_vdd + 0.5}] [expr {$y_r3 + 0.25}]
-foreach y [list $y_low_vdd $A6] {
+rect m1 [expr {$x_vdd - 0.5}] [expr {$y_low_vdd - 0.3}] [expr {$x_vdd + 0.5}] [expr {$N_vdd + 0.3}]
+foreach y [list $y_low_vdd $N_vdd] {
     via1_at $x_vdd $y
     touch vdd $y $x_vdd
 }
-via1_at $x_vss $C1
-touch vss $C1 $x_vss
-rect nwell -1.0 [expr {$y_p - [reach 3 p] - 0.4}] [expr {$x_m - 0.2}] [expr {$y_r3 + 0.6}]
+via1_at $x_vss $P_vss
+touch vss $P_vss $x_vss
+rect nwell -1.0 [expr {$y_p - [reach 2 p] - 0.4}] [expr {$x_m - 0.2}] [expr {$y_p2 + [reach 3 p] + 0.4}]
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -688,13 +735,13 @@ dict for {key span} $tracks {
     label $net c metal2
 }
 
-set port_y(inp)  $A5
+set port_y(inp)  $P_inp
 set port_y(clk)  $A5
-set port_y(cal)  $L3
-set port_y(q)    $A3
-set port_y(qb)   $A4
-set port_x(vref) [expr {$x_m + 3.2}]
-set port_y(vref) $L5
+set port_y(cal)  $P_cal
+set port_y(q)    $LQ
+set port_y(qb)   $LQB
+set port_x(vref) [expr {$x_m + 0.8}]
+set port_y(vref) $P_vref
 foreach bit {0 1 2 3 4 5} { set port_y(trim$bit) [expr {$y_edge + 0.3}] }
 
 set index 1
