@@ -301,11 +301,14 @@ proc join_tracks {net ys} {
 
 # Each column holds one leg of the code side (a) or the fixed copy (b):
 # 0.64/0.15 over 0.64/0.33 over the 1.28/0.15 switch, one finger a unit.
-# Bits 5 and 4 are split in halves placed ABBA, so both sides share one
-# centroid; the halves of a side share their two inner nodes.
-set legs_t1 {{5 a 16 1} {5 b 16 2} {5 b 16 2} {5 a 16 1}}
-set legs_t2 {{4 a 8 2} {4 b 8 1} {3 a 8 0} {3 b 8 0} {2 b 4 0} {2 a 4 0}
-             {1 a 2 0} {1 b 2 0} {0 b 1 0} {0 a 1 0} {4 b 8 1} {4 a 8 2}}
+# Bits 5 and 4 are split in halves placed BAAB, so both sides of each
+# share one centroid. The halves of a side share their two inner nodes.
+# The a halves stand side by side, because the wiring of an a node sets a
+# charge that each evaluation dumps into x1: on halves at the two ends of
+# a tier it gave a 9.8 mV step at the mid code. The b nodes never switch.
+set legs_t1 {{5 b 16 2} {5 a 16 1} {5 a 16 1} {5 b 16 2}}
+set legs_t2 {{4 b 8 2} {3 a 8 0} {3 b 8 0} {4 a 8 1} {4 a 8 1} {2 b 4 0}
+             {2 a 4 0} {1 a 2 0} {1 b 2 0} {0 b 1 0} {0 a 1 0} {4 b 8 2}}
 
 # Heights of one tier above its base, and the tier's total height
 proc tier_heights {nslot} {
@@ -323,7 +326,7 @@ proc tier_heights {nslot} {
     dict set h c1 $c1
     set y [expr {$top + [reach 0.64 n]}]
     dict set h t $y
-    # x1 and x2 are kept apart by vb, so that they do not couple
+    # x1 and x2 are kept apart by vb, and away from the leg nodes
     for {set k 0} {$k < 3} {incr k} { dict set h top$k [expr {$y + [reach 0.64 n] + 0.55 + 1.0 * $k}] }
     dict set h height [expr {$y + [reach 0.64 n] + 0.55 + 2.0 + 0.45}]
     return $h
@@ -339,7 +342,9 @@ proc tier {name columns base nslot near} {
     set Y $tier_y
 
     # The drain track next to the legs alternates between tiers, so that
-    # x1 and x2 carry the same strip lengths.
+    # x1 and x2 carry the same strip lengths. A drain track under the row
+    # would lie beside the leg nodes, whose coupling to x1 or x2 bends the
+    # trim steps.
     dict set Y x1 [dict get $Y [expr {$near eq "x1" ? "top0" : "top2"}]]
     dict set Y x2 [dict get $Y [expr {$near eq "x1" ? "top2" : "top0"}]]
 
@@ -377,9 +382,9 @@ proc tier {name columns base nslot near} {
         sd leg$bit${side}_s_$tag odd $mid [dict get $Y c2lo$slot]
         sd leg$bit${side}_s_$tag even tail [dict get $Y tail]
         if {$side eq "a"} {
-            gate leg$bit${side}_s_$tag trim$bit [dict get $Y bot[expr {max(1, $slot)}]]
+            gate leg$bit${side}_s_$tag trim$bit [dict get $Y [expr {$slot == 0 ? "bot1" : "bot2"}]]
         } elseif {$bit == 5} {
-            gate leg$bit${side}_s_$tag vdd [dict get $Y bot2]
+            gate leg$bit${side}_s_$tag vdd [dict get $Y bot1]
         } else {
             gate leg$bit${side}_s_$tag vss [dict get $Y rail] m1
         }
@@ -692,7 +697,7 @@ foreach y [list [dict get $t2 rail] [dict get $t1 rail] $y_r2 $y_r5 $y_r4] {
 rect m1 [expr {$x_vss - 0.5}] [expr {[dict get $t2 rail] - 0.25}] [expr {$x_vss + 0.5}] [expr {$y_r4 + 0.25}]
 rail vdd -0.5 [expr {$x_m - 0.4}] $y_r3
 rect m1 [expr {$x_m - 0.4}] [expr {$y_r3 - 0.25}] [expr {$x_vdd + 0.5}] [expr {$y_r3 + 0.25}]
-set y_low_vdd [dict get $t1 bot2]
+set y_low_vdd [dict get $t1 bot1]
 rect m1 [expr {$x_vdd - 0.5}] [expr {$y_low_vdd - 0.3}] [expr {$x_vdd + 0.5}] [expr {$N_vdd + 0.3}]
 foreach y [list $y_low_vdd $N_vdd] {
     via1_at $x_vdd $y
@@ -717,8 +722,8 @@ foreach bit {0 1 2 3 4} {
     rect m3 [expr {$port_x(trim$bit) - 0.17}] $y_edge [expr {$port_x(trim$bit) + 0.17}] $y
 }
 set port_x(trim5) -1.2
-line trim5 -1.2 [list [dict get $t1 bot1]]
-rect m3 -1.37 $y_edge -1.03 [dict get $t1 bot1]
+line trim5 -1.2 [list [dict get $t1 bot2]]
+rect m3 -1.37 $y_edge -1.03 [dict get $t1 bot2]
 
 draw_tracks
 
