@@ -332,7 +332,7 @@ proc tier_heights {nslot} {
     return $h
 }
 
-proc tier {name columns base nslot near} {
+proc tier {name columns base nslot near stretch} {
     global cursor row_y dev
     set h [tier_heights $nslot]
     set tier_y [dict create]
@@ -399,6 +399,13 @@ proc tier {name columns base nslot near} {
         }
         set left [expr {$left + $width + 1.1}]
     }
+
+    # Nets in stretch run the whole width of the tier, which evens out the
+    # loads of x1 and x2 where the other side's columns stand outermost.
+    foreach net $stretch {
+        touch $net [dict get $Y $net] 1.0
+        touch $net [dict get $Y $net] [expr {$left - 1.1}]
+    }
     dict set Y right $left
     return $Y
 }
@@ -408,8 +415,8 @@ proc tier {name columns base nslot near} {
 # ---------------------------------------------------------------------------
 
 set tier_height [dict get [tier_heights 3] height]
-set t2 [tier t2 $legs_t2 0.0 3 x1]
-set t1 [tier t1 $legs_t1 $tier_height 3 x2]
+set t2 [tier t2 $legs_t2 0.0 3 x1 {}]
+set t1 [tier t1 $legs_t1 $tier_height 3 x2 x1]
 set y_r2 [expr {2 * $tier_height + 0.25}]
 
 # ---------------------------------------------------------------------------
