@@ -543,15 +543,19 @@ gate xsqb_p1 o2 $H2
 # ---------------------------------------------------------------------------
 
 # pfet row on the vdd tap, nfet row above, gp side left of the centre line
-# and gn side right of it; D tracks lie between the two rows
-set y_p2 [expr {$y_r3 + 0.75 + [reach 3 p]}]
-lassign [channel [expr {$y_p2 + [reach 3 p]}] 7 7] chan_d top
-foreach {name slot} {P_in lo0 P_g lo1 P_cal lo2 P_calb lo3 P_vref lo4 P_inp lo5 P_vss lo6
-                     N_in hi0 N_g hi1 N_cal hi2 N_calb hi3 N_vref hi4 N_inp hi5 N_vdd hi6} {
+# and gn side right of it; D tracks lie between the two rows. The vref
+# strips leave each row on the side away from gp_in, because every fF from
+# the data onto vref shows twelve times in the lane's vref ripple.
+set P_vref [expr {$y_r3 + 0.8}]
+set y_p2 [expr {$P_vref + 0.55 + [reach 3 p]}]
+lassign [channel [expr {$y_p2 + [reach 3 p]}] 6 6] chan_d top
+foreach {name slot} {P_in lo0 P_g lo1 P_cal lo2 P_calb lo3 P_inp lo4 P_vss lo5
+                     N_in hi0 N_g hi1 N_cal hi2 N_calb hi3 N_inp hi4 N_vdd hi5} {
     set $name [dict get $chan_d $slot]
 }
 set y_n2 [expr {$top + [reach 3 n]}]
-set y_r5 [expr {$y_n2 + [reach 3 n] + 0.5}]
+set N_vref [expr {$y_n2 + [reach 3 n] + 0.55}]
+set y_r5 [expr {$N_vref + 0.8}]
 
 set row_y $y_p2
 set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 1.92 + 0.96 + 2 * 1.0))}]
