@@ -63,3 +63,19 @@ def test_missing_sampler_fails(tmp_path):
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("decision_10mv_ps")
+
+
+# The timed decisions see 10 mV either side of the threshold, read from the
+# stand-in's held input difference late in each evaluation
+def test_overdrive_of_timed_decisions(tmp_path):
+    probes = ("meas tran overdrive_pos find v(xdut.held) at=4.8n\n"
+              "meas tran overdrive_neg find v(xdut.held) at=6.8n\n")
+
+    def probe(text):
+        anchor = "\n* A failed measure keeps the value set above\n"
+        if text.count(anchor) != 1:
+            raise DeckError("decision measures not found")
+        return text.replace(anchor, "\n" + probes + anchor)
+    run = drawn(tmp_path, 150.0, 260.0, offset_mv=4.0, edit=probe)
+    assert run.figure("overdrive_pos") == pytest.approx(0.010, abs=0.0001)
+    assert run.figure("overdrive_neg") == pytest.approx(-0.010, abs=0.0001)

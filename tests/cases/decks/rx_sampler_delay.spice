@@ -6,7 +6,8 @@
 * 32, whose threshold lies standin_offset above vref. The decision is taken
 * when clk crosses vdd/2 and reaches q after standin_delay_pos and qb after
 * standin_delay_neg, each through a matched lossless line. standin_dead
-* holds q low and qb high whatever the input.
+* holds q low and qb high whatever the input. held keeps the input
+* difference of the last decision.
 
 .subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
 
@@ -16,10 +17,12 @@
 Bdiff diff vss V = ({standin_dead} > 0.5) ? -1 : (v(inp) - v(vref) - {standin_offset})
 Rclk clk vss 1meg
 
-* clocked hold
+* clocked hold, and the input difference held the same way for probes
 Bdec dec  vss V = v(diff) > 0 ? v(vdd) : 0
 Strk dec  hold clk vss track
 Chold hold vss 10f
+Sovd diff held clk vss track
+Covd held vss 10f
 
 * delayed outputs
 Bqs  qs   vss V = v(hold) > v(vdd)/2 ? v(vdd) : 0
