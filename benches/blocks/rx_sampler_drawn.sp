@@ -59,9 +59,9 @@ let vh = vd/2
 
 * The second decision of each run is read just before the third clock
 * edge, at 10 mV below vofs, because the first decision after the
-* operating point sits a few mV away from every later one. The window holds thresholds from -200 to +200 mV, so a
-* large offset still gets its decision time, and fifteen halvings leave
-* 0.012 mV.
+* operating point sits a few mV away from every later one. The window
+* holds thresholds from -200 to +200 mV, so a large offset still gets its
+* decision time, and fifteen halvings leave 0.012 mV.
 let lo = -0.19
 let hi = 0.21
 let step = 0
