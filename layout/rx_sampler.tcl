@@ -318,13 +318,13 @@ proc tier_heights {nslot} {
     foreach {key y} {bot2 1.05 bot1 1.55 tail 2.05} { dict set h $key $y }
     set y [expr {2.45 + [reach 1.28 n]}]
     dict set h s $y
-    lassign [channel [expr {$y + [reach 1.28 n]}] $nslot $nslot] c2 top
+    lassign [channel [expr {$y + [reach 1.28 n]}] $nslot [expr {$nslot + 1}]] c2 top
     dict set h c2 $c2
     set y [expr {$top + [reach 0.64 n]}]
     dict set h b $y
-    lassign [channel [expr {$y + [reach 0.64 n]}] [expr {$nslot + 1}] $nslot] c1 top
-    dict set h c1 $c1
-    set y [expr {$top + [reach 0.64 n]}]
+    set bar [expr {$y + [reach 0.64 n] + 0.5}]
+    dict set h bar $bar
+    set y [expr {$bar + 0.5 + [reach 0.64 n]}]
     dict set h t $y
     # x1 and x2 are kept apart by vb, and away from the leg nodes
     for {set k 0} {$k < 3} {incr k} { dict set h top$k [expr {$y + [reach 0.64 n] + 0.55 + 1.0 * $k}] }
@@ -336,8 +336,7 @@ proc tier {name columns base nslot near stretch} {
     global cursor row_y dev
     set h [tier_heights $nslot]
     set tier_y [dict create]
-    dict for {key value} $h { if {$key ne "c1" && $key ne "c2"} { dict set tier_y $key [expr {$base + $value}] } }
-    foreach {key value} [dict get $h c1] { dict set tier_y c1$key [expr {$base + $value}] }
+    dict for {key value} $h { if {$key ne "c2"} { dict set tier_y $key [expr {$base + $value}] } }
     foreach {key value} [dict get $h c2] { dict set tier_y c2$key [expr {$base + $value}] }
     set Y $tier_y
 
@@ -368,15 +367,18 @@ proc tier {name columns base nslot near stretch} {
             fet leg$bit${side}_${row}_$tag n $w $l $units
         }
 
-        # top device: drain on x1 or x2, source to the upper node
+        # top device: drain on x1 or x2, source down to the node's bar
         sd leg$bit${side}_t_$tag odd $x12 [dict get $Y $x12]
-        sd leg$bit${side}_t_$tag even $node [dict get $Y c1hi$slot]
+        sd leg$bit${side}_t_$tag even $node [dict get $Y bar] m1
         gate leg$bit${side}_t_$tag vb [dict get $Y top1]
 
-        # bottom device
-        sd leg$bit${side}_b_$tag even $node [dict get $Y c1lo[expr {$slot + 1}]]
-        sd leg$bit${side}_b_$tag odd $mid [dict get $Y c2hi$slot]
-        gate leg$bit${side}_b_$tag vb [dict get $Y c1lo0]
+        # bottom device: drain up to the bar, gate strap down to vb
+        sd leg$bit${side}_b_$tag even $node [dict get $Y bar] m1
+        sd leg$bit${side}_b_$tag odd $mid [dict get $Y c2hi[expr {$slot + 1}]]
+        gate leg$bit${side}_b_$tag vb [dict get $Y c2hi0]
+        foreach row {t b} {
+            foreach x [strip_list leg$bit${side}_${row}_$tag even] { lappend bars($node) $x }
+        }
 
         # switch to the tail
         sd leg$bit${side}_s_$tag odd $mid [dict get $Y c2lo$slot]
@@ -389,15 +391,41 @@ proc tier {name columns base nslot near stretch} {
             gate leg$bit${side}_s_$tag vss [dict get $Y rail] m1
         }
 
-        # the first column of a node carries its jumps
+        # the first column of a node carries the jump of its lower node
         if {![dict exists $seen $node]} {
             dict set seen $node 1
-            set x [expr {$left - 0.45}]
-            foreach {net lo hi} [list $node c1lo[expr {$slot + 1}] c1hi$slot $mid c2lo$slot c2hi$slot] {
-                line $net $x [list [dict get $Y $lo] [dict get $Y $hi]]
-            }
+            line $mid [expr {$left - 0.45}] [list [dict get $Y c2lo$slot] [dict get $Y c2hi[expr {$slot + 1}]]]
         }
         set left [expr {$left + $width + 1.1}]
+    }
+
+    # The upper node of a leg is a metal 1 bar under its top devices, so its
+    # wiring grows with the bit's width. Halves side by side share one bar;
+    # the halves of the fixed copy, which stand apart, are joined over their
+    # bars on metal 2.
+    set y [dict get $Y bar]
+    foreach node [array names bars] {
+        set pieces [list]
+        foreach x [lsort -real $bars($node)] {
+            if {[llength $pieces] && $x - [lindex $pieces end 1] < 1.5} {
+                lset pieces end 1 $x
+            } else {
+                lappend pieces [list $x $x]
+            }
+        }
+        foreach piece $pieces {
+            lassign $piece lo hi
+            rect m1 [expr {$lo - 0.115}] [expr {$y - 0.16}] [expr {$hi + 0.115}] [expr {$y + 0.16}]
+            if {[llength $pieces] > 1} {
+                set x [expr {round(($lo + $hi) / 2.0 * 200) / 200.0}]
+                via1_at $x $y
+                touch $node $y $x
+            }
+        }
+        if {[llength $pieces] == 1} {
+            box values [i [lindex $pieces 0 0]] [i $y] [i [lindex $pieces 0 0]] [i $y]
+            label $node c metal1
+        }
     }
 
     # Nets in stretch run the whole width of the tier, which evens out the
@@ -678,13 +706,18 @@ move n [expr {[i $res_bottom] - $y1}]
 select clear
 set res_top [expr {$res_bottom + ($y2 - $y1) / 200.0}]
 
-# A stub height on a resistor head, clear of every track
+# A stub height on a resistor head, clear of every track that reaches the
+# margin and of the vdd tracks that will cross it to the right strap
 proc clear_y {from to} {
-    global tracks
+    global tracks x_m t1 N_vdd
+    set busy [list [dict get $t1 bot1] $N_vdd]
+    dict for {key span} $tracks {
+        if {[lindex $span 1] > $x_m - 1.0} { lappend busy [lindex $key 1] }
+    }
     for {set y $from} {$y <= $to} {set y [expr {$y + 0.05}]} {
         set clear 1
-        dict for {key span} $tracks {
-            if {abs([lindex $key 1] - $y) < 0.5} { set clear 0 }
+        foreach other $busy {
+            if {abs($other - $y) < 0.5} { set clear 0 }
         }
         if {$clear} { return [expr {round($y * 200) / 200.0}] }
     }
@@ -697,7 +730,7 @@ foreach {net y} [list vb $y_vb vref $y_vref] {
     lappend via1s [list $x_res $y]
     touch $net $y $x_res
 }
-line vb   $x_m [list $y_vb [dict get $t2 top1] [dict get $t2 c1lo0] [dict get $t1 top1] [dict get $t1 c1lo0] $y_d $y_e]
+line vb   $x_m [list $y_vb [dict get $t2 top1] [dict get $t2 c2hi0] [dict get $t1 top1] [dict get $t1 c2hi0] $y_d $y_e]
 line vref [expr {$x_m + 0.8}] [list $y_vref $P_vref $N_vref]
 
 # vss taps and the left strap, vdd tap and the right strap
