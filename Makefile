@@ -30,7 +30,7 @@ build/channel/channel.spice: setup channel/rlgc.toml toulane/channel.py
 	$(PYTHON) -m toulane.channel
 
 # One lane at one corner
-lane: setup channel
+lane: setup channel layout
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # Sampler layout
@@ -55,7 +55,7 @@ build/layout/rx_sampler_ext.spice: build/layout/rx_sampler.gds layout/extract.tc
 # Tests and sign-off
 # pytest runs beside signoff run, and its output is printed after signoff's.
 # A failure of either fails the target, and a missing status counts as one.
-test: setup channel
+test: setup channel layout
 	@rm -f build/pytest.log build/pytest.status
 	@( $(PYTEST) > build/pytest.log 2>&1; \
 	   echo $$? > build/pytest.status ) & \
@@ -68,7 +68,7 @@ test: setup channel
 pytest: setup channel
 	$(PYTEST)
 
-signoff: setup channel
+signoff: setup channel layout
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
