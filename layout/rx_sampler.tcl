@@ -123,11 +123,14 @@ set dev    [dict create]
 
 # One device of the kit's generator, placed with its first strip at the
 # cursor. Gates have poly contacts only, because the li bars drawn below
-# strap them and leave metal 1 free for the strips.
-proc fet {name kind w l nf {gap 1.0}} {
+# strap them and leave metal 1 free for the strips. A cover under 100
+# shortens the source and drain contacts to that share of the finger.
+proc fet {name kind w l nf {gap 1.0} {cover 100}} {
     global cursor row_y dev
     set p [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
-    foreach {key value} [list w $w l $l nf $nf guard 0 viagate 0] { dict set p $key $value }
+    foreach {key value} [list w $w l $l nf $nf guard 0 viagate 0 diffcov $cover viasrc $cover viadrn $cover] {
+        dict set p $key $value
+    }
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name {*}$p
 
@@ -148,7 +151,7 @@ proc fet {name kind w l nf {gap 1.0}} {
         lappend strips [expr {$cx - $half + $k * 2.0 * $half / $nf}]
     }
     set offset [expr {$kind eq "p" ? 0.32 : 0.275}]
-    dict set dev $name [dict create kind $kind w $w l $l nf $nf y $row_y strips $strips \
+    dict set dev $name [dict create kind $kind w $w l $l nf $nf y $row_y strips $strips cover $cover \
         top [expr {$row_y + $w / 2.0 + $offset}] bottom [expr {$row_y - $w / 2.0 - $offset}] \
         strap [expr {[lindex $strips end] + 0.42}] pad [expr {max(0.165, $l / 2.0 - 0.08)}]]
     set cursor [expr {[lindex $strips end] + $gap}]
@@ -173,6 +176,8 @@ proc sd {name which net y {layer m2}} {
     set d [dict get $dev $name]
     set edge [expr {$y > [dict get $d y] ? 1 : -1}]
     set from [expr {[dict get $d y] + $edge * ([dict get $d w] / 2.0 - 0.05)}]
+    # Strips with short contacts are met at the middle of the finger
+    if {[dict get $d cover] < 100} { set from [dict get $d y] }
     foreach x [strip_list $name $which] {
         rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] [expr {$y + $edge * 0.16}]
         if {$layer eq "m2"} {
@@ -588,7 +593,7 @@ set y_r5 [expr {$N_vref + 0.8}]
 set row_y $y_p2
 set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 1.92 + 0.96 + 2 * 1.0))}]
 fet xpad_p    p 3   0.15 4
-fet xtie_p    p 3   0.15 4
+fet xtie_p    p 3   0.15 4 1.0 30
 fet xsw_p     p 2   0.15 2 3.0
 fet xref_p    p 2   0.15 2
 fet xrefpad_p p 3   0.15 4
@@ -617,7 +622,7 @@ gate xcal_p cal $P_cal
 set row_y $y_n2
 set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 0.96 + 0.44 + 2 * 1.0))}]
 fet xpad_n    n 3   0.15 2
-fet xtie_n    n 3   0.15 2
+fet xtie_n    n 3   0.15 2 1.0 30
 fet xsw_n     n 2   0.15 1 3.0
 fet xref_n    n 2   0.15 1
 fet xrefpad_n n 3   0.15 2
