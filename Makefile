@@ -10,7 +10,7 @@ CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
 PYTEST  := $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
 
-.PHONY: setup channel lane layout test pytest signoff plots corners clean
+.PHONY: setup channel lane layout layout-plot test pytest signoff plots corners clean
 
 # Set-up
 setup: build/.setup
@@ -51,6 +51,10 @@ build/layout/rx_sampler_ext.spice: build/layout/rx_sampler.gds layout/extract.tc
 	rm -f $@
 	$(MAGIC) layout/extract.tcl < /dev/null > build/layout_extract.log 2>&1 || (tail -5 build/layout_extract.log; false)
 	@test -f $@ || (grep -i error build/layout_extract.log; false)
+
+# Layer plot of the drawn sampler for the datasheet
+layout-plot: setup layout
+	$(PYTHON) scripts/plot_layout.py build/layout/rx_sampler.gds doc/rx_sampler_layout.png
 
 # Tests and sign-off
 # pytest runs beside signoff run, and its output is printed after signoff's.
