@@ -306,14 +306,14 @@ proc join_tracks {net ys} {
 
 # Each column holds one leg of the code side (a) or the fixed copy (b):
 # 0.64/0.15 over 0.64/0.33 over the 1.28/0.15 switch, one finger a unit.
-# Bits 5 and 4 are split in halves placed BAAB, so both sides of each
-# share one centroid. The halves of a side share their two inner nodes.
-# The a halves stand side by side, because the wiring of an a node sets a
-# charge that each evaluation dumps into x1: on halves at the two ends of
-# a tier it gave a 9.8 mV step at the mid code. The b nodes never switch.
-set legs_t1 {{5 b 16 2} {5 a 16 1} {5 a 16 1} {5 b 16 2}}
-set legs_t2 {{4 b 8 2} {3 a 8 0} {3 b 8 0} {4 a 8 1} {4 a 8 1} {2 b 4 0}
-             {2 a 4 0} {1 a 2 0} {1 b 2 0} {0 b 1 0} {0 a 1 0} {4 b 8 2}}
+# The code side fills the lower tier and the fixed copy the upper one, so
+# that x1 and x2 each cross one tier only; interleaving the two sides
+# doubled both, and their load sets the decision time. The gradient offset
+# between the tiers is trimmed out with the rest. Each leg stays in one
+# piece, because the wiring of its upper node must grow with the bit's
+# width, and bit 5 stands in the middle of its tier.
+set legs_t2 {{4 a 16 0} {2 a 4 0} {0 a 1 0} {5 a 32 0} {1 a 2 0} {3 a 8 0}}
+set legs_t1 {{4 b 16 0} {2 b 4 0} {0 b 1 0} {5 b 32 0} {1 b 2 0} {3 b 8 0}}
 
 # Heights of one tier above its base, and the tier's total height
 proc tier_heights {nslot} {
@@ -447,9 +447,9 @@ proc tier {name columns base nslot near stretch} {
 # Floorplan: trim tiers
 # ---------------------------------------------------------------------------
 
-set tier_height [dict get [tier_heights 3] height]
-set t2 [tier t2 $legs_t2 0.0 3 x1 {}]
-set t1 [tier t1 $legs_t1 $tier_height 3 x2 x1]
+set tier_height [dict get [tier_heights 1] height]
+set t2 [tier t2 $legs_t2 0.0 1 x1 {}]
+set t1 [tier t1 $legs_t1 $tier_height 1 x2 {}]
 set y_r2 [expr {2 * $tier_height + 0.25}]
 
 # ---------------------------------------------------------------------------
@@ -674,8 +674,8 @@ foreach {name y strap} [list xcb_1 $y_x1 $y_d xcb_2 $y_x2 $y_e] {
 
 # x1, x2 and tail rise through the middle of the legs to the pair
 foreach {net ys} [list \
-    x1   [list [dict get $t2 x1] [dict get $t1 x1] $A1 $H3] \
-    x2   [list [dict get $t2 x2] [dict get $t1 x2] $A2 $H4] \
+    x1   [list [dict get $t2 x1] $A1 $H3] \
+    x2   [list [dict get $t1 x2] $A2 $H4] \
     tail [list [dict get $t2 tail] [dict get $t1 tail] $A0]] {
     join_tracks $net $ys
 }
@@ -762,17 +762,14 @@ rect nwell -1.0 [expr {$y_p - [reach 2 p] - 0.4}] [expr {$x_m - 0.2}] [expr {$y_
 
 # trim inputs leave at the bottom edge on metal 3
 set y_edge -1.5
-foreach bit {0 1 2 3 4} {
-    set y [dict get $t2 [expr {$bit == 4 ? "bot2" : "bot1"}]]
+foreach bit {0 1 2 3 4 5} {
+    set y [dict get $t2 bot1]
     set name [lindex [lsearch -all -inline [dict keys $dev] leg${bit}a_s_*] 0]
     touch trim$bit $y [expr {[lindex [dict get $dev $name strips] 0] + 0.1}]
     set port_x(trim$bit) [free_x trim$bit [list $y]]
     line trim$bit $port_x(trim$bit) [list $y]
     rect m3 [expr {$port_x(trim$bit) - 0.17}] $y_edge [expr {$port_x(trim$bit) + 0.17}] $y
 }
-set port_x(trim5) -1.2
-line trim5 -1.2 [list [dict get $t1 bot2]]
-rect m3 -1.37 $y_edge -1.03 [dict get $t1 bot2]
 
 draw_tracks
 
