@@ -16,9 +16,12 @@ was moved to the end of its row, x1 and x2 were separated by the vb track
 and brought up through the middle of the legs, and the comparator's inner
 nodes were spaced 1 um apart. The wiring came down to about 36 fF on x1 and
 x2, 11 fF on o1 and o2 and 12 fF on q and qb, and the decision at
-tt_025C_1v80 to 525 to 529 ps. The remaining x1 and x2 load is mostly the
-drains of the 63 leg units on each side, spread over two tiers of about
-50 um, and the decision stays at about twice the schematic's.
+tt_025C_1v80 to 525 to 529 ps. The remaining x1 and x2 load was mostly the
+drains of the 63 leg units on each side, interleaved over two tiers of
+about 50 um, so each of x1 and x2 crossed both tiers. With the code side's
+legs in one tier and the fixed copy's in the other, x1 and x2 came to 27
+and 24 fF and the decision to 495 ps at tt_025C_1v80 and 725 ps at
+ss_125C_1v71 (commit 665dbfc), still well over the 400 ps row.
 
 The trim steps were bent by the wiring of the code side's upper leg nodes
 (n0a to n5a), whose charge each evaluation dumps. With the halves of bits 5
@@ -30,6 +33,7 @@ extraction brought it back to 2.2 mV, while those of the m nodes or of tail
 changed nothing. The a halves were placed side by side (BAAB), x1 and x2
 were kept on the tracks over the legs, and each n node became a metal 1
 bar under its leg, so that its wiring follows the bit's width (0.7 fF for
-bit 0 to 14.4 fF for bit 5). The deck then gave a largest step of 3.92 mV
-and one reversal of 0.6 mV at tt_025C_1v80, against 2.57 mV and none on
-the schematic, so the steps still miss their row with this circuit.
+bit 0 to 14.4 fF for bit 5). On 665dbfc the deck gives a largest step of
+3.80 mV at tt_025C_1v80 and 3.75 mV at ss_125C_1v71, at the carries into
+bits 3 and 5, and no reversal, against 2.57 and 1.83 mV on the schematic,
+so the steps still miss their 3 mV row with this circuit.
