@@ -8,6 +8,7 @@ PYTHON  := $(VENV)/bin/python
 export OPENBLAS_NUM_THREADS := 1
 CORNER  ?= tt_025C_1v80
 CONFIG  := signoff/toulane.toml
+DRAWN   := signoff/rx_sampler.toml
 PYTEST  := $(PYTHON) -m pytest -q -n 4 --dist loadgroup tests
 
 .PHONY: setup channel lane layout layout-plot test pytest signoff plots corners clean
@@ -36,6 +37,7 @@ lane: setup channel layout
 # Sampler layout
 # Magic is fed from /dev/null, because after a script error it would wait
 # on its console. The outputs are removed first, so a failed run leaves none.
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/rx_sampler_ext.spice
@@ -57,22 +59,26 @@ layout-plot: setup layout
 	$(PYTHON) scripts/plot_layout.py build/layout/rx_sampler.gds doc/rx_sampler_layout.png
 
 # Tests and sign-off
-# pytest runs beside signoff run, and its output is printed after signoff's.
-# A failure of either fails the target, and a missing status counts as one.
+# pytest runs beside the two signoff runs, and its output is printed after
+# signoff's. A failure of any fails the target, and a missing status counts
+# as one.
 test: setup channel layout
 	@rm -f build/pytest.log build/pytest.status
 	@( $(PYTEST) > build/pytest.log 2>&1; \
 	   echo $$? > build/pytest.status ) & \
+	signoff run $(DRAWN); drawn=$$?; \
 	signoff run $(CONFIG); status=$$?; \
 	wait; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "--- pytest"; cat build/pytest.log; \
-	test $$status -eq 0 && test "$$(cat build/pytest.status 2>/dev/null)" = 0
+	test $$drawn -eq 0 && test $$status -eq 0 && \
+	test "$$(cat build/pytest.status 2>/dev/null)" = 0
 
 pytest: setup channel
 	$(PYTEST)
 
 signoff: setup channel layout
+	signoff run $(DRAWN)
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending

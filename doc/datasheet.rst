@@ -38,7 +38,8 @@ there.
 ===================
 
 Every block is one subcircuit in ``spice/<block>.spice`` with kit devices,
-junction areas and estimated wire loads (capacitors named ``Cw``). The data
+junction areas and estimated wire loads (capacitors named ``Cw``), except
+the sampler, whose wiring is in its layout (Section 4.3). The data
 lane and the clock lane use the same TX blocks. The two /2 dividers are one
 per slice. The blocks and their ports are listed below.
 
@@ -215,8 +216,10 @@ The plot ``doc/channel_loss.png`` is made by ``scripts/plot_channel.py``.
 
 The figures in this section come from the block decks in ``benches/blocks/``,
 run by ``signoff sim`` on the schematic with estimated wire loads at the
-three corners of the specification. No block is drawn yet, so no figure
-comes from an extracted layout. Each row that the configuration holds is
+three corners of the specification. Outside Section 4.3 no figure comes
+from an extracted layout, because the drawn sampler is not placed back yet.
+The sampler figures of Sections 4.2 and 5 were made while its schematic
+still carried 0.5 to 1 fF of estimated wire load per node. Each row that the configuration holds is
 named in the last column. A table whose run is not named otherwise gives the
 figures of the clean-clone CI run of commit 998341e.
 
@@ -446,7 +449,8 @@ the rx_sampler, rx_sampler_cal and rx_sampler_hold decks on commit fea5d86
 (schematic). The threshold decks read the second decision of each run,
 because the first decision after the operating point was off by up to 6 mV
 by a different amount at each code. The mid-code offset of the nominal
-sampler is about -0.1 mV at the typical corner. The 6-bit trim and the wider
+sampler is -1.35 mV at the typical corner (rx_sampler deck on the
+schematic of commit 648b3bc, without wire loads). The 6-bit trim and the wider
 tail raised the sampler's clock load from 33 to 59 fF. Its energy per
 decision is 735 fJ at the typical corner, taken on the sampler alone. The
 calibration path raised the input capacitance from about 23 to 65 to 73 fF,
@@ -537,6 +541,195 @@ The calibration path totals about 5 kohm at mid-rail, and with the
 comparator's gate it forms a time constant of about 102 ps at the typical
 corner, which the model measures at every corner. The lane figures of
 Section 5 include it.
+
+4.3 Sampler layout
+------------------
+
+The sampler is the one drawn block. ``layout/rx_sampler.tcl`` places the
+kit's nfet_01v8, pfet_01v8 and res_xhigh_po_0p35 generators in Magic and
+draws its own wires, taps, wells and labels, and ``make layout`` writes the
+GDS and the extraction into ``build/layout/``. The cell is 54.5 um by
+87.9 um (4,772 um2). From the bottom up it holds the code side's trim legs,
+the fixed copy's legs, a vss tap, the comparator's nfet and pfet rows, a
+vdd tap, the calibration path's pfet and nfet rows, a vss tap and the 3 pF
+capacitor xcb as two rows of eight 5/5 gates. xrb runs up the right side,
+vss is strapped on the left in metal 1 and vdd on the right. Every port is
+labelled in the top cell, the signals on metal 3. The device rows sit
+between substrate and n-well tap rows, and the generators are placed
+without their guard rings, so no ring surrounds the comparator yet.
+
+.. image:: rx_sampler_layout.png
+
+The matched groups are arranged as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Arrangement
+   * - Input pair
+     - four 2-finger quarters of 2 um in one row, ABBA with xin_p
+       outermost, one dummy finger at each end, same orientation
+   * - Latch, precharge, SR latch
+     - mirrored about the pair's centre line
+   * - Calibration path
+     - gp side left and gn side right of the centre line, mirrored. The tie
+       switches have contacts over 30 % of each finger, which cuts the vref
+       to gp_in coupling from 3.8 to 1.1 fF
+   * - Trim legs
+     - each leg a column of top device, bottom device and switch, in the
+       order 4 2 0 5 1 3. The code side fills the lower tier and the fixed
+       copy the upper one. The upper node of each leg is one metal 1 bar, so
+       its wiring grows with the bit's weight
+
+The two sides' legs stand in separate tiers rather than interleaved,
+because interleaving made x1 and x2 each cross both tiers (36 fF of wiring
+each against 27 and 24 fF). The gradient between the tiers is a systematic
+offset that the calibration removes.
+
+The benches simulate the project's own extraction,
+``build/layout/rx_sampler_ext.spice``. It is a flat, capacitance-only
+extraction by Magic with parallel fingers merged and mult equal to the
+finger count, because the kit scales mismatch by mult. It holds 70 devices
+where Magic's unmerged netlist holds 467, which would cost the lane about
+four times its CPU time with twelve samplers. signoff checks that it
+matches the schematic and holds at least half of Magic's capacitance. The
+sampler's own configuration ``signoff/rx_sampler.toml`` gave the results
+below on commit 665dbfc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - 69 devices and 14 ports match
+   * - Wiring, own extraction
+     - 492 fF
+   * - Wiring, Magic's extraction
+     - 493 fF
+
+The critical nodes carry the wiring below (total to all other nets, own
+extraction of commit 665dbfc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - x1
+     - x2
+     - o1
+     - o2
+     - q
+     - qb
+     - gp
+     - gn
+     - tail
+     - vb
+   * - Wiring, fF
+     - 26.9
+     - 23.7
+     - 11.2
+     - 11.4
+     - 12.2
+     - 11.3
+     - 15.4
+     - 15.0
+     - 78.4
+     - 147.4
+
+The schematic was sized against 0.5 to 1 fF of estimated wire load on
+these nodes, and the drawn sampler misses its rows. The table below gives
+the sampler decks on the extracted layout of commit 665dbfc against the
+schematic without wire loads (``signoff sim`` of benches rx_sampler,
+sampler and rx_sampler_ripple with the layout key set in a copy of the
+configuration).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic, tt
+     - Extracted, tt
+     - Extracted, ss_125C_1v71
+   * - Decision for 10 mV, ps
+     - 276.8
+     - 494.6
+     - 725.5
+   * - Trim range, smaller side, mV
+     - 69.6
+     - 71.4
+     - 63.7
+   * - Largest trim step, mV
+     - 2.57
+     - 3.80
+     - 3.75
+   * - Trim reversals
+     - 0
+     - 0
+     - 0
+   * - Offset after trim, 30 seeds, worst, mV
+     - 4.50
+     - 5.53
+     - not run
+   * - vref ripple at ff_n40C_1v89, mV
+     - 1.99
+     - 7.25
+     - not run
+
+The wiring on x1, x2, o1 and o2 about doubles their load, and so the
+decision time. The charge on the code side's upper leg nodes is dumped at
+each evaluation, so their wiring bends the steps at the carries into bits
+3 and 5. Taking only those capacitors out of the extraction brings the
+31 to 32 step back to about 2.2 mV. The tie switch's own coupling from
+gp_in to vref (1.1 fF per sampler) and the kick through the slower
+comparator raise the vref ripple. At tt and -40 C the range falls to
+36.3 mV. The design failure notes on the layout's wiring load and on the
+drawn decision give the layouts and sizings tried.
+
+A lane at ff_n40C_1v89 with an earlier drawn sampler in all twelve places
+(a private copy of the configuration, layout of 18:04 with 63 fF on x1 and
+x2) carried PRBS7 with 0 errors of 160 and an eye of 1616 mV and 0.94 UI,
+but read 27.9 mV of vref ripple, most of it coupled from gp_in through
+the tie switch before its contacts were shortened. At ss_125C_1v71 the lane stopped in its block decks, because the
+threshold searches of that sampler ended at the window's edge. The sampler
+is therefore not placed back in the lane. Every lane and block figure in
+this datasheet comes from the schematic, which carries no wire load on the
+sampler now that the layout holds its wiring.
+
+The sampler's own configuration holds the extracted sampler alone with the
+short bench ``rx_sampler_drawn``. It finds the code-32 threshold from the
+second decision of each run, then times two decisions 10 mV above and
+10 mV below it, each after a decision the other way, and reports the worse
+one. Its row drawn_decision stands in the pending list. The table below
+gives the bench from ``signoff run signoff/rx_sampler.toml`` on commit
+5c5e15b (layout of commit 665dbfc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Decision for 10 mV, schematic, ps
+     - 276.2
+     - 380.2
+     - 169.2
+   * - Decision for 10 mV, extracted, ps (at most 400)
+     - 497.1, not met
+     - 696.2, not met
+     - 322.0
+   * - Code-32 threshold, extracted, mV
+     - +0.3
+     - +1.3
+     - +5.5
 
 5. Lane
 =======
@@ -1548,18 +1741,22 @@ way forward.
 10. Verification and run time
 =============================
 
-``make test`` runs the pytest suite on four workers beside ``signoff run
-signoff/toulane.toml`` whole, which runs every bench at the three corners of
-the specification. It prints signoff's output, the pending list and then
+``make test`` builds the sampler layout and runs the pytest suite on four
+workers beside ``signoff run`` whole on ``signoff/rx_sampler.toml`` (DRC,
+LVS and extraction of the drawn sampler, its decision bench and the layout
+fault) and on ``signoff/toulane.toml``, which runs every bench at the three
+corners of the specification. It prints signoff's output, the pending list and then
 pytest's output, and a failure of either fails the target. The tests of each
 Icarus bench share one worker, so every bench is simulated once. Only its last line, SIGNOFF PASS, is a sign-off. Every
 row or part that is not met yet stands in ``signoff/pending`` with its
 reason, and CI prints that file.
 
-Three faults are planted as patches that signoff applies to a copy of the
-project, each turning its row from met to missed. They are listed below
-with the runs that showed each one caught, and the clean-clone CI run of
-commit 998341e caught all three again.
+Four faults are planted as patches that signoff applies to a copy of the
+project, each turning its row or check from met to missed. They are listed
+below with the runs that showed each one caught. The clean-clone CI run of
+commit 998341e caught the first three again, and the layout fault was
+caught by ``signoff run signoff/rx_sampler.toml`` on a copy of commit
+6ffb61a.
 
 .. list-table::
    :header-rows: 1
@@ -1581,8 +1778,11 @@ commit 998341e caught all three again.
      - every switch of the sampler's fixed trim copy tied on
      - skew_training_errors
      - no run of twelve trains, 1,228,800 bits counted in error; 0 (slow)
-
-The fourth fault belongs to the sampler layout, which is not drawn yet.
+   * - rx_sampler_layout_vss_via
+     - the via1 joining the vss strap to the calibration path's vss track
+       left out, so three pfet gates float
+     - LVS of rx_sampler
+     - no match; 69 devices and 14 ports match
 
 The CPU time of the benches, as measured in the ``signoff sim`` runs that
 closed them on the shared eight-core machine, is given below. Loaded runs
@@ -1620,6 +1820,13 @@ time at the end of its output.
    * - pad_overshoot
      - about 20
      -
+   * - rx_sampler_drawn
+     - about 20
+     - on the extracted sampler
+   * - signoff/rx_sampler.toml
+     - about 40 s of wall time in all
+     - DRC, LVS, extraction, rx_sampler_drawn and the layout fault, one run
+       on a copy of commit 6ffb61a
    * - other block decks
      - under 60 each
      - tx_mux4, tx_driver and tx_clkbuf run again at -40 C
@@ -1645,17 +1852,16 @@ list that CI prints, each with its reason.
 
    * - Part
      - State
-   * - Sampler layout
-     - not drawn, so every figure in this datasheet is from the schematic
-       or the model, and the rows that ask for the extracted sampler are
-       met on the schematic only
-   * - Layout fault
-     - waits for the sampler layout
+   * - Sampler placed back
+     - drawn, with clean DRC and LVS, but the extracted sampler misses its
+       decision, trim step and ripple rows (Section 4.3), so it is not
+       placed back and the rows that ask for the extracted sampler are met
+       on the schematic only
    * - OpenROAD flow
      - not run, so the flow rows have no figure
-   * - Sampler offset after trim
-     - the mismatch bench runs, and the row is missed (Section 4.2)
    * - Sampler at slow and cold crossings
      - decision time and trim range missed at -40 C and 1.71 V (Section 9)
    * - Receive pad peak
-     - above 1.95 V at the typical and fast corners (Section 5)
+     - above 1.95 V at the fast corner (Section 5)
+   * - Low-EMI driver mode
+     - the swing-controlled mode is not designed yet

@@ -16,7 +16,7 @@ One data lane and the forwarded-clock lane are built in hand-written SPICE on th
 
 ## Results
 
-The table below gives the specification's rows and the main project rows. Each figure names its run and its source. "Schematic" means the transistor schematic with estimated wire loads (no block is drawn yet), "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Lane figures come from `signoff sim` of bench `lane` on commits 4302a08 (tt), 2b4adf1 (ss) and ab93569 (ff), which carry the same design, and sampler figures from `signoff sim` of benches `sampler` and `rx_sampler` on commit fea5d86. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
+The table below gives the specification's rows and the main project rows. Each figure names its run and its source. "Schematic" means the transistor schematic with estimated wire loads (the sampler, whose layout now holds its own wiring, carries none), "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Lane figures come from `signoff sim` of bench `lane` on commits 4302a08 (tt), 2b4adf1 (ss) and ab93569 (ff), which carry the same design, and sampler figures from `signoff sim` of benches `sampler` and `rx_sampler` on commit fea5d86. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run, source |
 |---|---|---|---|---|---|
@@ -36,9 +36,10 @@ The table below gives the specification's rows and the main project rows. Each f
 | vref ripple, lane and sampler deck (project rows) | at most 3 mV | 2.23, 1.76 mV | 1.67, 1.64 mV | 2.89, 2.09 mV | benches `lane` and `rx_sampler_ripple` (commit 9a00e26), schematic |
 | Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.60, 69.5 mV | 1.83, 48.9 mV | 2.41, 56.5 mV | bench `rx_sampler`, schematic |
 | Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 630 ps, 0 mV, not met | | bench `rx_sampler` held at -40 C, schematic |
+| Drawn sampler decision at 10 mV (project row, `signoff/rx_sampler.toml`) | at most 400 ps | 497 ps, not met | 696 ps, not met | 322 ps | bench `rx_sampler_drawn`, extracted layout of commit 665dbfc, run on 5c5e15b |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from the clean-clone CI run of commit 998341e. The sampler is not drawn, extracted or placed back yet, so the rows that ask for the extracted sampler are met on the schematic only. The OpenROAD flow and the sampler layout are not built, and every row or part not met stands in `signoff/pending` with its reason.
+The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from the clean-clone CI run of commit 998341e. The sampler is drawn and passes DRC and LVS in its own configuration, `signoff/rx_sampler.toml`, but its extracted netlist decides too slowly (497 ps at tt and 696 ps at ss against 400 ps, bench `rx_sampler_drawn`, extracted layout of commit 665dbfc), so it is not placed back in the lane and the rows that ask for the extracted sampler are met on the schematic only (datasheet, Section 4.3). The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -47,10 +48,12 @@ Two commands do all the set-up on a fresh machine: a Python virtual environment 
 | Command | What it does |
 |---|---|
 | `make lane` | runs the lane at the typical corner (`signoff sim signoff/toulane.toml lane --corner tt_025C_1v80`) |
-| `make test` | runs the tests (`pytest -n 4 tests`) beside `signoff run signoff/toulane.toml` whole, then prints `signoff/pending` and pytest's output; a failure of either fails it |
+| `make test` | builds the sampler layout, then runs the tests (`pytest -n 4 tests`) beside `signoff run` whole on `signoff/rx_sampler.toml` and `signoff/toulane.toml`, then prints `signoff/pending` and pytest's output; a failure of any fails it |
+| `make layout` | draws the sampler in Magic (`layout/rx_sampler.tcl`) and writes its GDS and the merged extraction into `build/layout/`; `make test` runs it first |
+| `make layout-plot` | redraws `doc/rx_sampler_layout.png` from that GDS |
 | `make corners` | runs the block decks once at the crossed corners, outside CI (about an hour) |
 
-The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice, Icarus Verilog and Verilator. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met the run ends in SIGNOFF OPEN, and every row and part that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice, Icarus Verilog, Verilator, Magic and Netgen, and the SKY130 kit under `$PDK_ROOT`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off. Until every row is met the run ends in SIGNOFF OPEN, and every row and part that is not met yet is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
@@ -61,6 +64,7 @@ The project needs `signoff`, the sign-off tool installed on the machine, togethe
 | `benches/lane/` | the lane deck, the lane and model bench script and the RX logic testbench it drives |
 | `benches/model/` | block decks of the model, and the training harness top |
 | `benches/logic/` | the model channel, the self-checking logic bench and the reset test |
+| `layout/` | Magic Tcl script of the sampler layout and of the merged extraction the benches simulate |
 | `benches/corners/` | crossed-corner configuration and sweep, run outside CI |
 | `rtl/` | SystemVerilog of the slice logic |
 | `channel/` | per-unit-length parameters of the package trace |
@@ -70,4 +74,4 @@ The project needs `signoff`, the sign-off tool installed on the machine, togethe
 | `tests/` | pytest and Icarus tests, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, review table, design failure notes and plots |
 
-The specification names scikit-rf, SciPy, Matplotlib and pytest, which are installed from PyPI at the versions in `requirements.txt`, with pytest-xdist to run the tests on four workers. The slice logic bench and the model's training harness run in Verilator, because the model channel is too slow in Icarus for the bench's CPU budget. The reset test and the unit testbenches run in Icarus.
+The specification names scikit-rf, SciPy, Matplotlib and pytest, which are installed from PyPI at the versions in `requirements.txt`, with pytest-xdist to run the tests on four workers, and the klayout module draws the layout plot. The slice logic bench and the model's training harness run in Verilator, because the model channel is too slow in Icarus for the bench's CPU budget. The reset test and the unit testbenches run in Icarus.
