@@ -899,8 +899,15 @@ counts prove no error rate.
 
 The lane's eye fell from 1753/1623/1812 mV on commit 8483e6a to the figures
 above, because the sampler's new calibration path raised the load at the
-end of every line to about 850 fF. The vref ripple at the fast corner is
-2.89 mV against its 3 mV row, the smallest margin of the lane.
+end of every line to about 850 fF.
+
+When the sampler's estimated wire loads left its schematic (the layout
+now holds its wiring), the clean-clone CI run of commit 6c7d2a4 gave the
+lane eyes of 1588, 1434 and 1700 mV with 0.94, 0.90 and 0.93 UI, energy of
+9.93, 9.06 and 10.90 pJ/bit, model agreement of 3.9, 4.4 and 2.4 % and vref
+ripple of 2.27, 1.72 and 2.97 mV at the three corners, with 0 errors of
+160 bits at each. The vref ripple at the fast corner, 2.97 mV against its
+3 mV row, is the smallest margin of the lane.
 
 The pad overshoots the 1.95 V to which the kit's documentation holds the
 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
@@ -1130,7 +1137,10 @@ with a misfit of 11.8 ps, because the step lags of the comparator spread
 less than the 102 ps calibration-path pole alone would give. The model then
 carries the pole with almost no Gaussian part. Its eye agrees with the
 transistor eye within 3.7 % at that corner (Section 5), so the fit was left
-as it is, and the misfit is printed at every corner.
+as it is, and the misfit is printed at every corner. Without the sampler's
+estimated wire loads, the clean-clone CI run of commit 6c7d2a4 gave
+statistical eyes of 720, 549 and 919 mV and 0.75, 0.71 and 0.78 UI at the
+three corners (estimates with 5 ps rms TX and 5 ps rms clock jitter).
 
 The training sweep covers 193 static skews from -2 to +2 UI about the
 natural position in steps of UI/48, on seventeen lanes in twelve taps

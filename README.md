@@ -16,30 +16,32 @@ One data lane and the forwarded-clock lane are built in hand-written SPICE on th
 
 ## Results
 
-The table below gives the specification's rows and the main project rows. Each figure names its run and its source. "Schematic" means the transistor schematic with estimated wire loads (the sampler, whose layout now holds its own wiring, carries none), "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Lane figures come from `signoff sim` of bench `lane` on commits 4302a08 (tt), 2b4adf1 (ss) and ab93569 (ff), which carry the same design, and sampler figures from `signoff sim` of benches `sampler` and `rx_sampler` on commit fea5d86. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
+The table below gives the specification's rows and the main project rows. "Schematic" means the transistor schematic with estimated wire loads (the sampler, whose layout now holds its own wiring, carries none), "extracted layout" the drawn sampler's own extraction, "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Unless the last column names another run, every figure comes from the clean-clone CI run of commit 6c7d2a4 (`make test`, `signoff run` of both configurations). The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
 
-| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Run, source |
+| Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | bench `lane`, schematic |
-| Eye height at the sampler input | at least 120 mV (slow) | 1580 mV | 1416 mV | 1698 mV | bench `lane`, schematic |
-| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.94 UI | 0.89 UI | 0.94 UI | bench `lane`, schematic |
-| Pad-to-word latency | at most 48 ns | 20.98 ns | 21.15 ns | 20.86 ns | bench `lane`, schematic and RTL |
-| Energy | at most 30 pJ/bit (typical) | 9.96 pJ/bit | 9.09 pJ/bit | 10.94 pJ/bit | bench `lane`, schematic |
-| Model eye against the transistor eye | within 20 % | 3.7 % | 3.7 % | 2.4 % | bench `lane`, model and schematic |
-| Sampler offset after trim | at most 10 mV | 4.50 mV | 3.11 mV | 2.82 mV | bench `sampler`, schematic, 30 seeds each |
-| Static skew trained, worst time | within 1,000 word clocks | 287 | 287 | 287 | bench `model`, model and RTL |
-| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | bench `model`, model and RTL |
-| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 693 mV, 0.74 UI | 536 mV, 0.71 UI | 919 mV, 0.78 UI | bench `model`, model |
-| Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | bench `logic`, RTL |
-| Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1705 | | | bench `logic`, RTL |
-| Receive pad peak (project row) | at most 1.95 V | 1.889 V | 1.791 V | 1.987 V, not met | bench `lane`, schematic |
-| vref ripple, lane and sampler deck (project rows) | at most 3 mV | 2.23, 1.76 mV | 1.67, 1.64 mV | 2.89, 2.09 mV | benches `lane` and `rx_sampler_ripple` (commit 9a00e26), schematic |
-| Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.60, 69.5 mV | 1.83, 48.9 mV | 2.41, 56.5 mV | bench `rx_sampler`, schematic |
-| Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 630 ps, 0 mV, not met | | bench `rx_sampler` held at -40 C, schematic |
-| Drawn sampler decision at 10 mV (project row, `signoff/rx_sampler.toml`) | at most 400 ps | 497 ps, not met | 696 ps, not met | 322 ps | bench `rx_sampler_drawn`, extracted layout of commit 665dbfc, run on 5c5e15b |
+| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, schematic |
+| Eye height at the sampler input | at least 120 mV (slow) | 1588 mV | 1434 mV | 1700 mV | `lane`, schematic |
+| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.94 UI | 0.90 UI | 0.93 UI | `lane`, schematic |
+| Pad-to-word latency | at most 48 ns | 20.98 ns | 21.15 ns | 20.87 ns | `lane`, schematic and RTL |
+| Energy | at most 30 pJ/bit (typical) | 9.93 pJ/bit | 9.06 pJ/bit | 10.90 pJ/bit | `lane`, schematic |
+| Model eye against the transistor eye | within 20 % | 3.9 % | 4.4 % | 2.4 % | `lane`, model and schematic |
+| Sampler offset after trim, worst of 30 seeds | at most 10 mV | 4.50 mV | 2.97 mV | 3.11 mV | `sampler`, schematic |
+| Static skew trained, worst time | within 1,000 word clocks | 287 | 287 | 287 | `model`, model and RTL |
+| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | `model`, model and RTL |
+| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 720 mV, 0.75 UI | 549 mV, 0.71 UI | 919 mV, 0.78 UI | `model`, model |
+| Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | `logic`, RTL |
+| Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1705 | | | `logic`, RTL |
+| Receive pad peak (project row) | at most 1.95 V | 1.889 V | 1.792 V | 1.987 V, not met | `lane`, schematic |
+| vref ripple, lane and sampler deck (project rows) | at most 3 mV | 2.27, 1.72 mV | 1.72, 1.57 mV | 2.97, 1.99 mV | `lane` and `rx_sampler_ripple`, schematic |
+| Sampler decision at 10 mV (project row) | at most 400 ps | 277 ps | 382 ps | 169 ps | `rx_sampler`, schematic |
+| Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.57, 69.6 mV | 1.81, 48.5 mV | 2.43, 55.7 mV | `rx_sampler`, schematic |
+| Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 631 ps, 0 mV, not met | | `rx_sampler` held at -40 C, schematic |
+| Drawn sampler decision at 10 mV (project row, `signoff/rx_sampler.toml`) | at most 400 ps | 497 ps, not met | 696 ps, not met | 322 ps | `rx_sampler_drawn`, extracted layout |
+| Drawn sampler DRC, LVS (`signoff/rx_sampler.toml`) | no violation, match | no violation, 69 devices and 14 ports match | | | layout checks, drawn layout |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The model's figures come from `signoff sim` of bench `model` on commit 21244a9 at the typical corner and on commit fc3a103 at the slow and fast corners, and the logic bench's from the clean-clone CI run of commit 998341e. The sampler is drawn and passes DRC and LVS in its own configuration, `signoff/rx_sampler.toml`, but its extracted netlist decides too slowly (497 ps at tt and 696 ps at ss against 400 ps, bench `rx_sampler_drawn`, extracted layout of commit 665dbfc), so it is not placed back in the lane and the rows that ask for the extracted sampler are met on the schematic only (datasheet, Section 4.3). The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
+The sampler is drawn and passes DRC and LVS in its own configuration, `signoff/rx_sampler.toml`, but its extracted netlist decides too slowly, so it is not placed back in the lane and the rows that ask for the extracted sampler are met on the schematic only (datasheet, Section 4.3). The lane's vref ripple at the fast corner rose from 2.89 to 2.97 mV when the sampler's estimated wire loads left the schematic, which is now the lane's smallest margin. The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
