@@ -1842,7 +1842,11 @@ time at the end of its output.
      - tx_mux4, tx_driver and tx_clkbuf run again at -40 C
    * - pytest suite
      - about 600 in all
-     - 220 s of wall time on four workers (374 tests), not per corner
+     - 225 s of wall time on four workers (385 tests), not per corner
+
+The clean-clone CI run of commit 6c7d2a4 took 1,991 s of wall time on
+eight cores, over the 30-minute aim, with the fast-corner lane setting the
+end.
 
 The rx_sampler deck took 860 to 990 s a run before a second sampler that
 served only its input-load measurement was removed and the threshold search
