@@ -1845,8 +1845,7 @@ time at the end of its output.
      - 225 s of wall time on four workers (385 tests), not per corner
 
 The clean-clone CI run of commit 6c7d2a4 took 1,991 s of wall time on
-eight cores, over the 30-minute aim, with the fast-corner lane setting the
-end.
+eight cores, over the 30-minute aim.
 
 The rx_sampler deck took 860 to 990 s a run before a second sampler that
 served only its input-load measurement was removed and the threshold search
