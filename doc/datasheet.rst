@@ -688,12 +688,14 @@ each evaluation, so their wiring bends the steps at the carries into bits
 3 and 5. Taking only those capacitors out of the extraction brings the
 31 to 32 step back to about 2.2 mV. The tie switch's own coupling from
 gp_in to vref (1.1 fF per sampler) and the kick through the slower
-comparator raise the vref ripple. At tt and -40 C the range falls to
+comparator raise the vref ripple (design failure note on the vref
+coupling). At tt and -40 C the range falls to
 36.3 mV. The design failure notes on the layout's wiring load and on the
 drawn decision give the layouts and sizings tried.
 
 A lane at ff_n40C_1v89 with an earlier drawn sampler in all twelve places
-(a private copy of the configuration, layout of 18:04 with 63 fF on x1 and
+(a private copy of the configuration, built from the layout script of
+about 18:04, between commits 648b3bc and 36d387f, with 63 fF on x1 and
 x2) carried PRBS7 with 0 errors of 160 and an eye of 1616 mV and 0.94 UI,
 but read 27.9 mV of vref ripple, most of it coupled from gp_in through
 the tie switch before its contacts were shortened. At ss_125C_1v71 the lane stopped in its block decks, because the
