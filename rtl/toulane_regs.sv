@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 module toulane_regs #(
-  parameter  int TRIM_BITS  = 6,
+  parameter  int TRIM_BITS  = 7,
   localparam int LANES      = 17,
   localparam int SAMPLERS   = 12,
   localparam int READ_WAIT  = 64,
@@ -81,7 +81,11 @@ module toulane_regs #(
   localparam logic [15:0]          DEFAULT_LOCK_WORDS    = 16'd32;
   localparam logic [15:0]          DEFAULT_CHECK_WORDS   = 16'd64;
   localparam logic [15:0]          DEFAULT_SETTLE_WORDS  = 16'd8;
-  localparam logic [7:0]           DEFAULT_TRIM_SETTLE   = 8'd4;
+
+  // The sampler's trim DAC node has a time constant of about 9 ns, so a
+  // code change needs 45 to 60 ns to come within a quarter step. Sixteen
+  // lines (64 ns) pass before the decisions are counted.
+  localparam logic [7:0]           DEFAULT_TRIM_SETTLE   = 8'd16;
   localparam logic [TRIM_BITS-1:0] MID_CODE              = TRIM_BITS'(1 << (TRIM_BITS - 1));
 
   // ---------------------------------------------------------------------------

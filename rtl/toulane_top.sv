@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 module toulane_top #(
-  parameter  int TRIM_BITS  = 6,
+  parameter  int TRIM_BITS  = 7,
   localparam int LANES      = 17,
   localparam int DATA_LANES = 16,
   localparam int SAMPLERS   = 12,

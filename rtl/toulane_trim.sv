@@ -3,7 +3,7 @@
 // ---------------------------------------------------------------------------
 
 module toulane_trim #(
-  parameter  int TRIM_BITS = 6,
+  parameter  int TRIM_BITS = 7,
   localparam int SAMPLERS  = 12,
   localparam int LINE_BITS = 24,
   localparam int DECISIONS = 16,

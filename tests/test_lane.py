@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from toulane import measure, prbs
+from toulane import blocks, measure, prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "lane" / "lane.sp"
@@ -94,9 +94,44 @@ def test_phases_follow_their_pulse(tmp_path, name, delay_ns):
 # Inputs
 # ---------------------------------------------------------------------------
 
-def test_trim_code_out_of_range_fails(lane, tmp_path):
+@pytest.mark.parametrize("bad", [-1, 128])
+def test_trim_code_out_of_range_fails(lane, tmp_path, bad):
     with pytest.raises(lane.BenchError):
-        lane.write_trims(tmp_path, [32] * 11 + [64], VDD)
+        lane.write_trims(tmp_path, [64] * 11 + [bad], VDD)
+
+
+def test_trim_sources_carry_every_bit(lane, tmp_path):
+    codes = [64, 127, 0, 1] + [64] * 8
+    lane.write_trims(tmp_path, codes, VDD)
+    levels = {}
+    for line in (tmp_path / "trims.spice").read_text().splitlines():
+        match = re.match(r"Vtrim(\d+)_(\d+) trims\d+_\d+ 0 (\S+)$", line)
+        if match:
+            levels[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    assert len(levels) == 12 * lane.TRIM_BITS
+    for k, code in enumerate(codes):
+        for b in range(lane.TRIM_BITS):
+            assert levels[k, b] == (VDD if (code >> b) & 1 else 0.0), (k, b)
+
+
+def joined(text):
+    return re.sub(r"\n\+", " ", text)
+
+
+def test_lane_levels_wire_every_trim_port(lane):
+    assert blocks.trim_width((ROOT / "spice" / "rx_sampler.spice").read_text()) == lane.TRIM_BITS
+    text = joined((ROOT / "spice" / "lane_data.spice").read_text())
+    ports = re.search(r"^\.subckt lane_data (.*)$", text, re.M).group(1).split()
+    samplers = re.findall(r"^Xsmp(\d+) (.*) rx_sampler$", text, re.M)
+    assert len(samplers) == 12
+    for k, line in samplers:
+        trims = [f"trim{k}_{b}" for b in range(lane.TRIM_BITS)]
+        assert line.split()[4:4 + lane.TRIM_BITS] == trims, k
+        assert all(t in ports for t in trims), k
+    deck = joined(DECK.read_text())
+    instance = re.search(r"^Xdata (.*) lane_data$", deck, re.M).group(1).split()
+    assert len(instance) == len(ports)
+    assert [p for p in instance if p.startswith("trim")] == [p for p in ports if p.startswith("trim")]
 
 
 def test_bench_outside_signoff_fails(lane, monkeypatch):

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "benches" / "logic"
 CASES = ROOT / "tests" / "cases" / "logic"
 RUN_LIMIT_S = 600
+TRIM_BITS = 7
+MID_CODE = 1 << (TRIM_BITS - 1)
 
 
 def tool(name):
@@ -41,11 +43,11 @@ def run_vvp(image, *args, cwd=None):
 # Taps files and the reference sample values
 # ---------------------------------------------------------------------------
 
-def random_taps(lanes, cursors, lead, seed, noise_uv=700, trim_step_uv=1900):
+def random_taps(lanes, cursors, lead, seed, noise_uv=700, trim_step_uv=960):
     """Taps with no physical shape, so an index error shows at once."""
     rng = np.random.default_rng(seed)
     return {
-        "corner": "tt_025C_1v80", "trim_bits": 6, "trim_step_uv": trim_step_uv,
+        "corner": "tt_025C_1v80", "trim_bits": TRIM_BITS, "trim_step_uv": trim_step_uv,
         "noise_uv": noise_uv, "cursors": cursors, "lead": lead,
         "lanes": [{
             "skew_fs": int(rng.integers(-1_000_000, 1_000_000)),
@@ -87,7 +89,7 @@ def channel_image(tmp_path_factory):
                           f"-Pchannel_tb.LANES={LANES_SMALL}")
 
 
-def channel_run(image, folder, text, lane=0, words=120, code=32, extra=()):
+def channel_run(image, folder, text, lane=0, words=120, code=MID_CODE, extra=()):
     taps_path = folder / "taps.txt"
     taps_path.write_text(text)
     result = run_vvp(image, f"+taps={taps_path}", f"+tx_dump={folder / 'tx.txt'}",
@@ -135,7 +137,7 @@ def test_channel_values_match_model(channel_image, tmp_path, cursors, lead, lane
 
 def test_channel_decisions_and_noise(channel_image, tmp_path):
     taps = random_taps(LANES_SMALL, 24, 8, seed=5, noise_uv=20_000, trim_step_uv=1500)
-    code = 41
+    code = MID_CODE + 9
     result = channel_run(channel_image, tmp_path, taps_text(taps), lane=1, words=400, code=code)
     assert result.returncode == 0, result.stdout + result.stderr
     _, samples = channel_dump(tmp_path, LANES_SMALL)
@@ -147,7 +149,7 @@ def test_channel_decisions_and_noise(channel_image, tmp_path):
 
     # A higher code lowers the threshold
     offsets = np.array(taps["lanes"][1]["offset_uv"])
-    threshold = offsets[m.astype(np.int64) % 12] - (code - 32) * 1500
+    threshold = offsets[m.astype(np.int64) % 12] - (code - MID_CODE) * 1500
     margin = value + noise - threshold
     clear = np.abs(margin) > 0.01
     assert np.array_equal(decision[clear], (margin[clear] > 0).astype(float))
@@ -159,16 +161,43 @@ def test_channel_trim_direction(channel_image, tmp_path):
         lane["victim"] = [[0] * 24] * 3
         lane["agg1"] = [[0] * 24] * 3
         lane["agg2"] = [[0] * 24] * 3
-        lane["offset_uv"] = [5_000] * 12
+        lane["offset_uv"] = [2_000] * 12
     ones = {}
-    for code in (32 - 5, 32 + 5):
+    for code in (MID_CODE - 5, MID_CODE + 5):
         folder = tmp_path / f"code{code}"
         folder.mkdir()
         result = channel_run(channel_image, folder, taps_text(taps), code=code, words=40)
         assert result.returncode == 0, result.stdout + result.stderr
         _, samples = channel_dump(folder, LANES_SMALL)
         ones[code] = samples[:, 3].mean()
-    assert ones[27] == 0.0 and ones[37] == 1.0
+    assert ones[MID_CODE - 5] == 0.0 and ones[MID_CODE + 5] == 1.0
+
+
+def test_channel_trim_settles_with_the_dac(channel_image, tmp_path):
+    """A code step of 40 at 1 mV a step moves the trim voltage from -20 to
+    +20 mV with a 9 ns time constant, 0.359 of the rest every 4 ns line. The
+    trim reaches -5.6, 3.6, 9.5, 13.2, 15.7 and 17.2 mV on the lines after
+    the step, so samplers with these offsets flip one line apart."""
+    taps = random_taps(LANES_SMALL, 24, 8, seed=9, noise_uv=0, trim_step_uv=1000)
+    offsets = [-10_000, 0, 6_000, 11_000, 14_500, 16_500] * 2
+    for lane in taps["lanes"]:
+        lane["victim"] = [[0] * 24] * 3
+        lane["agg1"] = [[0] * 24] * 3
+        lane["agg2"] = [[0] * 24] * 3
+        lane["offset_uv"] = offsets
+    result = channel_run(channel_image, tmp_path, taps_text(taps), words=60, code=MID_CODE - 20,
+                         extra=(f"+code_after={MID_CODE + 20}", "+code_word=30"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, samples = channel_dump(tmp_path, LANES_SMALL)
+    m = samples[:, 0].astype(np.int64)
+    decision = samples[:, 3]
+    first = []
+    for k in range(12):
+        ones = m[(m % 24 % 12 == k) & (decision == 1)]
+        assert len(ones) > 0, k
+        first.append(int(ones.min()) // 24)
+        assert np.all(decision[(m % 24 % 12 == k) & (m // 24 >= first[-1])] == 1), k
+    assert [line - first[0] for line in first] == [0, 1, 2, 3, 4, 5] * 2
 
 
 def garbled(text, pattern, replacement, count=1):
@@ -195,7 +224,7 @@ def test_channel_rejects_bad_taps(channel_image, tmp_path, fault):
     elif fault == "lane_count":
         text = garbled(text, r"^lanes \d+", "lanes 17")
     elif fault == "trim_bits":
-        text = garbled(text, r"^trim_bits 6", "trim_bits 5")
+        text = garbled(text, rf"^trim_bits {TRIM_BITS}", f"trim_bits {TRIM_BITS - 1}")
     elif fault == "residue_order":
         text = garbled(text, r"^agg1 1 ", "agg1 2 ")
     elif fault == "lane_order":
@@ -229,7 +258,7 @@ def test_reset_test_finds_unknown_bits(tmp_path):
     result = run_vvp(image, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     values = figures(result.stdout)
-    assert values["reset_output_bits"] == 1705
+    assert values["reset_output_bits"] == 1909
     assert values["reset_unknown_bits"] == 5
     for port in ("rx_data", "sb_req_index", "tx_word", "lane_fail"):
         assert re.search(rf"^{port}: \d+ of \d+ bits unknown", result.stdout, re.M), port
@@ -241,7 +270,7 @@ def test_reset_test_of_the_slice_runs(tmp_path):
     result = run_vvp(image, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     values = figures(result.stdout)
-    assert values["reset_output_bits"] == 1705
+    assert values["reset_output_bits"] == 1909
     assert "reset_unknown_bits" in values
 
 
@@ -259,7 +288,7 @@ def outcome(words=300, active=True, errors=0, lane_errors=None, lane_fail=0, ske
     return training.Outcome(
         train_words=words, active=active, failed=not active, fail_state=0 if active else 4,
         lane_fail=lane_fail, words_checked=400 if active else 0, bit_errors=errors,
-        lane_errors=lane_errors, trim=[[32] * 12] * 17, picks=[0] * 17,
+        lane_errors=lane_errors, trim=[[MID_CODE] * 12] * 17, picks=[0] * 17,
         skews_ui=skews or [0.0] * 17, limit_words=4000, check_words=400)
 
 
@@ -319,7 +348,7 @@ def bench_text(**changes):
              "lane_fail = 0", "words_checked = 400", "bit_errors = 0"]
     lines += [f"lane {lane} errors 0" for lane in range(16)]
     lines += [f"pick {lane} 0 status 00006048" for lane in range(17)]
-    lines += [f"trim {lane} " + " ".join(["32"] * 12) for lane in range(17)]
+    lines += [f"trim {lane} " + " ".join([str(MID_CODE)] * 12) for lane in range(17)]
     lines.append("train_tb done")
     text = "\n".join(lines) + "\n"
     for old, new in changes.items():
@@ -329,7 +358,7 @@ def bench_text(**changes):
 
 def test_parse_output_reads_a_whole_run():
     parsed = training.parse_output(bench_text())
-    assert parsed.train_words == 286 and parsed.active and parsed.trim[16] == [32] * 12
+    assert parsed.train_words == 286 and parsed.active and parsed.trim[16] == [MID_CODE] * 12
 
 
 @pytest.mark.parametrize("damage", [
@@ -337,7 +366,7 @@ def test_parse_output_reads_a_whole_run():
     ("bit_errors = 0\n", ""),
     ("lane 7 errors 0\n", ""),
     ("pick 3 0 status 00006048\n", "pick 3 unread\n"),
-    ("trim 5 " + " ".join(["32"] * 12), "trim 5 " + " ".join(["32"] * 11)),
+    ("trim 5 " + " ".join([str(MID_CODE)] * 12), "trim 5 " + " ".join([str(MID_CODE)] * 11)),
     ("train_words = 286\n", "train_words = 286\ntrain_words = 290\n"),
 ])
 def test_parse_output_rejects_damage(damage):
@@ -360,7 +389,7 @@ def test_logic_bench_taps_come_from_the_model():
     path = CASES / "model_tt.taps"
     assert "generated by toulane.model" in path.read_text().splitlines()[0]
     taps = model.read_taps(path)
-    assert taps["corner"] == "tt_025C_1v80" and taps["trim_bits"] == 6
+    assert taps["corner"] == "tt_025C_1v80" and taps["trim_bits"] == TRIM_BITS
     skews = training.read_skews(path)
     assert max(skews) - min(skews) == pytest.approx(4.0, abs=1e-5)
 
@@ -383,7 +412,7 @@ def test_training_finds_codes_and_picks(tmp_path):
     step = taps["trim_step_uv"]
     tolerance = 1 + 3 * taps["noise_uv"] / step
     for lane in range(17):
-        ideal = 32 + np.array(taps["lanes"][lane]["offset_uv"]) / step
+        ideal = MID_CODE + np.array(taps["lanes"][lane]["offset_uv"]) / step
         assert np.all(np.abs(np.array(result.trim[lane]) - ideal) <= tolerance), lane
         centre = 3 * result.skews_ui[lane]
         distance = min(abs(result.picks[lane] - centre - 3 * k) for k in range(-3, 4))
@@ -434,4 +463,4 @@ def test_logic_script_fails_on_rtl_that_does_not_compile(logic_script, tmp_path,
 def test_logic_script_reads_the_reset_test_of_the_stand_in(logic_script, tmp_path, monkeypatch):
     monkeypatch.setattr(logic_script, "RTL", [CASES / "reset_unknown_top.sv"])
     values = logic_script.reset_test(tmp_path)
-    assert values == {"reset_output_bits": 1705, "reset_unknown_bits": 5}
+    assert values == {"reset_output_bits": 1909, "reset_unknown_bits": 5}

@@ -13,9 +13,11 @@ import scipy.stats
 
 from toulane import blocks, model
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "model"
 BLOCKS_TT = CASES / "blocks_tt"
 UI = model.UI
+TRIM_BITS = 7
 
 
 # ---------------------------------------------------------------------------
@@ -24,8 +26,8 @@ UI = model.UI
 
 class Stub:
     corner = "tt_025C_1v80"
-    trim_bits = 6
-    trim_step = 2e-3
+    trim_bits = TRIM_BITS
+    trim_step = 0.96e-3
     offset = -1e-3
     vdd = 1.8
 
@@ -201,10 +203,82 @@ def test_trim_width_follows_the_subcircuit():
     six = ".subckt rx_sampler inp vref clk cal trim0 trim1 trim2\n+ trim3 trim4 trim5 q qb vdd vss\n"
     assert blocks.trim_width(five) == 5
     assert blocks.trim_width(six) == 6
+    assert blocks.trim_width((ROOT / "spice" / "rx_sampler.spice").read_text()) == TRIM_BITS
     with pytest.raises(blocks.BlockError):
         blocks.trim_width(".subckt rx_sampler inp vref clk cal trim0 trim2 q qb vdd vss\n")
     with pytest.raises(blocks.BlockError):
         blocks.trim_width(".subckt tx_driver in pad vdd vss\n")
+
+
+# ---------------------------------------------------------------------------
+# Sampler deck of the model on stand-in cells
+# ---------------------------------------------------------------------------
+
+STANDIN_CELLS = """
+.subckt rx_clkbuf in out vdd vss
+Rbuf in out 1
+Cbuf out vss 1f
+.ends
+.subckt rx_vrefcap top bottom
+Cref top bottom 100p
+.ends
+"""
+
+
+def standin_sampler(q, qb):
+    trims = " ".join(f"trim{b}" for b in range(TRIM_BITS))
+    code = " + ".join(f"{1 << b}*(v(trim{b}) > 0.9)" for b in range(TRIM_BITS))
+    return (f".subckt rx_sampler inp vref clk cal {trims} q qb vdd vss\n"
+            f"Bcode code vss V = {code}\n"
+            f"Bq q vss V = {q}\n"
+            f"Bqb qb vss V = {qb}\n"
+            ".ends\n")
+
+
+def run_sampler_deck(folder, sampler):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    header, netlist = folder / "header.spice", folder / "netlist.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text(STANDIN_CELLS + sampler)
+    bits = blocks.trim_width(netlist.read_text())
+    codes = blocks.write_includes(folder, header, netlist, bits, 0.0)
+    return codes, blocks.run_deck(folder, "sampler")
+
+
+def test_sampler_deck_finds_the_threshold_of_each_code(tmp_path):
+    # 3 mV at the mid code, 1 mV lower for every code above it
+    threshold = "0.003 - (v(code) - 64)*0.001"
+    sampler = standin_sampler(f"v(inp, vref) > {threshold} ? v(vdd) : 0",
+                              f"v(inp, vref) > {threshold} ? 0 : v(vdd)")
+    codes, log = run_sampler_deck(tmp_path, sampler)
+    assert codes == (32, 64, 96)
+    found = blocks.parse_figures(log, [("sampler_threshold_mv", c) for c in codes] + ["sampler_deck_done"])
+    for code in codes:
+        assert found[("sampler_threshold_mv", code)] == pytest.approx(3 - (code - 64), abs=0.1)
+
+
+def test_sampler_deck_fails_on_an_unsettled_decision(tmp_path):
+    sampler = standin_sampler("v(vdd)/2", "v(vdd)/2")
+    with pytest.raises(blocks.BlockError, match="sampler.sp failed"):
+        run_sampler_deck(tmp_path, sampler)
+    log = (tmp_path / "sampler.log").read_text()
+    assert "sampler_deck_done" not in log
+
+
+def test_includes_of_a_seven_bit_sampler(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist.write_text(STANDIN_CELLS + standin_sampler("0", "v(vdd)"))
+    assert blocks.write_includes(tmp_path, header, netlist, TRIM_BITS, 20e-12) == (32, 64, 96)
+    dut = [line.split() for line in (tmp_path / "sampler_dut.spice").read_text().splitlines()]
+    xdut = next(fields for fields in dut if fields[0] == "Xdut")
+    assert xdut[5:5 + TRIM_BITS] == [f"t{b}" for b in range(TRIM_BITS)]
+    assert xdut[5 + TRIM_BITS:] == ["q", "qb", "vdd", "0", "rx_sampler"]
+    small = (tmp_path / "sampler_small.spice").read_text().split()
+    assert small[5:5 + TRIM_BITS] == ["0"] * (TRIM_BITS - 1) + ["vdd"]
+    with pytest.raises(blocks.BlockError):
+        blocks.write_includes(tmp_path, header, netlist, blocks.TRIM_SOURCES + 1, 20e-12)
 
 
 def test_aperture_fit_recovers_a_known_window():
@@ -265,7 +339,7 @@ def test_taps_round_trip(tmp_path):
     lane = model.LaneSpec(skew, tuple(np.arange(12) * 1e-3 - 5e-3), (0x1FF, 0x0A5))
     path = model.write_taps(tmp_path / "tiny.taps", built, [lane, lane], 700e-6)
     taps = model.read_taps(path)
-    assert taps["trim_step_uv"] == 2000 and taps["noise_uv"] == 700 and len(taps["lanes"]) == 2
+    assert taps["trim_step_uv"] == 960 and taps["noise_uv"] == 700 and len(taps["lanes"]) == 2
     assert taps["lanes"][1]["offset_uv"] == [-5000 + 1000 * k for k in range(12)]
 
     # residue 0 sits UI/6 into its bit: cursor LEAD is the main one

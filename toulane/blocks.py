@@ -116,6 +116,8 @@ def mid_trims(bits):
 
 def write_includes(run, header, netlist, bits, pad_edge):
     run = Path(run)
+    if not 1 <= bits <= TRIM_SOURCES:
+        raise BlockError(f"the sampler decks drive {TRIM_SOURCES} trim bits, the sampler has {bits}")
     header_text = Path(header).read_text()
     if re.search(r"\bklu\b", header_text, re.IGNORECASE):
         raise BlockError("the corner header selects KLU, which breaks .noise")

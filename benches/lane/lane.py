@@ -33,7 +33,7 @@ CAPTURE_SKIP_EDGES = 2
 AGGRESSOR_START_NS = 8.25
 AGGRESSOR_EDGE_NS = 0.1
 AGGRESSOR_SEEDS = (0x1FF, 0x0A5)
-TRIM_BITS = 6
+TRIM_BITS = 7
 
 GROUPS = ["txser", "txdrv", "txclk", "rxclk", "samp", "demux",
           "ckser", "ckdrv", "ckclk", "clkrx", "txdiv", "rxdiv"]
@@ -165,6 +165,11 @@ def main():
     for path in (header, netlist, DECK, RX_BENCH):
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
+
+    # the lane levels wire TRIM_BITS trim ports to every sampler
+    width = blocks.trim_width(Path(netlist).read_text())
+    if width != TRIM_BITS:
+        raise BenchError(f"rx_sampler has {width} trim ports, the lane wires {TRIM_BITS}")
 
     # launch delay and pattern
     launch_ns, lib_name = liberty.corner_launch_delay(corner)

@@ -87,18 +87,18 @@ Rw7     wa7     d7     1k
 
 Xdata d0 d1 d2 d3 d4 d5 d6 d7 tclk250 ck0 ck90 ck180 ck270 txpad
 + rxpad vref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 cal
-+ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5
-+ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
-+ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
-+ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5
-+ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5
-+ trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5
-+ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5
-+ trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5
-+ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5
-+ trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5
-+ trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5
-+ trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5
++ trim0_0 trim0_1 trim0_2 trim0_3 trim0_4 trim0_5 trim0_6
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim1_6
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 trim2_6
++ trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 trim3_6
++ trim4_0 trim4_1 trim4_2 trim4_3 trim4_4 trim4_5 trim4_6
++ trim5_0 trim5_1 trim5_2 trim5_3 trim5_4 trim5_5 trim5_6
++ trim6_0 trim6_1 trim6_2 trim6_3 trim6_4 trim6_5 trim6_6
++ trim7_0 trim7_1 trim7_2 trim7_3 trim7_4 trim7_5 trim7_6
++ trim8_0 trim8_1 trim8_2 trim8_3 trim8_4 trim8_5 trim8_6
++ trim9_0 trim9_1 trim9_2 trim9_3 trim9_4 trim9_5 trim9_6
++ trim10_0 trim10_1 trim10_2 trim10_3 trim10_4 trim10_5 trim10_6
++ trim11_0 trim11_1 trim11_2 trim11_3 trim11_4 trim11_5 trim11_6
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11
 + dout12 dout13 dout14 dout15 dout16 dout17 dout18 dout19 dout20 dout21 dout22 dout23 rclk250
 + 0 vtxser vtxdrv vtxclk vrxclk vsamp vdemux lane_data

@@ -10,6 +10,8 @@ module logic_tb;
   localparam int DATA_LANES = 16;
   localparam int SAMPLERS   = 12;
   localparam int SPARE      = 16;
+  localparam int TRIM_BITS  = 7;
+  localparam int MID_CODE   = 1 << (TRIM_BITS - 1);
 
   localparam int LIMIT_WORDS  = 12000;
   localparam int SETTLE_WORDS = 16;
@@ -32,7 +34,7 @@ module logic_tb;
   localparam int STATE_CAL    = 1;
   localparam int STATE_FAILED = 8;
 
-  slice_loopback loop ();
+  slice_loopback #(.TRIM_BITS(TRIM_BITS)) loop ();
 
   // ---------------------------------------------------------------------------
   // Case bookkeeping
@@ -152,9 +154,10 @@ module logic_tb;
   // Calibration that cannot succeed
   // ---------------------------------------------------------------------------
 
-  // Code 63 lowers the threshold by 31 steps and code 0 raises it by 32.
+  // The top code lowers the threshold by MID_CODE - 1 steps and code 0
+  // raises it by MID_CODE.
   function automatic int range_end(input bit high);
-    return high ? 31 * loop.channel.trim_step_uv : 32 * loop.channel.trim_step_uv;
+    return high ? (MID_CODE - 1) * loop.channel.trim_step_uv : MID_CODE * loop.channel.trim_step_uv;
   endfunction
 
   task automatic expect_cal_flag(input int lane, input int sampler);

@@ -5,11 +5,13 @@
 module model_channel #(
   parameter int LANES        = 17,
   parameter int SAMPLERS     = 12,
-  parameter int TRIM_BITS    = 6,
+  parameter int TRIM_BITS    = 7,
   parameter int WORD_BITS    = 8,
   parameter int LINE_BITS    = 24,
   parameter int LAG_LINES    = 3,
-  parameter int DEMUX_LINES  = 2
+  parameter int DEMUX_LINES  = 2,
+  parameter real TRIM_TAU_NS = 9.0,
+  parameter real LINE_NS     = 4.0
 ) (
   input  logic                                  tx_clk,
   input  logic                                  rx_clk,
@@ -28,6 +30,7 @@ module model_channel #(
   localparam int MAX_TOKENS  = MAX_CURSORS + 4;
   localparam int MID_CODE    = 1 << (TRIM_BITS - 1);
   localparam int SOURCES     = 3;
+  localparam real TRIM_SHARE = 1.0 - $exp(-LINE_NS / TRIM_TAU_NS);
 
   // ---------------------------------------------------------------------------
   // Taps and settings
@@ -443,11 +446,17 @@ module model_channel #(
   // the line leaves DEMUX_LINES edges later. A stopped rx_clk therefore
   // resumes on current data. The trim codes and cal act at the deciding
   // edge, before the demux delay.
+  //
+  // The trim DAC node of each sampler (about 30 kohm into 300 fF) follows
+  // a code change with a time constant of TRIM_TAU_NS, so every line moves
+  // the trim voltage TRIM_SHARE of the way to the code's value. Reset
+  // leaves it settled.
   int                         dump_file;
   int                         dump_lane;
   logic [LANES*LINE_BITS-1:0] pipe [DEMUX_LINES];
   logic [LANES*LINE_BITS-1:0] decided;
   int                         threshold [SAMPLERS];
+  real                        trim_uv [LANES][SAMPLERS];
 
   initial begin
     string dump_path;
@@ -463,8 +472,12 @@ module model_channel #(
 
   always @(posedge rx_clk) begin
     if (!rst_n) begin
-      for (int lane = 0; lane < LANES; lane++)
+      for (int lane = 0; lane < LANES; lane++) begin
         noise_state[lane] = 32'h9E3779B9 ^ (32'(noise_seed) * 32'd7919 + 32'(lane) * 32'd104729 + 32'd1);
+        for (int k = 0; k < SAMPLERS; k++)
+          trim_uv[lane][k] = real'((int'(trim_codes[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]) - MID_CODE)
+                                   * trim_step_uv);
+      end
       for (int d = 0; d < DEMUX_LINES; d++)
         pipe[d] <= '0;
     end else begin
@@ -483,9 +496,13 @@ module model_channel #(
         end else begin
           line_values(lane, line);
         end
-        for (int k = 0; k < SAMPLERS; k++)
-          threshold[k] = offset_uv[lane][k]
-                       - (int'(trim_codes[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]) - MID_CODE) * trim_step_uv;
+        for (int k = 0; k < SAMPLERS; k++) begin
+          real target;
+          target = real'((int'(trim_codes[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]) - MID_CODE)
+                         * trim_step_uv);
+          trim_uv[lane][k] += (target - trim_uv[lane][k]) * TRIM_SHARE;
+          threshold[k] = offset_uv[lane][k] - $rtoi(trim_uv[lane][k] + (trim_uv[lane][k] < 0.0 ? -0.5 : 0.5));
+        end
         x = noise_state[lane];
         for (int i = 0; i < LINE_BITS; i++) begin
           noise = 0.0;

@@ -9,7 +9,7 @@ module reset_tb;
   localparam int LANES      = 17;
   localparam int DATA_LANES = 16;
   localparam int SAMPLERS   = 12;
-  localparam int TRIM_BITS  = 6;
+  localparam int TRIM_BITS  = 7;
 
   // ---------------------------------------------------------------------------
   // Inputs held at known values
@@ -50,7 +50,7 @@ module reset_tb;
   logic                                train_active, train_failed;
   logic [LANES-1:0]                    lane_fail;
 
-  toulane_top dut (
+  toulane_top #(.TRIM_BITS(TRIM_BITS)) dut (
     .rst_n          (rst_n),
     .pclk           (pclk),
     .paddr          (paddr),

@@ -8,7 +8,7 @@ module slice_loopback #(
   parameter int LANES      = 17,
   parameter int DATA_LANES = 16,
   parameter int SAMPLERS   = 12,
-  parameter int TRIM_BITS  = 6
+  parameter int TRIM_BITS  = 7
 );
 
   localparam int          REQUEST_BITS = 8;
@@ -68,7 +68,7 @@ module slice_loopback #(
   logic                                train_active, train_failed;
   logic [LANES-1:0]                    lane_fail;
 
-  toulane_top dut (
+  toulane_top #(.TRIM_BITS(TRIM_BITS)) dut (
     .rst_n          (rst_n),
     .pclk           (pclk),
     .paddr          (paddr),

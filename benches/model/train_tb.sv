@@ -9,11 +9,12 @@ module train_tb;
   localparam int LANES      = 17;
   localparam int DATA_LANES = 16;
   localparam int SAMPLERS   = 12;
+  localparam int TRIM_BITS  = 7;
 
   // Lane status word: pick in bits 2:0, signed
   localparam logic [11:0] LANE_STATUS = 12'h800;
 
-  slice_loopback loop ();
+  slice_loopback #(.TRIM_BITS(TRIM_BITS)) loop ();
 
   // ---------------------------------------------------------------------------
   // Trace of one lane
@@ -95,7 +96,7 @@ module train_tb;
     for (int lane = 0; lane < LANES; lane++) begin
       $write("trim %0d", lane);
       for (int k = 0; k < SAMPLERS; k++)
-        $write(" %0d", loop.trim[(lane * SAMPLERS + k) * 6 +: 6]);
+        $write(" %0d", loop.trim[(lane * SAMPLERS + k) * TRIM_BITS +: TRIM_BITS]);
       $write("\n");
     end
     $display("train_tb done");

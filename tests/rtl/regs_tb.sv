@@ -6,6 +6,8 @@
 
 module regs_tb;
 
+  localparam int TRIM_BITS = 7;
+
   logic         pclk = 1'b0, lane_clk = 1'b0, lane_run = 1'b1;
   logic         rst_n = 1'b0;
   logic [11:0]  paddr = '0;
@@ -20,13 +22,13 @@ module regs_tb;
   logic [7:0]   trim_settle;
   logic [16:0]  trim_override, pick_override;
   logic [50:0]  pick_set;
-  logic [1223:0] trim_set;
+  logic [17*12*TRIM_BITS-1:0] trim_set;
   logic         config_toggle, config_taken;
   logic         read_toggle, read_ack;
   logic [10:0]  read_address;
   logic [31:0]  read_data;
 
-  toulane_regs dut (
+  toulane_regs #(.TRIM_BITS(TRIM_BITS)) dut (
     .clk              (pclk),
     .rst_n            (rst_n),
     .paddr            (paddr),
@@ -162,7 +164,7 @@ module regs_tb;
       logic [31:0] expect_value [16];
       address      = '{12'h020, 12'h024, 12'h028, 12'h02C, 12'h030, 12'h034, 12'h038, 12'h03C,
                        12'h040, 12'h044, 12'h048, 12'h000, 12'h100, 12'h140, 12'h400, 12'h508};
-      expect_value = '{256, 1024, 1024, 1024, 1024, 32, 64, 8, 4, 0, 0, 0, 0, 0, 32'h20202020, 32'h20202020};
+      expect_value = '{256, 1024, 1024, 1024, 1024, 32, 64, 8, 16, 0, 0, 0, 0, 0, 32'h40404040, 32'h40404040};
       for (int i = 0; i < 16; i++) begin
         apb(1'b0, address[i], '0, data, error);
         if (data != expect_value[i] || error) begin
@@ -193,11 +195,12 @@ module regs_tb;
     apb(1'b1, 12'h140, 32'h0000_0006, data, error);
     apb(1'b0, 12'h140, '0, data, error);
     ok &= data == 32'h6 && pick_set[48 +: 3] == 3'd6;
-    apb(1'b1, 12'h508, 32'h3F01_2A15, data, error);
+    apb(1'b1, 12'h508, 32'hFF01_AA95, data, error);
     apb(1'b0, 12'h508, '0, data, error);
-    ok &= data == 32'h3F01_2A15 && trim_set[(16*12 + 8)*6 +: 6] == 6'h15 && trim_set[(16*12 + 11)*6 +: 6] == 6'h3F;
+    ok &= data == 32'h7F01_2A15 && trim_set[(16*12 + 8)*TRIM_BITS +: TRIM_BITS] == 7'h15
+          && trim_set[(16*12 + 11)*TRIM_BITS +: TRIM_BITS] == 7'h7F;
     apb(1'b0, 12'h504, '0, data, error);
-    ok &= data == 32'h2020_2020;
+    ok &= data == 32'h4040_4040;
     report("write_read_back", ok, $sformatf("last %h", data));
 
     // A start write gives one start pulse and reads back 0, and so does a rise of the pin

@@ -9,8 +9,11 @@ module top_tb;
   localparam int LANES      = 17;
   localparam int DATA_LANES = 16;
   localparam int SAMPLERS   = 12;
+  localparam int TRIM_BITS  = 7;
+  localparam int MID_CODE   = 1 << (TRIM_BITS - 1);
+  localparam int CODE_BITS  = SAMPLERS * TRIM_BITS;
   localparam int HISTORY    = 512;
-  localparam int STEP_UV    = 1900;
+  localparam int STEP_UV    = 960;
   localparam int BASE_DELAY = 120;
   localparam int TRAIN_LIMIT = 20000;
 
@@ -38,7 +41,7 @@ module top_tb;
   logic [17*8-1:0]         tx_word;
   logic [17*24-1:0]        rx_samples = '0;
   logic [16:0]             cal;
-  logic [17*12*6-1:0]      trim;
+  logic [17*CODE_BITS-1:0] trim;
   logic [16*16-1:0]        rx_data;
   logic                    rx_valid;
   logic [1:0]              sb_req_pattern;
@@ -51,7 +54,7 @@ module top_tb;
 
   assign rx_clk250 = clk250 & rx_run;
 
-  toulane_top dut (
+  toulane_top #(.TRIM_BITS(TRIM_BITS)) dut (
     .rst_n          (rst_n),
     .pclk           (pclk),
     .paddr          (paddr),
@@ -125,8 +128,8 @@ module top_tb;
         m = line * 24 + i;
         k = i % SAMPLERS;
         if (cal[l]) begin
-          code = int'(trim[(l*SAMPLERS + k)*6 +: 6]);
-          q    = offset_uv(l, k) - (code - 32) * STEP_UV < 0;
+          code = int'(trim[(l*SAMPLERS + k)*TRIM_BITS +: TRIM_BITS]);
+          q    = offset_uv(l, k) - (code - MID_CODE) * STEP_UV < 0;
         end else begin
           b = m - BASE_DELAY - skew[l];
           b = b < 0 ? -1 : b / 3;
@@ -299,7 +302,7 @@ module top_tb;
     for (int l = 0; l < LANES; l++)
       for (int k = 0; k < SAMPLERS; k++) begin
         int r;
-        r = offset_uv(l, k) - (int'(trim[(l*SAMPLERS + k)*6 +: 6]) - 32) * STEP_UV;
+        r = offset_uv(l, k) - (int'(trim[(l*SAMPLERS + k)*TRIM_BITS +: TRIM_BITS]) - MID_CODE) * STEP_UV;
         r = r < 0 ? -r : r;
         if (r > residual_max) residual_max = r;
       end
@@ -331,11 +334,11 @@ module top_tb;
 
     ok = !cal_seen_3;
     for (int k = 0; k < SAMPLERS; k++)
-      if (trim[(3*SAMPLERS + k)*6 +: 6] != 6'(8'h0D - 8'(k % 4) + (k % 4 == 0 ? 8'(k / 4) : 8'd0)))
+      if (trim[(3*SAMPLERS + k)*TRIM_BITS +: TRIM_BITS] != TRIM_BITS'(8'h0D - 8'(k % 4) + (k % 4 == 0 ? 8'(k / 4) : 8'd0)))
         ok = 1'b0;
     apb_read(12'hA34, data, error);
     report("trim_override", ok && !error && data == 32'h0A0B0C0D + 32'd1,
-           $sformatf("cal seen %0d, codes %h, read %h", cal_seen_3, trim[3*72 +: 72], data));
+           $sformatf("cal seen %0d, codes %h, read %h", cal_seen_3, trim[3*CODE_BITS +: CODE_BITS], data));
 
     // Skews on both sides of a word boundary
     ok = 1'b1;

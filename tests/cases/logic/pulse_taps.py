@@ -21,6 +21,7 @@ CURSORS = 24
 LEAD = 8
 SAMPLERS = 12
 LANES = 17
+TRIM_BITS = 7
 AMPLITUDE_UV = 750_000
 EDGE_UI = 0.3
 TAIL = 0.05
@@ -52,12 +53,12 @@ def lane_taps(skew_ui):
     return victim, agg1, agg2
 
 
-def taps_text(skews_ui, corner="tt_025C_1v80", trim_step_uv=1900, noise_uv=700, seed=1):
+def taps_text(skews_ui, corner="tt_025C_1v80", trim_step_uv=960, noise_uv=700, seed=1):
     rng = np.random.default_rng(seed)
     lines = [
         "# stand-in taps of an assumed pulse, written by tests/cases/logic/pulse_taps.py",
         f"corner {corner}",
-        "trim_bits 6",
+        f"trim_bits {TRIM_BITS}",
         f"trim_step_uv {trim_step_uv}",
         f"noise_uv {noise_uv}",
         f"cursors {CURSORS}",

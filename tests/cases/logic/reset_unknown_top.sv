@@ -5,8 +5,10 @@
 // Known answer for the reset test. rx_data[37] is never driven, sb_req_index
 // floats on its two upper bits, tx_word[0] is unknown only in reset and
 // lane_fail[16] only after it, so the test must report five unknown bits of
-// 1705.
-module toulane_top (
+// 1909.
+module toulane_top #(
+  parameter int TRIM_BITS = 7
+) (
   input  logic          rst_n,
   input  logic          pclk,
   input  logic [11:0]   paddr,
@@ -25,7 +27,7 @@ module toulane_top (
   input  logic          rx_clk250,
   input  logic [407:0]  rx_samples,
   output logic [16:0]   cal,
-  output logic [1223:0] trim,
+  output logic [17*12*TRIM_BITS-1:0] trim,
   output logic [255:0]  rx_data,
   output logic          rx_valid,
   output logic [1:0]    sb_req_pattern,
