@@ -273,18 +273,25 @@ def test_parse_known_lines():
 # sampler.sp
 # ---------------------------------------------------------------------------
 
-def ideal_sampler(deck, offset_mv, step_mv, dead=0):
-    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3, standin_dead=dead)
+def ideal_sampler(deck, offset_mv, step_mv, jump_mv=0.0, jump_code=64, dead=0):
+    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3,
+                  standin_jump=jump_mv * 1e-3, standin_jump_code=jump_code, standin_dead=dead)
     return deck("sampler", [standin("rx_sampler_ideal"), cell("rx_vrefcap")], params)
 
 
+def ideal_threshold(code, offset_mv, step_mv, jump_mv=0.0, jump_code=64):
+    return offset_mv - step_mv * (code - 64) + (jump_mv if code >= jump_code else 0.0)
+
+
 # The search keeps the highest code whose threshold is still at or above
-# vref, so the residual lies between 0 and one step.
+# vref, so the residual lies between 0 and one step. The found code and
+# code 64 are resolved to 0.07 mV, and the steps beside the found code
+# come from operating points of the trim voltage.
 @pytest.mark.parametrize("offset_mv, step_mv, code, residual_mv", [
-    (21.0, 2.0, 42, 1.0),
-    (-13.5, 2.0, 25, 0.5),
-    (21.0, 4.0, 37, 1.0),
-    (-13.5, 3.0, 27, 1.5),
+    (21.4, 1.0, 85, 0.4),
+    (-13.7, 1.0, 50, 0.3),
+    (21.4, 2.0, 74, 1.4),
+    (-13.7, 0.9, 48, 0.7),
 ])
 def test_sampler_trim_search(deck, offset_mv, step_mv, code, residual_mv):
     run = ideal_sampler(deck, offset_mv, step_mv)
@@ -294,29 +301,170 @@ def test_sampler_trim_search(deck, offset_mv, step_mv, code, residual_mv):
     assert run.figure("offset_trimmed_mv") == pytest.approx(residual_mv, abs=0.05)
     assert run.figure("trim_code_at_limit") == 0
     assert run.figure("offset_search_clipped") == 0
+    assert run.figure("trim_step_below_mv") == pytest.approx(step_mv, abs=0.05)
+    assert run.figure("trim_step_above_mv") == pytest.approx(step_mv, abs=0.05)
+    assert run.figure("trim_step_final_mv") == pytest.approx(step_mv, abs=0.05)
 
 
-def test_sampler_offset_beyond_trim(deck):
-    run = ideal_sampler(deck, 80.0, 2.0)
-    assert run.figure("trim_code") == 63
+# One step of 3.5 mV beside the found code, above it or below it, among
+# steps of 1 mV
+@pytest.mark.parametrize("offset_mv, jump_code, code, below_mv, above_mv", [
+    (21.4, 86, 85, 1.0, 3.5),
+    (23.9, 85, 85, 3.5, 1.0),
+])
+def test_sampler_step_beside_found_code(deck, offset_mv, jump_code, code, below_mv, above_mv):
+    run = ideal_sampler(deck, offset_mv, 1.0, jump_mv=-2.5, jump_code=jump_code)
+    residual = ideal_threshold(code, offset_mv, 1.0, -2.5, jump_code)
+    assert 0 <= residual < 1.0
+    assert run.figure("trim_code") == code
+    assert run.figure("offset_trimmed_mv") == pytest.approx(residual, abs=0.05)
+    assert run.figure("trim_step_below_mv") == pytest.approx(below_mv, abs=0.05)
+    assert run.figure("trim_step_above_mv") == pytest.approx(above_mv, abs=0.05)
+    assert run.figure("trim_step_final_mv") == pytest.approx(3.5, abs=0.05)
+
+
+# A step of 8 mV beside the found code is read in full
+def test_sampler_large_step_beside_found_code(deck):
+    run = ideal_sampler(deck, 21.4, 1.0, jump_mv=-7.0, jump_code=86)
+    assert run.figure("trim_code") == 85
+    assert run.figure("trim_step_above_mv") == pytest.approx(8.0, abs=0.1)
+    assert run.figure("trim_step_final_mv") == pytest.approx(8.0, abs=0.1)
+
+
+# At the ends of the code range only one neighbour exists
+@pytest.mark.parametrize("offset_mv, code, residual_mv, side", [
+    (80.4, 127, 80.4 - 63, "below"),
+    (-80.4, 0, -80.4 + 64, "above"),
+])
+def test_sampler_offset_beyond_trim(deck, offset_mv, code, residual_mv, side):
+    run = ideal_sampler(deck, offset_mv, 1.0)
+    assert run.figure("trim_code") == code
     assert run.figure("trim_code_at_limit") == 1
-    assert run.figure("offset_trimmed_mv") == pytest.approx(80.0 - 31 * 2.0, abs=0.05)
+    assert run.figure("offset_trimmed_mv") == pytest.approx(abs(residual_mv), abs=0.05)
+    other = "above" if side == "below" else "below"
+    assert run.figure(f"trim_step_{side}_mv") == pytest.approx(1.0, abs=0.05)
+    assert f"trim_step_{other}_mv" not in run.figures
+    assert run.figure("trim_step_final_mv") == pytest.approx(1.0, abs=0.05)
 
 
 def test_sampler_dead_output_fails(deck):
-    run = ideal_sampler(deck, 0.0, 2.0, dead=1)
+    run = ideal_sampler(deck, 0.0, 1.0, dead=1)
     assert run.figure("offset_search_clipped") == 2
     assert run.figure("offset_trimmed_mv") == 1000
+    assert run.figure("trim_step_final_mv") == 1000
 
 
 def test_sampler_garbled_deck_line(deck):
     old = "let offset_trimmed_mv = abs(offsets[0])"
     run = deck("sampler", [standin("rx_sampler_ideal"), cell("rx_vrefcap")],
-               dict(standin_offset=0.021, standin_step=0.002, standin_dead=0),
+               dict(standin_offset=0.0214, standin_step=0.001, standin_jump=0,
+                    standin_jump_code=64, standin_dead=0),
                edit=replace_once((old, old[:-1])), key="garbled")
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("offset_trimmed_mv")
+
+
+# ---------------------------------------------------------------------------
+# rx_sampler_cal.sp
+# ---------------------------------------------------------------------------
+
+# With cal high every copy compares vref with its threshold, so all four
+# find the code that the mismatch bench finds, whatever their inputs.
+@pytest.mark.parametrize("offset_mv, step_mv, code, at_limit", [
+    (21.4, 1.0, 85, 0),
+    (-13.7, 0.9, 48, 0),
+    (80.4, 1.0, 127, 4),
+    (-80.4, 1.0, 0, 4),
+])
+def test_cal_codes(deck, offset_mv, step_mv, code, at_limit):
+    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3,
+                  standin_jump=0, standin_jump_code=64, standin_dead=0)
+    run = deck("rx_sampler_cal", [standin("rx_sampler_ideal")], params)
+    for name in ("cal_code_ref", "cal_code_inp_low", "cal_code_inp_high", "cal_code_inp_prbs"):
+        assert run.figure(name) == code
+    assert run.figure("cal_code_spread") == 0
+    assert run.figure("cal_codes_at_limit") == at_limit
+    assert run.figure("cal_vref_shift_mv") == pytest.approx(0, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# rx_sampler_hold.sp
+# ---------------------------------------------------------------------------
+
+HOLD_DECK = deckrun.DECKS / "rx_sampler_hold.sp"
+
+
+def hold_source():
+    """The data moves as (start ns, end ns, rising), the clock's rising 50 %
+    points and its high time from 50 % to 50 %, all in ns."""
+    text = HOLD_DECK.read_text()
+    start = text.index("PWL(")
+    table = text[start + 4:text.index(")", start)]
+    words = table.replace("+", " ").replace("{vdd}", "1").split()
+    points = [(float(words[i].rstrip("n")), int(words[i + 1])) for i in range(0, len(words), 2)]
+    moves = [(t0, t1, v1 > v0) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+    clock = re.search(r"PULSE\(0 \{vdd\} ([\d.]+)n (\d+)p (\d+)p ([\d.]+)n ([\d.]+)n\)", text)
+    delay, rise, fall, width, period = (float(x) for x in clock.groups())
+    stop = float(re.search(r"^tran 5p ([\d.]+)n", text, re.M).group(1))
+    edges = [delay + rise / 2000 + period * k for k in range(int(stop // period) + 1)]
+    low = delay + rise / 1000 + width + fall / 2000
+    return moves, edges, low - edges[0]
+
+
+def test_hold_moves_only_in_precharge():
+    moves, edges, high = hold_source()
+    assert len(moves) == 20
+    late = {True: 0, False: 0}
+    for t0, t1, rising in moves:
+        edge = max(e for e in edges if e <= t0)
+        assert t0 >= edge + high and t1 < edge + 2.0, (t0, t1)
+        if edge + 2.0 - t1 < 0.5:
+            late[rising] += 1
+    assert late[True] == 5 and late[False] == 5
+    assert [rising for _, _, rising in moves] == [k % 2 == 0 for k in range(20)]
+
+
+def hold(deck, pos_ps, neg_ps):
+    params = dict(standin_offset=0, standin_step=1e-3, standin_jump=0, standin_jump_code=64,
+                  standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_dead=0,
+                  standin_delay_pos=pos_ps * 1e-12, standin_delay_neg=neg_ps * 1e-12,
+                  standin_delay_pos_low=5e-9, standin_delay_neg_low=5e-9,
+                  standin_delay_pos_high=5e-9, standin_delay_neg_high=5e-9)
+    return deck("rx_sampler_hold", [standin("rx_sampler_delay")], params)
+
+
+# The stand-in holds q from its decision to the next one. With q 1.5 ns
+# late every decision after the first changes q inside its window, and
+# the last one, checked only up to 1.08 ns after its edge, still reads the
+# old level.
+@pytest.mark.parametrize("pos_ps, changes, wrong", [
+    (150, 0, 0),
+    (500, 0, 0),
+    (1500, 19, 1),
+])
+def test_hold_counts(deck, pos_ps, changes, wrong):
+    run = hold(deck, pos_ps, 150)
+    assert run.figure("sampler_hold_changes") == changes
+    assert run.figure("sampler_hold_wrong") == wrong
+    assert run.figure("sampler_hold_flips") == changes + wrong
+    assert run.figure("sampler_hold_decisions") == 21
+
+
+def test_hold_garbled_measure(deck):
+    old = "meas tran q_high max v(q)"
+    params = dict(standin_offset=0, standin_step=1e-3, standin_jump=0, standin_jump_code=64,
+                  standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_dead=0,
+                  standin_delay_pos=150e-12, standin_delay_neg=150e-12,
+                  standin_delay_pos_low=5e-9, standin_delay_neg_low=5e-9,
+                  standin_delay_pos_high=5e-9, standin_delay_neg_high=5e-9)
+    run = deck("rx_sampler_hold", [standin("rx_sampler_delay")], params,
+               edit=replace_once((old, old.replace("v(q)", "v(qx)"))), key="garbled")
+    assert run.failed
+    assert "hold measure failed at decision 0" in run.output
+    assert run.figures.get("sampler_hold_flips", 0) >= 100
 
 
 # ---------------------------------------------------------------------------
@@ -358,10 +506,16 @@ def coupled_vref(source, rcouple, rup, rdown, vdd=1.8):
     return (b1 * a22 + g * b2) / (a11 * a22 - g * g)
 
 
-def coupled_sampler(deck, rcouple, rup, rdown, edit=None, key=None):
+# The deck's vref capacitor is cut to 10 fF, so that vref settles within
+# every bit and reaches its divider value.
+SMALL_VREF_CAP = ("cref     vrefr 0     5.8p", "cref     vrefr 0     10f")
+
+
+def coupled_sampler(deck, rcouple, rup, rdown, edit=None, key="small cap"):
     params = dict(standin_rcouple=rcouple, standin_rup=rup, standin_rdown=rdown)
-    return deck("rx_sampler_ripple", [standin("rx_sampler_coupled"), standin("rx_vrefcap_small")],
-                params, edit=edit, key=key)
+    changes = [SMALL_VREF_CAP] + ([edit] if edit else [])
+    return deck("rx_sampler_ripple", [standin("rx_sampler_coupled")], params,
+                edit=replace_once(*changes), key=key)
 
 
 # About 1 mV either way from the coupling, and 2 mV on one side when a pull
@@ -401,7 +555,7 @@ def test_ripple_pattern_is_prbs7():
 def test_ripple_garbled_deck_line(deck):
     old = "let vref_ripple_mv = 1000*vecmax(abs(v(vrefr) - vh)*span)"
     run = coupled_sampler(deck, 5.4e6, OPEN, OPEN,
-                          edit=replace_once((old, old.replace("vrefr", "vrefx"))), key="garbled")
+                          edit=(old, old.replace("vrefr", "vrefx")), key="garbled")
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("vref_ripple_mv")

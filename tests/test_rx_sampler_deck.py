@@ -1,70 +1,172 @@
 # ---------------------------------------------------------------------------
-# test_rx_sampler_deck.py    threshold search of rx_sampler.sp
+# test_rx_sampler_deck.py    threshold search and decisions of rx_sampler.sp
 # ---------------------------------------------------------------------------
 
 import pytest
 
 import deckrun
-from deckrun import DeckError, cell, standin
+from deckrun import DeckError, standin
+
+CODES = 128
+SEARCHED = 9
+SEARCH_RUNS = 14 + 9 * (SEARCHED - 1)
+MID = 64
+GROUPS = ("low", "mid", "high")
+DELAYS_PS = (150, 300, 200, 220, 260, 120)
 
 
-def search(tmp_path, offset_mv, step_mv, jump_mv=0.0, jump_code=64, dead=0):
-    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3, standin_dead=dead,
-                  standin_jump=jump_mv * 1e-3, standin_jump_code=jump_code)
-    return deckrun.run("rx_sampler", [standin("rx_sampler_jump"), cell("rx_vrefcap")], tmp_path, params)
+def sampler(folder, offset_mv=3.0, step_mv=1.0, jump_mv=0.0, jump_code=MID, dead=0,
+            delays_ps=DELAYS_PS, edit=None, hidden_mv=0.0, hidden_code=MID,
+            drift_mv_per_ns=0.0):
+    """rx_sampler.sp on the delay stand-in. delays_ps are the pos and neg
+    delays of codes below 32, of the codes between and of codes above 96."""
+    pos_low, neg_low, pos, neg, pos_high, neg_high = (d * 1e-12 for d in delays_ps)
+    params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3,
+                  standin_jump=jump_mv * 1e-3, standin_jump_code=jump_code, standin_dead=dead,
+                  standin_hidden=hidden_mv * 1e-3, standin_hidden_code=hidden_code,
+                  standin_drift=drift_mv_per_ns * 1e6,
+                  standin_delay_pos_low=pos_low, standin_delay_neg_low=neg_low,
+                  standin_delay_pos=pos, standin_delay_neg=neg,
+                  standin_delay_pos_high=pos_high, standin_delay_neg_high=neg_high)
+    return deckrun.run("rx_sampler", [standin("rx_sampler_delay")], folder, params, edit)
 
 
-# Code c decides at offset - step * (c - 32), plus the jump from its code on.
-# The search resolves 0.016 mV, and a step is the difference of two
-# thresholds.
-@pytest.mark.parametrize("offset_mv, step_mv", [(3.0, 2.5), (-4.0, 2.0)])
-def test_uniform_trim(tmp_path, offset_mv, step_mv):
-    run = search(tmp_path, offset_mv, step_mv)
-    assert run.figure("sampler_mid_code_offset_mv") == pytest.approx(offset_mv, abs=0.02)
-    assert run.figure("trim_step_mv") == pytest.approx(step_mv, abs=0.04)
-    assert run.figure("trim_step_min_mv") == pytest.approx(step_mv, abs=0.04)
-    assert run.figure("trim_range_mv") == pytest.approx(31 * step_mv, abs=0.04)
-    assert run.figure("trim_reversals") == 0
+def trim_figures(offset_mv, step_mv, jump_mv=0.0, jump_code=MID):
+    """Figures of the stand-in, whose threshold at code c is offset - step *
+    (c - 64), plus the jump from its code on."""
+    th = [offset_mv - step_mv * (code - MID) + (jump_mv if code >= jump_code else 0.0)
+          for code in range(CODES)]
+    steps = [th[code] - th[code + 1] for code in range(CODES - 1)]
+    return dict(trim_range_mv=min(th[0] - th[MID], th[MID] - th[CODES - 1]),
+                trim_step_mv=max(steps), trim_step_min_mv=min(steps),
+                trim_reversals=sum(step <= 0 for step in steps),
+                sampler_mid_code_offset_mv=th[MID])
+
+
+# ---------------------------------------------------------------------------
+# Search and decisions with known answers
+# ---------------------------------------------------------------------------
+
+# The trim voltage of every code comes from an operating point, and the
+# threshold is searched at every sixteenth code to 0.012 mV, so a step is
+# known within about 0.03 mV and the stand-in's delays come out within
+# 1 ps. A jump of -1.5 mV makes one step 2.5 mV and a jump of +1.5 mV one
+# step of -0.5 mV; both show on gn, so no search leaves its window.
+CASES = {
+    "uniform": dict(offset_mv=3.0, step_mv=1.0, delays_ps=(150, 300, 200, 220, 260, 120)),
+    "negative offset": dict(offset_mv=-4.0, step_mv=0.9, delays_ps=(300, 150, 220, 200, 120, 260)),
+    "step off the prediction": dict(offset_mv=3.0, step_mv=1.0, jump_mv=-1.5, jump_code=40,
+                                    delays_ps=(120, 140, 330, 180, 150, 170)),
+    "reversal": dict(offset_mv=3.0, step_mv=1.0, jump_mv=1.5, jump_code=100,
+                     delays_ps=(140, 120, 180, 200, 150, 340)),
+}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_search_and_decisions(tmp_path, case):
+    values = CASES[case]
+    run = sampler(tmp_path, **values)
+    trim = {name: values[name] for name in ("offset_mv", "step_mv", "jump_mv", "jump_code")
+            if name in values}
+    for name, value in trim_figures(**trim).items():
+        assert run.figure(name) == pytest.approx(value, abs=0.04), name
     assert run.figure("trim_clipped_searches") == 0
+    assert run.figure("trim_search_runs") == SEARCH_RUNS
+    assert run.figure("sampler_settled_errors") == 0
+    assert run.figure("sampler_settled_decisions") == 22
+
+    delays = values["delays_ps"]
+    for index, group in enumerate(GROUPS):
+        pos, neg = delays[2 * index], delays[2 * index + 1]
+        assert run.figure(f"sampler_decision_{group}_pos_ps") == pytest.approx(pos, abs=2)
+        assert run.figure(f"sampler_decision_{group}_neg_ps") == pytest.approx(neg, abs=2)
+        assert run.figure(f"sampler_decision_{group}_ps") == pytest.approx(max(pos, neg), abs=2)
+    assert run.figure("sampler_decision_ps") == pytest.approx(max(delays), abs=2)
 
 
-# A step 1.5 mV off the previous one leaves the 2 mV window twice, at the
-# code of the jump and at the code after it, and both are searched again.
-def test_step_off_the_prediction(tmp_path):
-    run = search(tmp_path, 3.0, 2.5, jump_mv=1.5, jump_code=40)
-    assert run.figure("trim_step_min_mv") == pytest.approx(1.0, abs=0.04)
-    assert run.figure("trim_step_mv") == pytest.approx(2.5, abs=0.04)
-    assert run.figure("trim_range_mv") == pytest.approx(31 * 2.5 - 1.5, abs=0.04)
-    assert run.figure("trim_reversals") == 0
+def test_known_cases_cover_both_orders():
+    for index, group in enumerate(GROUPS):
+        pairs = [case["delays_ps"][2 * index:2 * index + 2] for case in CASES.values()]
+        assert any(pos > neg for pos, neg in pairs) and any(neg > pos for pos, neg in pairs), group
+    worst = {GROUPS[case["delays_ps"].index(max(case["delays_ps"])) // 2] for case in CASES.values()}
+    assert worst == set(GROUPS)
+    assert trim_figures(3.0, 1.0, 1.5, 100)["trim_reversals"] == 1
+
+
+# A step of the comparator's own offset does not show on gn. Where it is
+# larger than the 3 mV window, the next searched code is found again in the
+# whole window, and the searched thresholds carry it into the range. Between
+# searched codes it is spread over the sixteen steps, which is the deck's
+# resolution for such a step.
+def test_offset_step_off_the_prediction(tmp_path):
+    run = sampler(tmp_path, 3.0, 1.0, hidden_mv=5.0, hidden_code=120)
+    assert run.figure("trim_search_runs") == SEARCH_RUNS + 14
     assert run.figure("trim_clipped_searches") == 0
+    assert run.figure("trim_range_mv") == pytest.approx(58.0, abs=0.04)
+    assert run.figure("trim_step_mv") == pytest.approx(1.0, abs=0.04)
+    assert run.figure("trim_step_min_mv") == pytest.approx(1.0 - 5.0 / 15, abs=0.04)
+    assert run.figure("trim_offset_spread_mv") == pytest.approx(5.0, abs=0.04)
 
 
-def test_reversal_is_counted(tmp_path):
-    run = search(tmp_path, 3.0, 2.5, jump_mv=3.5, jump_code=40)
-    assert run.figure("trim_step_min_mv") == pytest.approx(-1.0, abs=0.04)
-    assert run.figure("trim_reversals") == 1
-    assert run.figure("trim_clipped_searches") == 0
+# A threshold that walks up by 0.5 mV/ns has moved 20 to 30 mV by decisions
+# 20 to 30, so every settled decision above the threshold goes low and
+# every one below it stays low, while the short searches move by under
+# 2 mV.
+def test_settled_drift_counted(tmp_path):
+    run = sampler(tmp_path, 3.0, 1.0, drift_mv_per_ns=0.5)
+    assert run.figure("sampler_settled_errors") == 11
+    assert run.figure("sampler_settled_decisions") == 22
 
 
-# A threshold 2.5 mV above the previous one lies outside the wide window too
-def test_reversal_beyond_the_window_is_clipped(tmp_path):
-    run = search(tmp_path, 3.0, 2.5, jump_mv=5.0, jump_code=40)
-    assert run.figure("trim_clipped_searches") == 1
-    assert run.figure("trim_range_mv") == 0
-    assert run.figure("trim_step_mv") == 1000
+# ---------------------------------------------------------------------------
+# Decisions that are not made
+# ---------------------------------------------------------------------------
+
+# A polarity that never decides within the clock period leaves its code
+# without figures and the run failed, whatever the other decisions read.
+@pytest.mark.parametrize("delays_ps, group, message", [
+    ((150, 300, 200, 4000, 260, 120), "mid", "clock edge 2, code 64, failed"),
+    ((150, 300, 200, 220, 4000, 120), "high", "clock edge 2, code 127, failed"),
+], ids=["neg at mid code", "pos at high code"])
+def test_decision_never_made_fails(tmp_path, delays_ps, group, message):
+    run = sampler(tmp_path, delays_ps=delays_ps)
+    assert run.failed
+    assert message in run.output
+    assert "sampler_decision_ps" not in run.figures
+    assert not any(name.startswith(f"sampler_decision_{group}") for name in run.figures)
+    for index, other in enumerate(GROUPS):
+        if other != group:
+            expected = max(delays_ps[2 * index:2 * index + 2])
+            assert run.figures[f"sampler_decision_{other}_ps"] == pytest.approx(expected, abs=2)
+    with pytest.raises(DeckError):
+        run.figure("sampler_decision_ps")
 
 
 # A dead sampler also leaves the decision measures without an edge, so the
 # run fails as a whole.
 def test_dead_output_clips_every_search(tmp_path):
-    run = search(tmp_path, 3.0, 2.5, dead=1)
+    run = sampler(tmp_path, dead=1)
     assert run.failed
-    assert run.figures.get("trim_clipped_searches") == 64
+    assert run.figures.get("trim_clipped_searches") == SEARCHED
     assert run.figures.get("trim_step_mv") == 1000
+    assert not any(name.startswith("sampler_decision") for name in run.figures)
+
+
+# q and qb swapped at the sampler turn every decision over
+def test_swapped_outputs_fail(tmp_path):
+    def swap(text):
+        old = "t6 q qb vdd 0 rx_sampler"
+        if text.count(old) != 1:
+            raise DeckError("sampler instance not found")
+        return text.replace(old, "t6 qb q vdd 0 rx_sampler")
+    run = sampler(tmp_path, edit=swap)
+    assert run.failed
+    assert run.figures.get("trim_clipped_searches", 0) > 0
+    assert "sampler_decision_ps" not in run.figures
 
 
 def test_missing_sampler_fails(tmp_path):
-    run = deckrun.run("rx_sampler", [cell("rx_vrefcap")], tmp_path)
+    run = deckrun.run("rx_sampler", [], tmp_path)
     assert run.failed
     with pytest.raises(DeckError):
         run.figure("trim_step_mv")

@@ -9,12 +9,18 @@ from deckrun import DeckError, standin
 
 
 def drawn(tmp_path, pos_ps=200.0, neg_ps=200.0, offset_mv=0.0, dead=0, edit=None):
+    """The delay stand-in at code 64, with delays far from the timed ones
+    at the other codes, so a wrong code shows."""
     params = dict(standin_delay_pos=pos_ps * 1e-12, standin_delay_neg=neg_ps * 1e-12,
-                  standin_offset=offset_mv * 1e-3, standin_dead=dead)
+                  standin_delay_pos_low=50e-12, standin_delay_neg_low=50e-12,
+                  standin_delay_pos_high=50e-12, standin_delay_neg_high=50e-12,
+                  standin_offset=offset_mv * 1e-3, standin_step=1e-3,
+                  standin_jump=0, standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_jump_code=64, standin_dead=dead)
     return deckrun.run("rx_sampler_drawn", [standin("rx_sampler_delay")], tmp_path, params, edit)
 
 
-# The stand-in adds about 1 ps of clocked hold to each line delay
+# The stand-in's delays come out within 1 ps
 @pytest.mark.parametrize("pos_ps, neg_ps", [(150.0, 260.0), (260.0, 150.0)])
 def test_worse_polarity(tmp_path, pos_ps, neg_ps):
     run = drawn(tmp_path, pos_ps, neg_ps)
@@ -40,6 +46,15 @@ def test_threshold_outside_window_fails(tmp_path, offset_mv):
     assert "decision_10mv_ps" not in run.figures
 
 
+# A polarity that takes longer than the clock period never gets timed
+@pytest.mark.parametrize("pos_ps, neg_ps", [(4000.0, 200.0), (200.0, 4000.0)])
+def test_decision_never_made_fails(tmp_path, pos_ps, neg_ps):
+    run = drawn(tmp_path, pos_ps, neg_ps)
+    assert run.failed
+    assert "error: decision at clock edge" in run.output
+    assert "decision_10mv_ps" not in run.figures
+
+
 def test_dead_output_fails(tmp_path):
     run = drawn(tmp_path, dead=1)
     assert run.failed
@@ -49,10 +64,10 @@ def test_dead_output_fails(tmp_path):
 # q and qb swapped at the sampler turn every decision over
 def test_swapped_outputs_fail(tmp_path):
     def swap(text):
-        old = "t5 q qb vdd 0 rx_sampler"
+        old = "t6 q qb vdd 0 rx_sampler"
         if text.count(old) != 1:
             raise DeckError("sampler instance not found")
-        return text.replace(old, "t5 qb q vdd 0 rx_sampler")
+        return text.replace(old, "t6 qb q vdd 0 rx_sampler")
     run = drawn(tmp_path, edit=swap)
     assert run.failed
     assert "decision_10mv_ps" not in run.figures
@@ -72,7 +87,7 @@ def test_overdrive_of_timed_decisions(tmp_path):
               "meas tran overdrive_neg find v(xdut.held) at=6.8n\n")
 
     def probe(text):
-        anchor = "\n* A failed measure keeps the value set above\n"
+        anchor = "\nlet failed = 0\n"
         if text.count(anchor) != 1:
             raise DeckError("decision measures not found")
         return text.replace(anchor, "\n" + probes + anchor)

@@ -7,26 +7,29 @@ rx_sampler block deck: decision time, trim, input load and energy
 * Supply and reference
 * ---------------------------------------------------------------------------
 
+* cref has the value of rx_vrefcap at the low corner. It is a bench element
+* so that the deck also runs where the sampler is the only cell.
 vsup     vdd   0     {vdd}
 vmid     mid   0     {vdd/2}
 rref     mid   vref  500
-xcap     vref  0     rx_vrefcap
+cref     vref  0     5.8p
 
 * ---------------------------------------------------------------------------
 * Data input
 * ---------------------------------------------------------------------------
 
-* vofs is moved by the threshold search. vsq adds +10 mV for the first
-* decision and then toggles by 20 mV in mid precharge.
+* vofs is moved by the threshold search. vsq puts 30 mV on the first
+* decision, which sets q whatever the first decision's own offset, and
+* then alternates between 10 mV below and above vofs in mid precharge.
 vofs     ofs   mid   dc 0
-vsq      inx   ofs   pulse(0.01 -0.01 1.6n 30p 30p 1.97n 4n)
+vsq      inx   ofs   pwl(0 0.03 1.4n 0.03 1.43n -0.01 3.4n -0.01 3.43n 0.01 5.4n 0.01 5.43n -0.01)
 rin      inx   inp   51
 
 * ---------------------------------------------------------------------------
 * Clock, controls and loads
 * ---------------------------------------------------------------------------
 
-vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
+vclk     clkx  0     pulse(0 {vdd} 0.1n 40p 40p 0.96n 2n)
 rclk     clkx  clk   100
 vcal     cal   0     0
 vt0      t0    0     0
@@ -35,8 +38,9 @@ vt2      t2    0     0
 vt3      t3    0     0
 vt4      t4    0     0
 vt5      t5    0     0
+vt6      t6    0     0
 
-xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
+xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd 0 rx_sampler
 
 * demux input copies
 cq       q     0     5f
@@ -47,35 +51,83 @@ set num_threads=1
 let vd = @vsup[dc]
 let vh = vd/2
 let cin = vector(2)
+let failed = 0
 
 * ---------------------------------------------------------------------------
-* Threshold per code
+* Trim voltage per code
 * ---------------------------------------------------------------------------
 
-* The second decision of each run is the one read, at -10 mV from vofs.
-* The first decision after the operating point sits up to 6 mV and a
-* code-dependent amount away from every later one, because the trim bias
-* has not yet seen a clock edge. Code 0 is searched over the whole window
-* and code 1 from 7 mV below to 1.5 mV above the previous threshold. Every
-* later code is searched within 1 mV of the previous threshold less the
-* previous step, and a search that ends on that window's edge is run again
-* in the wide window, where an edge counts as clipped.
-let th = vector(64)
-let clipped = 0
+* The trim moves the reference gate gn, which carries no DC current, so an
+* operating point per code gives the trim voltage gn - vref of all 128
+* codes at no transient cost.
+let dac = vector(128)
 let code = 0
-let lo = -0.10
-let hi = 0.20
-let steps = 14
-let wide = 1
-let last_step = 0
-while code < 64
+while code < 128
   let rest = code
   let bit = 0
-  while bit < 6
+  while bit < 7
     let level = vd*(rest - 2*floor(rest/2))
     alter vt$&bit dc = $&level
     let rest = floor(rest/2)
     let bit = bit + 1
+  end
+  op
+  let dac[code] = (v(xdut.gn) - v(vref))*1000
+  destroy all
+  let code = code + 1
+end
+
+* ---------------------------------------------------------------------------
+* Threshold at every sixteenth code
+* ---------------------------------------------------------------------------
+
+* The second decision of each run is the one read, at -10 mV from vofs,
+* because the first decision after the operating point sits a few mV and
+* a code-dependent amount away from every later one. It is read 0.2 ns
+* after the clock falls, when the SR latch holds whatever the comparator
+* resolved while the clock was high.
+
+* Code 0 is searched over the whole window in fourteen halvings. Each
+* later code is searched within 3 mV of its trim voltage plus the offset
+* found at the code before, in nine halvings (0.012 mV), and a search that
+* ends on that window's edge is run again in the whole window, where an
+* edge counts as clipped.
+let searched = vector(9)
+let searched[0] = 0
+let searched[1] = 16
+let searched[2] = 32
+let searched[3] = 48
+let searched[4] = 64
+let searched[5] = 80
+let searched[6] = 96
+let searched[7] = 112
+let searched[8] = 127
+let th = vector(128)*0
+let offset = vector(9)*0
+let clipped_at = vector(128)*0
+let clipped = 0
+let searches = 0
+let index = 0
+while index < 9
+  let code = searched[index]
+  let rest = code
+  let bit = 0
+  while bit < 7
+    let level = vd*(rest - 2*floor(rest/2))
+    alter vt$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  let wide = 1
+  let lo = -0.19
+  let hi = 0.21
+  let steps = 14
+  if index > 0
+    let wide = 0
+    let predicted = (dac[code] + offset[index-1])/1000 + 0.01
+    let lo = predicted - 3e-3
+    let hi = predicted + 3e-3
+    let steps = 9
   end
   let searching = 1
   while searching > 0
@@ -85,7 +137,7 @@ while code < 64
     while step < steps
       let probe = (lo + hi)/2
       alter vofs dc = $&probe
-      tran 5p 3.2n
+      tran 5p 3.3n
       let last = length(v(q)) - 1
       if v(q)[last] > v(qb)[last]
         let hi = probe
@@ -93,6 +145,7 @@ while code < 64
         let lo = probe
       end
       destroy all
+      let searches = searches + 1
       let step = step + 1
     end
     let found = (lo + hi)/2
@@ -107,37 +160,45 @@ while code < 64
     if at_edge > 0
       if wide > 0
         let clipped = clipped + 1
+        let clipped_at[code] = 1
       else
-        let lo = previous - 7e-3
-        let hi = previous + 1.5e-3
-        let steps = 9
+        let lo = -0.19
+        let hi = 0.21
+        let steps = 14
         let wide = 1
         let searching = 1
       end
     end
   end
   let th[code] = (found - 0.01)*1000
-  if code > 0
-    let last_step = previous - found
-  end
-  let previous = found
-  if code > 0
-    let lo = found - last_step - 1e-3
-    let hi = found - last_step + 1e-3
-    let steps = 7
-    let wide = 0
-  else
-    let lo = found - 7e-3
-    let hi = found + 1.5e-3
-    let steps = 9
-    let wide = 1
-  end
-  let code = code + 1
+  let offset[index] = th[code] - dac[code]
+  let index = index + 1
 end
 
-* range against the mid code, largest and smallest step
-let range_low  = th[0] - th[32]
-let range_high = th[32] - th[63]
+* ---------------------------------------------------------------------------
+* Range, steps and reversals
+* ---------------------------------------------------------------------------
+
+* The threshold of every code is its trim voltage plus the comparator's
+* offset, taken straight between the two searched codes around it. The
+* offset moves with the gates' common mode by a few mV over the whole
+* range, so a step is the trim voltage's step plus that slope, and a
+* step of the DAC or of the comparator shows at its own code.
+let index = 0
+while index < 8
+  let from = searched[index]
+  let to = searched[index+1]
+  let code = from
+  while code <= to
+    let share = (code - from)/(to - from)
+    let th[code] = dac[code] + offset[index] + share*(offset[index+1] - offset[index])
+    let code = code + 1
+  end
+  let index = index + 1
+end
+
+let range_low  = th[0] - th[64]
+let range_high = th[64] - th[127]
 let trim_range_mv = range_low
 if range_high < range_low
   let trim_range_mv = range_high
@@ -146,7 +207,7 @@ let trim_step_mv = 0
 let trim_step_min_mv = 1000
 let trim_reversals = 0
 let code = 0
-while code < 63
+while code < 127
   let delta = th[code] - th[code+1]
   if delta > trim_step_mv
     let trim_step_mv = delta
@@ -166,64 +227,271 @@ if clipped > 0
   let trim_range_mv = 0
   let trim_step_mv = 1000
 end
-let sampler_mid_code_offset_mv = th[32]
-print th
+let sampler_mid_code_offset_mv = th[64]
+let trim_offset_spread_mv = vecmax(offset) - vecmin(offset)
+print dac offset
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_step_min_mv = $&trim_step_min_mv"
 echo "trim_reversals = $&trim_reversals"
 echo "trim_clipped_searches = $&clipped"
+echo "trim_search_runs = $&searches"
+echo "trim_offset_spread_mv = $&trim_offset_spread_mv"
 echo "sampler_mid_code_offset_mv = $&sampler_mid_code_offset_mv"
 
 * ---------------------------------------------------------------------------
-* Decision time at 10 mV about the mid-code threshold
+* Decision time at 10 mV about the threshold
 * ---------------------------------------------------------------------------
 
-let level = vd
-alter vt5 dc = $&level
+* Codes 0, 64 and 127, each in one run at its own threshold. The second
+* and fourth clock edges are timed on qb (10 mV below) and the third on q
+* (10 mV above), each after a decision the other way. A failed measure
+* keeps its old value, and the rising edge it finds may belong to an
+* earlier decision, so every timed output must be low with its partner
+* high when its edge starts, and high with its partner low just before
+* the next edge. A decision that fails either check is reported, and so
+* is a code whose threshold search clipped, and their figures are not
+* printed.
+let timed = vector(3)
+let timed[0] = 0
+let timed[1] = 64
+let timed[2] = 127
+let decision = vector(3)*0 - 1
+let decision_pos = decision
+let decision_neg = decision
+let qrise = -1
+let isup = 1
+let iclk = 1
+let group = 0
+while group < 3
+  let code = timed[group]
+  if clipped_at[code] > 0
+    echo "error: decisions at code $&code not timed, its threshold search clipped"
+    let failed = failed + 1
+  else
+    let rest = code
+    let bit = 0
+    while bit < 7
+      let level = vd*(rest - 2*floor(rest/2))
+      alter vt$&bit dc = $&level
+      let rest = floor(rest/2)
+      let bit = bit + 1
+    end
+    let centre = th[code]/1000
+    alter vofs dc = $&centre
+    tran 1p 8.05n
+
+    let worst_pos = 0
+    let worst_neg = 0
+    let bad = 0
+    let edge = 2
+    while edge < 5
+      let parity = edge - 2*floor(edge/2)
+      if parity > 0
+        set rising = q
+        set falling = qb
+      else
+        set rising = qb
+        set falling = q
+      end
+      let start = 0.1e-9 + (edge - 1)*2e-9
+      let settled = start + 1.9e-9
+      let delay = -1
+      meas tran delay trig v(clk) val=$&vh rise=$&edge targ v($rising) val=$&vh rise=1 td=$&start
+      let before = (time ge (start - 0.1e-9))*(time le start)
+      let after = (time ge settled)*(time le (settled + 0.05e-9))
+      let held = 0
+      let decided = 0
+      if vecmax(before) > 0.5
+        let rising_peak = vecmax(v($rising)*before)
+        let falling_dip = vecmin(v($falling)*before + 2*vd*(1 - before))
+        if rising_peak < vh
+          if falling_dip > vh
+            let held = 1
+          end
+        end
+      end
+      if vecmax(after) > 0.5
+        let rising_dip = vecmin(v($rising)*after + 2*vd*(1 - after))
+        let falling_peak = vecmax(v($falling)*after)
+        if rising_dip > vh
+          if falling_peak < vh
+            if delay > 0
+              let decided = 1
+            end
+          end
+        end
+      end
+      if held < 1
+        echo "error: decision at clock edge $&edge, code $&code, not timed, $rising was not low with $falling high when the edge started"
+        let bad = bad + 1
+      else
+        if decided < 1
+          echo "error: decision at clock edge $&edge, code $&code, failed, $rising did not rise and stay high with $falling low before the next edge"
+          let bad = bad + 1
+        else
+          if parity > 0
+            if delay > worst_pos
+              let worst_pos = delay
+            end
+          else
+            if delay > worst_neg
+              let worst_neg = delay
+            end
+          end
+        end
+      end
+      let edge = edge + 1
+    end
+
+    if bad > 0
+      let failed = failed + bad
+    else
+      let decision_pos[group] = worst_pos*1e12
+      let decision_neg[group] = worst_neg*1e12
+      let decision[group] = worst_pos*1e12
+      if worst_neg > worst_pos
+        let decision[group] = worst_neg*1e12
+      end
+    end
+
+    * rise time, energy and clock charge at the mid code
+    if group eq 1
+      let rise_time = -1
+      let supply_charge = 1
+      let clock_charge = 1
+      meas tran rise_time trig v(q) val=0.36 rise=1 td=4.0n targ v(q) val=1.44 rise=1 td=4.0n
+      meas tran supply_charge integ i(vsup) from=2.0n to=6.0n
+      meas tran clock_charge integ i(vclk) from=2.0n to=3.0n
+      let qrise = rise_time
+      let isup = supply_charge
+      let iclk = clock_charge
+    end
+    destroy all
+  end
+  let group = group + 1
+end
+
+* figures of the decisions that passed their checks
+let group = 0
+foreach name low mid high
+  if decision[group] > 0
+    let pos_ps = decision_pos[group]
+    let neg_ps = decision_neg[group]
+    let worst_ps = decision[group]
+    echo "sampler_decision_{$name}_pos_ps = $&pos_ps"
+    echo "sampler_decision_{$name}_neg_ps = $&neg_ps"
+    echo "sampler_decision_{$name}_ps = $&worst_ps"
+  end
+  let group = group + 1
+end
+if failed < 1
+  let sampler_decision_ps = vecmax(decision)
+  echo "sampler_decision_ps = $&sampler_decision_ps"
+else
+  echo "error: $&failed timed decisions failed, sampler_decision_ps not printed"
+end
+
+if qrise > 0
+  let sampler_q_rise_ps = qrise*1e12*1.8/vd
+  echo "sampler_q_rise_ps = $&sampler_q_rise_ps"
+else
+  echo "error: measure rise_time of q at code 64 failed"
+  let failed = failed + 1
+end
+if isup < 0.5
+  let sampler_energy_fj = -isup*vd/2*1e15
+  echo "sampler_energy_fj = $&sampler_energy_fj"
+else
+  echo "error: measure supply_charge at code 64 failed"
+  let failed = failed + 1
+end
+if iclk < 0.5
+  let sampler_clk_cin_ff = -iclk/vd*1e15
+  echo "sampler_clk_cin_ff = $&sampler_clk_cin_ff"
+else
+  echo "error: measure clock_charge at code 64 failed"
+  let failed = failed + 1
+end
+
+* ---------------------------------------------------------------------------
+* Settled decisions at the mid code
+* ---------------------------------------------------------------------------
+
+* The kick of each decision leaves the reference side a few mV off its DC
+* level, and that level builds up over some tens of ns, longer than the
+* searches run. Here the input is held 10 mV above and then 10 mV below the
+* mid-code threshold for 30 decisions, and decisions 20 to 30 are read.
+* Every one that goes the wrong way is counted.
+if clipped_at[64] > 0
+  echo "error: settled decisions not run, the mid-code search clipped"
+  let failed = failed + 1
+else
+  let rest = 64
+  let bit = 0
+  while bit < 7
+    let level = vd*(rest - 2*floor(rest/2))
+    alter vt$&bit dc = $&level
+    let rest = floor(rest/2)
+    let bit = bit + 1
+  end
+  let settled_errors = 0
+  let settled_read = 0
+  let side = 0
+  while side < 2
+    * vsq ends at -10 mV after 5.4 ns
+    let level = th[64]/1000 + 0.02
+    if side > 0
+      let level = th[64]/1000
+    end
+    alter vofs dc = $&level
+    tran 5p 61.4n
+    let k = 20
+    while k <= 30
+      let read_time = 1.3e-9 + 2e-9*k
+      let qv = -1
+      let qbv = -1
+      meas tran qv find v(q) at=$&read_time
+      meas tran qbv find v(qb) at=$&read_time
+      if qv < -0.5
+        let failed = failed + 1
+        echo "error: settled decision $&k not read"
+      end
+      let high = 0
+      if qv > qbv
+        let high = 1
+      end
+      if side > 0
+        let high = 1 - high
+      end
+      if high < 1
+        let settled_errors = settled_errors + 1
+      end
+      let settled_read = settled_read + 1
+      let k = k + 1
+    end
+    destroy all
+    let side = side + 1
+  end
+  echo "sampler_settled_errors = $&settled_errors"
+  echo "sampler_settled_decisions = $&settled_read"
+end
+
+* ---------------------------------------------------------------------------
+* Input load at inp, precharge and evaluate
+* ---------------------------------------------------------------------------
+
+* The load is taken on the sampler itself at code 64, with inp and vref
+* both at vdd/2 and vref held by vmid through 1 mohm. A second sampler kept
+* for the load alone would double the device count of every transient above.
 let level = 0
 alter vt0 dc = $&level
 alter vt1 dc = $&level
 alter vt2 dc = $&level
 alter vt3 dc = $&level
 alter vt4 dc = $&level
-let centre = th[32]/1000
-alter vofs dc = $&centre
-tran 1p 7.3n
-meas tran dneg1 trig v(clk) val=$&vh rise=2 targ v(qb) val=$&vh rise=1 td=2.2n
-meas tran dpos  trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.2n
-meas tran dneg2 trig v(clk) val=$&vh rise=4 targ v(qb) val=$&vh rise=1 td=6.2n
-meas tran qrise trig v(q) val=0.36 rise=1 td=4.2n targ v(q) val=1.44 rise=1 td=4.2n
-meas tran isup integ i(vsup) from=2.2n to=6.2n
-meas tran iclk integ i(vclk) from=2.2n to=3.2n
-let dneg = dneg1
-if dneg2 > dneg
-  let dneg = dneg2
-end
-let sampler_decision_ps = dpos*1e12
-if dneg*1e12 > sampler_decision_ps
-  let sampler_decision_ps = dneg*1e12
-end
-let sampler_decision_pos_ps = dpos*1e12
-let sampler_decision_neg_ps = dneg*1e12
-let sampler_q_rise_ps = qrise*1e12*1.8/vd
-let sampler_energy_fj = -isup*vd/2*1e15
-let sampler_clk_cin_ff = -iclk/vd*1e15
-echo "sampler_decision_ps = $&sampler_decision_ps"
-echo "sampler_decision_pos_ps = $&sampler_decision_pos_ps"
-echo "sampler_decision_neg_ps = $&sampler_decision_neg_ps"
-echo "sampler_q_rise_ps = $&sampler_q_rise_ps"
-echo "sampler_energy_fj = $&sampler_energy_fj"
-echo "sampler_clk_cin_ff = $&sampler_clk_cin_ff"
-destroy all
-
-* ---------------------------------------------------------------------------
-* Input load at inp, precharge and evaluate
-* ---------------------------------------------------------------------------
-
-* The load is taken on the sampler itself at code 32, with inp and vref
-* both at vdd/2 and vref held by vmid through 1 mohm. A second sampler kept
-* for the load alone would double the device count of every transient above.
+alter vt5 dc = $&level
+alter vt6 dc = $&vd
 alter rref = 1e-3
 alter vsq dc = 0
 alter vofs dc = 0
@@ -245,6 +513,10 @@ let sampler_cin_evaluate_ff = cin[1]
 echo "sampler_cin_precharge_ff = $&sampler_cin_precharge_ff"
 echo "sampler_cin_evaluate_ff = $&sampler_cin_evaluate_ff"
 echo "sampler_cin_ff = $&sampler_cin_ff"
+
+if failed > 0
+  quit 1
+end
 .endc
 
 .end

@@ -65,29 +65,33 @@ vta2 ta2 0 0
 vta3 ta3 0 0
 vta4 ta4 0 0
 vta5 ta5 0 0
+vta6 ta6 0 0
 vtb0 tb0 0 0
 vtb1 tb1 0 0
 vtb2 tb2 0 0
 vtb3 tb3 0 0
 vtb4 tb4 0 0
 vtb5 tb5 0 0
+vtb6 tb6 0 0
 vtc0 tc0 0 0
 vtc1 tc1 0 0
 vtc2 tc2 0 0
 vtc3 tc3 0 0
 vtc4 tc4 0 0
 vtc5 tc5 0 0
+vtc6 tc6 0 0
 vtd0 td0 0 0
 vtd1 td1 0 0
 vtd2 td2 0 0
 vtd3 td3 0 0
 vtd4 td4 0 0
 vtd5 td5 0 0
+vtd6 td6 0 0
 
-xcala    inpa vrefa clka cal ta0 ta1 ta2 ta3 ta4 ta5 qa qba vdd 0 rx_sampler
-xcalb    inpb vrefb clkb cal tb0 tb1 tb2 tb3 tb4 tb5 qb qbb vdd 0 rx_sampler
-xcalc    inpc vrefc clkc cal tc0 tc1 tc2 tc3 tc4 tc5 qc qbc vdd 0 rx_sampler
-xcald    inpd vrefd clkd cal td0 td1 td2 td3 td4 td5 qd qbd vdd 0 rx_sampler
+xcala    inpa vrefa clka cal ta0 ta1 ta2 ta3 ta4 ta5 ta6 qa qba vdd 0 rx_sampler
+xcalb    inpb vrefb clkb cal tb0 tb1 tb2 tb3 tb4 tb5 tb6 qb qbb vdd 0 rx_sampler
+xcalc    inpc vrefc clkc cal tc0 tc1 tc2 tc3 tc4 tc5 tc6 qc qbc vdd 0 rx_sampler
+xcald    inpd vrefd clkd cal td0 td1 td2 td3 td4 td5 td6 qd qbd vdd 0 rx_sampler
 
 * demux input copies
 cqa      qa    0     5f
@@ -112,23 +116,24 @@ let trial = codes
 * ---------------------------------------------------------------------------
 
 * One decision per step, on the fifth clock edge (8.3 ns), because the
-* first decisions after the operating point lie up to two codes away from
-* later ones. q high means the threshold lies below vref, so the bit under
-* test is cleared again.
-let bit = 5
+* first decisions after the operating point sit a few mV away from later
+* ones. It is read 0.2 ns after the clock falls, when the SR latch holds
+* whatever the comparator resolved while the clock was high. q high means
+* the threshold lies below vref, so the bit under test is cleared again.
+let bit = 6
 while bit >= 0
   let trial = codes + 2^bit
   let j = 0
   foreach copy a b c d
     let k = 0
-    while k < 6
+    while k < 7
       let level = vd*(floor(trial[j]/2^k) - 2*floor(trial[j]/2^(k+1)))
       alter vt$copy$&k dc = $&level
       let k = k + 1
     end
     let j = j + 1
   end
-  tran 5p 9.2n
+  tran 5p 9.5n
 
   * ngspice takes > on a let line as output redirection, so each decision
   * is turned into 0 or 1 by an if.
@@ -162,7 +167,7 @@ while j < 4
   if codes[j] < 0.5
     let cal_codes_at_limit = cal_codes_at_limit + 1
   end
-  if codes[j] > 62.5
+  if codes[j] > 126.5
     let cal_codes_at_limit = cal_codes_at_limit + 1
   end
   let j = j + 1

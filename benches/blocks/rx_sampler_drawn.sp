@@ -33,16 +33,17 @@ rin      inx   inp   51
 vclk     clkx  0     pulse(0 {vdd} 0.3n 40p 40p 0.96n 2n)
 rclk     clkx  clk   100
 
-* cal low, trim code 32
+* cal low, trim code 64
 vcal     cal   0     0
 vt0      t0    0     0
 vt1      t1    0     0
 vt2      t2    0     0
 vt3      t3    0     0
 vt4      t4    0     0
-vt5      t5    0     {vdd}
+vt5      t5    0     0
+vt6      t6    0     {vdd}
 
-xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 q qb vdd 0 rx_sampler
+xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd 0 rx_sampler
 
 * demux input copies
 cq       q     0     5f
@@ -99,21 +100,68 @@ echo "decision_threshold_mv = $&decision_threshold_mv"
 * ---------------------------------------------------------------------------
 
 * Decisions at the third and fourth clock edges, 10 mV above and then
-* 10 mV below the threshold, each after a decision the other way
+* 10 mV below the threshold, each after a decision the other way. A failed
+* measure keeps its old value, and the rising edge it finds may belong to
+* an earlier decision, so each timed output must be low with its partner
+* high when its edge starts, and high with its partner low just before
+* the next edge.
 alter vofs dc = $&centre
-tran 1p 7.3n
+tran 1p 8.25n
 let dpos = -1
 let dneg = -1
-meas tran dpos trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.2n
-meas tran dneg trig v(clk) val=$&vh rise=4 targ v(qb) val=$&vh rise=1 td=6.2n
+meas tran dpos trig v(clk) val=$&vh rise=3 targ v(q)  val=$&vh rise=1 td=4.3n
+meas tran dneg trig v(clk) val=$&vh rise=4 targ v(qb) val=$&vh rise=1 td=6.3n
 
-* A failed measure keeps the value set above
-if dpos < 0
-  echo "error: q did not rise after the third clock edge"
-  quit 1
+let failed = 0
+let edge = 3
+while edge < 5
+  if edge eq 3
+    set rising = q
+    set falling = qb
+    let delay = dpos
+  else
+    set rising = qb
+    set falling = q
+    let delay = dneg
+  end
+  let start = 0.3e-9 + (edge - 1)*2e-9
+  let settled = start + 1.9e-9
+  let before = (time ge (start - 0.1e-9))*(time le start)
+  let after = (time ge settled)*(time le (settled + 0.05e-9))
+  let held = 0
+  let decided = 0
+  if vecmax(before) > 0.5
+    let rising_peak = vecmax(v($rising)*before)
+    let falling_dip = vecmin(v($falling)*before + 2*vd*(1 - before))
+    if rising_peak < vh
+      if falling_dip > vh
+        let held = 1
+      end
+    end
+  end
+  if vecmax(after) > 0.5
+    let rising_dip = vecmin(v($rising)*after + 2*vd*(1 - after))
+    let falling_peak = vecmax(v($falling)*after)
+    if rising_dip > vh
+      if falling_peak < vh
+        if delay > 0
+          let decided = 1
+        end
+      end
+    end
+  end
+  if held < 1
+    echo "error: decision at clock edge $&edge not timed, $rising was not low with $falling high when the edge started"
+    let failed = failed + 1
+  else
+    if decided < 1
+      echo "error: decision at clock edge $&edge failed, $rising did not rise and stay high with $falling low before the next edge"
+      let failed = failed + 1
+    end
+  end
+  let edge = edge + 1
 end
-if dneg < 0
-  echo "error: qb did not rise after the fourth clock edge"
+if failed > 0
   quit 1
 end
 

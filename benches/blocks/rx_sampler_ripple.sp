@@ -29,9 +29,11 @@ vprbs    prbs  0     pwl(
 * Ripple lane: twelve samplers on twelve phases, cal low, PRBS at the pad
 * ---------------------------------------------------------------------------
 
+* cref has the value of rx_vrefcap at the low corner. It is a bench element
+* so that the deck also runs where the sampler is the only cell.
 rinr     prbs  inpr  51
 rrefr    mid   vrefr 500
-xcapr    vrefr 0     rx_vrefcap
+cref     vrefr 0     5.8p
 
 * phases T/12 apart, each through its own 100 ohm
 vph0  p0  0 pulse(0 {vdd} {0.3n+0*166.67p}  40p 40p 0.96n 2n)
@@ -59,19 +61,19 @@ rph9  p9  ph9  100
 rph10 p10 ph10 100
 rph11 p11 ph11 100
 
-* code 32 on every sampler
-xs0   inpr vrefr ph0  0 0 0 0 0 0 vdd s0  sb0  vdd 0 rx_sampler
-xs1   inpr vrefr ph1  0 0 0 0 0 0 vdd s1  sb1  vdd 0 rx_sampler
-xs2   inpr vrefr ph2  0 0 0 0 0 0 vdd s2  sb2  vdd 0 rx_sampler
-xs3   inpr vrefr ph3  0 0 0 0 0 0 vdd s3  sb3  vdd 0 rx_sampler
-xs4   inpr vrefr ph4  0 0 0 0 0 0 vdd s4  sb4  vdd 0 rx_sampler
-xs5   inpr vrefr ph5  0 0 0 0 0 0 vdd s5  sb5  vdd 0 rx_sampler
-xs6   inpr vrefr ph6  0 0 0 0 0 0 vdd s6  sb6  vdd 0 rx_sampler
-xs7   inpr vrefr ph7  0 0 0 0 0 0 vdd s7  sb7  vdd 0 rx_sampler
-xs8   inpr vrefr ph8  0 0 0 0 0 0 vdd s8  sb8  vdd 0 rx_sampler
-xs9   inpr vrefr ph9  0 0 0 0 0 0 vdd s9  sb9  vdd 0 rx_sampler
-xs10  inpr vrefr ph10 0 0 0 0 0 0 vdd s10 sb10 vdd 0 rx_sampler
-xs11  inpr vrefr ph11 0 0 0 0 0 0 vdd s11 sb11 vdd 0 rx_sampler
+* code 64 on every sampler
+xs0   inpr vrefr ph0  0 0 0 0 0 0 0 vdd s0  sb0  vdd 0 rx_sampler
+xs1   inpr vrefr ph1  0 0 0 0 0 0 0 vdd s1  sb1  vdd 0 rx_sampler
+xs2   inpr vrefr ph2  0 0 0 0 0 0 0 vdd s2  sb2  vdd 0 rx_sampler
+xs3   inpr vrefr ph3  0 0 0 0 0 0 0 vdd s3  sb3  vdd 0 rx_sampler
+xs4   inpr vrefr ph4  0 0 0 0 0 0 0 vdd s4  sb4  vdd 0 rx_sampler
+xs5   inpr vrefr ph5  0 0 0 0 0 0 0 vdd s5  sb5  vdd 0 rx_sampler
+xs6   inpr vrefr ph6  0 0 0 0 0 0 0 vdd s6  sb6  vdd 0 rx_sampler
+xs7   inpr vrefr ph7  0 0 0 0 0 0 0 vdd s7  sb7  vdd 0 rx_sampler
+xs8   inpr vrefr ph8  0 0 0 0 0 0 0 vdd s8  sb8  vdd 0 rx_sampler
+xs9   inpr vrefr ph9  0 0 0 0 0 0 0 vdd s9  sb9  vdd 0 rx_sampler
+xs10  inpr vrefr ph10 0 0 0 0 0 0 0 vdd s10 sb10 vdd 0 rx_sampler
+xs11  inpr vrefr ph11 0 0 0 0 0 0 0 vdd s11 sb11 vdd 0 rx_sampler
 cs0   s0  0 5f
 cs1   s1  0 5f
 cs2   s2  0 5f
@@ -103,15 +105,13 @@ let vd = @vsup[dc]
 let vh = vd/2
 tran 5p 36n
 
-* The operating point has every tail at about 0.6 V with the input pair
-* nearly off. Once clocked, each tail spends every evaluation near 0 V, so
-* the input devices hold more channel charge on average. The first clock
-* edges draw that charge, about 40 fC, from vref through the copy gates on
-* gn, a start-up dip of a few mV that settles with 500 ohm and the vref
-* capacitor (about 3 ns). The window opens at 12 ns, four time constants
-* later, and the dip is printed on its own. The legs' bias vb recovers from
-* the same start-up through 220 kohm and 3 pF (about 0.7 us), which keeps
-* vref below mid-rail by a further 0.7 mV or so over the whole window.
+* The first clock edges draw charge from vref through the copy gates on
+* gn and the divider that holds gn_in. The dip this leaves (1.8 mV at the
+* typical corner) recovers over tens of ns. The window opens at 12 ns, and
+* the dip before it is printed on its own. At the typical corner vref stays
+* below mid-rail throughout, and its deviation within the window still
+* falls from 1.3 mV in the first 3 ns to 0.4 mV in the last, so the figure
+* holds the end of that recovery as well as the ripple of the pattern.
 let startup = time lt 12n
 let span = time ge 12n
 let vref_startup_mv = 1000*vecmax(abs(v(vrefr) - vh)*startup)

@@ -6,7 +6,7 @@
 * pulled to vdd and to vss through standin_rup and standin_rdown, so the
 * vref deviation for each pad level follows from the divider.
 
-.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss
 
 Rcouple  inp  vref  {standin_rcouple}
 Rup      vref vdd   {standin_rup}
