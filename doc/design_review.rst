@@ -346,3 +346,203 @@ each with the test or run named.
        and pad_overshoot_trough of bench pad_overshoot at the three
        corners.
      - rows yes, peak missed at the fast corner
+
+5. Review of the voltage-domain trim
+====================================
+
+The sampler's trim was moved off the integration nodes onto the reference
+side, and the new arrangement was reviewed before design work by a
+reviewer with no part in it, who ran its own decks on the kit's models.
+The candidate it was given had gn_in fed straight from the DAC divider
+and its 300 fF decoupling capacitor, an 8/0.15 low-threshold pair and
+3/4 um series gates. Its findings V1 to V9 are below, with the fix taken
+and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 19 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - V1
+     - At ss, -40 C and 1.71 V the code-0 side of the trim range was 29.8
+       to 38.1 mV with 0 to 20 fF on x1 and x2, against the 45 mV row,
+       with 67.5 to 71.0 mV on the other side. gp_in sat behind the pad
+       switch while gn_in was stiff, and the series gates barely conduct
+       above about 0.9 V there, so 30 ps before the next edge gp kept 48
+       to 62 mV of the precharge kick against 33 to 35 mV on gn at code 0,
+       and under 0.5 mV at code 127.
+     - high
+     - A copy of the pad switch (on) and of the tie (off) stands between
+       the DAC node gt and gn_in, so both gates settle through the same
+       path. The reviewer's trial gave 53.2 and 63.2 mV at that corner.
+     - Rows trim_range and trim_step of signoff/rx_sampler.toml at five
+       corners, each at -40 and 125 C, on the extraction.
+     - yes
+   * - V2
+     - The same asymmetry left a mid-code offset of +21 to +32 mV at every
+       corner, so the lowest reachable threshold was -32.5 mV at ff,
+       125 C, and an offset above 3.4 sigma could not be trimmed.
+     - high
+     - The fix of V1. The mid-code offset of the schematic is now -3.9 mV
+       at the typical corner (rx_sampler deck, second decision).
+     - Figure sampler_mid_code_offset_mv of the rx_sampler deck and row
+       cal_codes_at_limit.
+     - yes
+   * - V3
+     - The threshold decks read the second decision after the operating
+       point, while the kick leaves gn_in 9.5 to 12.8 mV above its DC
+       level after about 40 ns of clocking, so the mid-code threshold at
+       ss, -40 C read 18.5 mV at the second decision and 27.5 mV at the
+       thirtieth.
+     - medium
+     - The searches still read the second decision, because a 60 ns run
+       per probe would cost about twenty times the CPU. The rx_sampler
+       deck holds the input 10 mV above and below the mid-code threshold
+       for 30 decisions each and counts the settled decisions that go the
+       wrong way.
+     - Row settled_errors of signoff/rx_sampler.toml.
+     - yes
+   * - V4
+     - With the 20 fF that the plan allows on x1 and x2, the decision at
+       ss, -40 C and code 127 took 443 ps, and 399 ps at fs, -40 C.
+     - high
+     - The pair went to 10 um, the x precharge to 1.5 um. The drawn x1
+       and x2 carry about 4.5 fF of wiring. The rows at -40 C that still
+       miss are listed in the pending list with their figures.
+     - Rows decision_low, decision_mid and decision_high of
+       signoff/rx_sampler.toml at five corners and both temperature ends.
+     - yes
+   * - V5
+     - The trimmed threshold moved with the data history, by 2.7 to
+       18.8 mV at the typical corner, which the mismatch bench cannot see.
+     - medium
+     - The fix of V1 cut the spread to 1.7 to 6.0 mV in the reviewer's
+       trial. A rail-history case in the mismatch bench is not built.
+     - Row settled_errors holds a constant input for 30 decisions; the
+       history case of the mismatch bench is not built.
+     - partly
+   * - V6
+     - Each sampler draws 1.5 to 2.1 uA from vref at the end codes, so
+       twelve samplers at trimmed codes lowered vref by about 4.4 mV,
+       which the calibration cannot see.
+     - medium
+     - The fix of V1 re-centred the trimmed codes near 64. The mismatch
+       bench feeds vref through 6 kohm and a twelfth of rx_vrefcap, so a
+       lane's trimmed samplers move vref in it as they do in the lane.
+     - Row sampler_offset, whose offsets are read against mid-rail.
+     - yes
+   * - V7
+     - Over 200 seeds at the typical corner the DAC's worst step was
+       3.60 mV, and 53 seeds stepped backwards between codes 63 and 64.
+     - low
+     - None yet. Trimmed codes now sit near the mid code, so the mismatch
+       bench holds the step on each side of the final code at every seed.
+       A segmented top of the ladder or four times the resistor area is
+       the way forward if that row misses.
+     - Row trim_step_final of bench sampler, 30 seeds at three corners.
+     - yes
+   * - V8
+     - The plan stated a settle wait of 4 lines, where a 64 to 32 step at
+       ss, -40 C leaves 6.8 mV after 16 ns.
+     - low
+     - The register default is 16 lines (64 ns), where 0.07 mV is left.
+     - Trim unit testbench with a first-order trim voltage of 9 ns, which
+       fails at 13 lines and passes from 14.
+     - yes
+   * - V9
+     - The untrimmed offset sigma read 9.57 mV over 30 seeds against the
+       plan's 9 mV (95 % interval 7.6 to 12.9 mV).
+     - low
+     - The pair went from 8 to 10 um.
+     - Figure offset_untrimmed_mv of bench sampler over its 30 seeds.
+     - yes
+
+6. Review of the drawn sampler
+==============================
+
+The drawn sampler as it landed, with its trim legs on x1 and x2, was read
+against the specification and its own runs. Its findings G1 to G6 are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 19 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - G1
+     - The trim legs and their wiring were 36 to 44 fF of the 54 to 58 fF
+       on each of x1 and x2 and cut the integration gain, and the core
+       without them still needed 395 ps at ss with 5 fF of wiring per node
+       and did not settle at ss, -40 C.
+     - high
+     - The trim moved to the reference side (Section 5). The pair,
+       series gates and latch nfets are low-threshold, and the pair and x
+       precharge were resized for the drawn loads.
+     - Decision rows of signoff/rx_sampler.toml at three codes, five
+       corners and both temperature ends, on the extraction.
+     - yes
+   * - G2
+     - The drawn sampler's configuration held one figure at one code at
+       three corners, so the cold failure, the 3.8 mV step and the 7.25 mV
+       ripple of the drawn sampler stood in no row.
+     - high
+     - The sampler's block rows (decision at three codes, range, step,
+       reversals, settled decisions, hold, vref ripple) moved to its own
+       configuration and run on the extraction at both temperature ends.
+     - signoff/rx_sampler.toml.
+     - yes
+   * - G3
+     - The pending list said no row could hold the sf and fs crossings,
+       and the trim step at -40 C had no row.
+     - high
+     - The sampler's configuration takes sf and fs at -40 C and 1.71 V as
+       corners of its own, and every row runs at -40 and 125 C.
+     - signoff/rx_sampler.toml, corners sf_n40C_1v71 and fs_n40C_1v71.
+     - yes
+   * - G4
+     - The lane rows that the specification holds on the extracted
+       sampler passed on a schematic with neither wire loads nor layout.
+     - high
+     - The sampler has its layout key in signoff/toulane.toml, so the
+       lane, model, mismatch and calibration decks simulate the
+       extraction.
+     - Bench lane at the three corners.
+     - yes
+   * - G5
+     - The layout's track router, unequal x1 and x2, code and fixed legs in
+       separate tiers, latch nfets 12.7 um apart without dummies, no guard
+       ring, the pad pfet in the latch's n-well and 0.5 um rails fed from
+       one end.
+     - medium
+     - The layout was redrawn with explicit coordinates: ABBA pair and
+       interleaved latches with dummies, guard rings, the pad-side and
+       reference-side switches in their own well, supplies on metal 4
+       stripes across the cell.
+     - DRC and LVS of signoff/rx_sampler.toml, and the extracted node
+       capacitances in the datasheet.
+     - yes
+   * - G6
+     - Decision measures fell back to the other polarity when one failed,
+       the model's sampler deck read its first decision at a fixed
+       1.3 ns, and the hold deck moved its input mostly while the clock
+       was high.
+     - medium
+     - Every timed output must be low with its partner high when its edge
+       starts and high with its partner low before the next edge, or the
+       code's figures are not printed and the run fails. The model deck
+       decides twice and reads the second decision just before the next
+       edge. The hold deck moves its input at twenty points of the
+       precharge, five of each direction in its last 0.5 ns.
+     - tests/test_rx_sampler_deck.py, tests/test_model.py and
+       tests/test_decks.py.
+     - yes

@@ -10,15 +10,43 @@ snap internal
 drc off
 
 # ---------------------------------------------------------------------------
-# Grid and drawing helpers
+# Device sizes
 # ---------------------------------------------------------------------------
 
-# Coordinates are in um. Magic's internal unit is 5 nm.
+# Widths and lengths in um, as in spice/rx_sampler.spice. Multi-finger
+# devices divide their width over a fixed finger count: tail 10, pair 4,
+# latches 2, the 6 and 12 um calibration devices 2.
+set size [dict create {*}{
+    tail_w      40
+    pair_w      10
+    latn_w      2       latp_w      2
+    pre_w       1.5
+    sqp_w       2       sqn_w       1
+    padn_w      6       padp_w      12
+    tien_w      6       tiep_w      12
+    caln_w      6       calp_w      12
+    swn_w       3       swp_w       4
+    dn_w        1       dp_w        2
+    res_w       0.35
+    res2_l      40      res1_l      20      div_l       4.5
+    cdec_w      5       cdec_l      7
+}]
+proc size_of {key} { global size; return [dict get $size $key] }
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+
+# Coordinates are in um from the current origin. Magic's unit is 5 nm.
+set ox 0.0
+set oy 0.0
+proc origin {x y} { global ox oy; set ox $x; set oy $y }
 proc i {um} { return [expr {int(round($um * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
-               [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    global ox oy
+    box values [i [expr {$ox + min($x1, $x2)}]] [i [expr {$oy + min($y1, $y2)}]] \
+               [i [expr {$ox + max($x1, $x2)}]] [i [expr {$oy + max($y1, $y2)}]]
     paint $layer
 }
 
@@ -27,782 +55,964 @@ proc centred {layer x y width height} {
                 [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-proc via1_at {x y} {
-    centred m1 $x $y 0.26 0.32
-    centred via1 $x $y 0.26 0.26
+proc hwire {layer x1 x2 y {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-proc via2_at {x y} {
-    centred via2 $x $y 0.28 0.28
-    centred m3 $x $y 0.34 0.40
-}
-
-proc mcon_at {x y} {
-    centred li $x $y 0.25 0.17
+proc mcon {x y} {
     centred mcon $x $y 0.17 0.17
-    centred m1 $x $y 0.23 0.29
+    centred m1   $x $y 0.23 0.29
+}
+proc via1 {x y} {
+    centred via1 $x $y 0.26 0.26
+    centred m1   $x $y 0.26 0.32
+    centred m2   $x $y 0.32 0.26
+}
+proc via2 {x y} {
+    centred via2 $x $y 0.28 0.28
+    centred m2   $x $y 0.28 0.37
+    centred m3   $x $y 0.34 0.34
+}
+proc via3 {x y} {
+    centred via3 $x $y 0.32 0.32
+    centred m3   $x $y 0.42 0.6
+    centred m4   $x $y 0.4 0.4
+}
+proc stack {x y {from m1}} {
+    if {$from eq "li"} { mcon $x $y }
+    if {$from in {li m1}} { via1 $x $y }
+    via2 $x $y
+    via3 $x $y
 }
 
-# ---------------------------------------------------------------------------
-# Tracks
-# ---------------------------------------------------------------------------
-
-# Every horizontal metal 2 wire is a track: a net at a height, stretched
-# over all the points that touch it. Two nets on one height must not meet.
-set tracks [dict create]
-set via1s  [list]
-set lines  [list]
-
-proc touch {net y x} {
-    global tracks
-    set key [list $net [format %.3f $y]]
-    if {[dict exists $tracks $key]} {
-        lassign [dict get $tracks $key] lo hi
-        dict set tracks $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-    } else {
-        dict set tracks $key [list $x $x]
-    }
+# Poly bar with li over it, joining gate fingers at their contact row
+proc gatebar {x1 x2 y} {
+    rect poly $x1 [expr {$y - 0.165}] $x2 [expr {$y + 0.165}]
+    rect li   $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
 }
 
-proc draw_tracks {} {
-    global tracks
-    set spans [list]
-    dict for {key span} $tracks {
-        lassign $key net y
-        lassign $span lo hi
-        rect m2 [expr {$lo - 0.2}] [expr {$y - 0.15}] [expr {$hi + 0.2}] [expr {$y + 0.15}]
-        lappend spans [list $y [expr {$lo - 0.2}] [expr {$hi + 0.2}] $net]
-    }
-    foreach a $spans {
-        foreach b $spans {
-            lassign $a ya loa hia neta
-            lassign $b yb lob hib netb
-            if {$neta ne $netb && abs($ya - $yb) < 0.44 && $loa < $hib + 0.14 && $lob < $hia + 0.14} {
-                error "tracks $neta and $netb meet near y = $ya"
-            }
-        }
-    }
+# Tap strip: p+ in the substrate (vss) or n+ in a well (vdd), with li over it
+proc tap {type x1 x2 y {height 0.37}} {
+    if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff $x1 [expr {$y - $height / 2.0}] $x2 [expr {$y + $height / 2.0}]
+    rect $cont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li    [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+}
+proc vtap {type x y1 y2 {width 0.37}} {
+    if {$type eq "p"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
+    rect $diff [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+    rect $cont [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]
+    rect li    [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]
 }
 
-# Vertical metal 3 line of one net through the given track heights
-proc line {net x ys} {
-    global lines via1s
-    foreach y $ys {
-        touch $net $y $x
-        via2_at $x $y
-        foreach v $via1s {
-            lassign $v vx vy
-            if {abs($vy - $y) < 0.01 && abs($vx - $x) < 0.34} {
-                error "line $net at x = $x lands on a via1 at y = $y"
-            }
-        }
-    }
-    set lo [tcl::mathfunc::min {*}$ys]
-    set hi [tcl::mathfunc::max {*}$ys]
-    rect m3 [expr {$x - 0.17}] [expr {$lo - 0.2}] [expr {$x + 0.17}] [expr {$hi + 0.2}]
-    foreach other $lines {
-        lassign $other onet ox olo ohi
-        if {$onet ne $net && abs($ox - $x) < 0.64 && $olo < $hi + 0.5 && $lo < $ohi + 0.5} {
-            error "metal 3 lines $net and $onet meet near x = $x"
-        }
-    }
-    lappend lines [list $net $x $lo $hi]
-}
-
-# ---------------------------------------------------------------------------
-# Devices
-# ---------------------------------------------------------------------------
-
-# Finger pitch of the kit's generator: 0.48 um for 0.15 um gates, which it
-# stretches to a 0.185 um effective length, and l + 0.29 um otherwise.
-proc pitch {l} { return [expr {$l < 0.185 ? 0.48 : $l + 0.29}] }
-
-set cursor 0.0
-set row_y  0.0
-set dev    [dict create]
-
-# One device of the kit's generator, placed with its first strip at the
-# cursor. Gates have poly contacts only, because the li bars drawn below
-# strap them and leave metal 1 free for the strips. A cover under 100
-# shortens the source and drain contacts to that share of the finger.
-proc fet {name kind w l nf {gap 1.0} {cover 100}} {
-    global cursor row_y dev
-    set p [sky130::sky130_fd_pr__${kind}fet_01v8_defaults]
-    foreach {key value} [list w $w l $l nf $nf guard 0 viagate 0 diffcov $cover viasrc $cover viadrn $cover] {
-        dict set p $key $value
-    }
+# A generator cell centred at x y; flip mirrors it left to right
+proc device {name model x y params {flip 0}} {
+    global ox oy
+    set p [sky130::${model}_defaults]
+    foreach {key value} [concat {guard 0 viagate 0} $params] { dict set p $key $value }
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${kind}fet_01v8 $name {*}$p
-
-    if {$nf == 1} {
-        set half [expr {$l / 2.0 + 0.145}]
-    } else {
-        set half [expr {$nf * [pitch $l] / 2.0}]
-    }
-    set cx [expr {$cursor + $half}]
+    magic::gencell sky130::$model $name {*}$p
     select cell $name
+    if {$flip} { sideways }
     lassign [box values] x1 y1 x2 y2
-    move e [expr {[i $cx] - ($x1 + $x2) / 2}]
-    move n [expr {[i $row_y] - ($y1 + $y2) / 2}]
+    move e [expr {[i [expr {$ox + $x}]] - ($x1 + $x2) / 2}]
+    move n [expr {[i [expr {$oy + $y}]] - ($y1 + $y2) / 2}]
     select clear
-
-    set strips [list]
-    for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [expr {$cx - $half + $k * 2.0 * $half / $nf}]
-    }
-    set offset [expr {$kind eq "p" ? 0.32 : 0.275}]
-    dict set dev $name [dict create kind $kind w $w l $l nf $nf y $row_y strips $strips cover $cover \
-        top [expr {$row_y + $w / 2.0 + $offset}] bottom [expr {$row_y - $w / 2.0 - $offset}] \
-        strap [expr {[lindex $strips end] + 0.42}] pad [expr {max(0.165, $l / 2.0 - 0.08)}]]
-    set cursor [expr {[lindex $strips end] + $gap}]
 }
 
-proc strip_list {name which} {
-    global dev
-    set strips [dict get $dev $name strips]
-    set picked [list]
-    for {set k 0} {$k < [llength $strips]} {incr k} {
-        if {$which eq "all" || ($which eq "even" && $k % 2 == 0) || ($which eq "odd" && $k % 2 == 1)
-            || ([string is integer $which] && $k == $which)} {
-            lappend picked [lindex $strips $k]
-        }
-    }
-    return $picked
+proc nfet {name x y w nf {flip 0} {extra {}}} {
+    device $name sky130_fd_pr__nfet_01v8 $x $y [concat [list w $w l 0.15 nf $nf] $extra] $flip
+}
+proc nlvt {name x y w nf {flip 0} {extra {}}} {
+    device $name sky130_fd_pr__nfet_01v8_lvt $x $y [concat [list w $w l 0.15 nf $nf] $extra] $flip
+}
+proc pfet {name x y w nf {flip 0} {extra {}}} {
+    device $name sky130_fd_pr__pfet_01v8 $x $y [concat [list w $w l 0.15 nf $nf] $extra] $flip
+}
+proc res {name x y l} {
+    device $name sky130_fd_pr__res_xhigh_po_0p35 $x $y [list w [size_of res_w] l $l]
 }
 
-# Source or drain strips to a track (metal 2) or a rail (metal 1)
-proc sd {name which net y {layer m2}} {
-    global dev via1s
-    set d [dict get $dev $name]
-    set edge [expr {$y > [dict get $d y] ? 1 : -1}]
-    set from [expr {[dict get $d y] + $edge * ([dict get $d w] / 2.0 - 0.05)}]
-    # Strips with short contacts are met at the middle of the finger
-    if {[dict get $d cover] < 100} { set from [dict get $d y] }
-    foreach x [strip_list $name $which] {
-        rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] [expr {$y + $edge * 0.16}]
-        if {$layer eq "m2"} {
-            via1_at $x $y
-            lappend via1s [list $x $y]
-            touch $net $y $x
-        }
-    }
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+# Each block has its own frame. The comparator's x runs from its axis and
+# its y from the tail row. The calibration path hangs under it on the same
+# axis, with y from the bottom of its nfet row. The trim ladder stands to
+# the right, with y from the foot of its strips. gt leaves the
+# calibration path at the height of xr2's foot, which places the first two
+# frames against the third.
+
+# comparator rows, channels and tracks
+set wt [expr {[size_of tail_w] / 10.0}]
+set wp [expr {[size_of pair_w] / 4.0}]
+set wn [expr {[size_of latn_w] / 2.0}]
+set wl [expr {[size_of latp_w] / 2.0}]
+set wr [size_of pre_w]
+set wsp [size_of sqp_w]
+set wsn [size_of sqn_w]
+
+set yT   0.0
+set yTb  [expr {-$wt / 2.0 - 0.275}]
+set cPB  [expr {-$wt / 2.0 - 0.8}]
+set yP   [expr {$wt / 2.0 + $wp / 2.0 + 1.2}]
+set yPb  [expr {$yP - $wp / 2.0 - 0.275}]
+set yPt  [expr {$yP + $wp / 2.0 + 0.275}]
+set yL   [expr {$yP + $wp / 2.0 + $wn / 2.0 + 1.1}]
+set yLt  [expr {$yL + $wn / 2.0 + 0.275}]
+set eN   [expr {$yL + $wn / 2.0}]
+set cP   [expr {$eN + 0.8}]
+set cN   [expr {$cP + 0.75}]
+set eP   [expr {$cN + 0.8}]
+set yQ   [expr {$eP + $wl / 2.0}]
+set yR   [expr {$eP + $wr / 2.0}]
+set yQb  [expr {$eP - 0.32}]
+set eT   [expr {$eP + max($wl, $wr)}]
+set yQt  [expr {$eT + 0.32}]
+set yQd  [expr {$eP + $wl + 0.32}]
+set cClk [expr {$eT + 0.66}]
+set cNT  [expr {$eT + 1.2}]
+set yS1  [expr {$cNT + 0.8 + $wsp / 2.0}]
+set tS1  [expr {$yS1 + $wsp / 2.0}]
+set bS2  [expr {$tS1 + 1.2}]
+set yS2  [expr {$bS2 + $wsn / 2.0}]
+set tS2  [expr {$yS2 + $wsn / 2.0}]
+set ypo  [expr {$yS1 - $wsp / 2.0 - 0.32}]
+
+set gn_y [expr {$yPb - 0.05}]
+set gp_y [expr {$gn_y - 0.5}]
+set x1_y [expr {$yP + $wp / 2.0 + 0.2}]
+set x2_y [expr {$yL - $wn / 2.0 - 0.2}]
+set o1_y [expr {$cP - 0.05}]
+set o2_y [expr {$cN + 0.05}]
+set q_y  [expr {$tS2 + 0.75}]
+set qb_y [expr {$q_y + 0.5}]
+set cST  [expr {$qb_y + 0.6}]
+
+set pring 3.59
+set nring 5.11
+set xclk  5.9
+
+# calibration path rows and tracks
+set wPn [expr {[size_of padn_w] / 2.0}]
+set wTn [expr {[size_of tien_w] / 2.0}]
+set wCn [expr {[size_of caln_w] / 2.0}]
+set wSn [size_of swn_w]
+set wPp [expr {[size_of padp_w] / 2.0}]
+set wTp [expr {[size_of tiep_w] / 2.0}]
+set wCp [expr {[size_of calp_w] / 2.0}]
+set wSp [size_of swp_w]
+set wNmax [tcl::mathfunc::max $wPn $wTn $wCn $wSn]
+set wPmax [tcl::mathfunc::max $wPp $wTp $wCp $wSp]
+
+set cCp      -0.85
+set cCn      [expr {$cCp - 1.2}]
+set eCp      [expr {$cCn - 0.8}]
+set bCp      [expr {$eCp - $wPmax}]
+set inp_y    [expr {($cCp + $cCn) / 2.0}]
+set vddg_y   [expr {$wNmax + 0.9}]
+set cal_top  [expr {$vddg_y + 0.5}]
+set calb_top [expr {$cal_top + 0.5}]
+set jog_y    [expr {$calb_top + 0.5}]
+set vssg_y   [expr {$bCp - 0.95}]
+set cal_bot  [expr {$vssg_y - 0.5}]
+set calb_bot [expr {$cal_bot - 0.5}]
+set vref_y   [expr {$calb_bot - 0.5}]
+set gpin_n   [expr {$wTn / 2.0 - 0.22}]
+set gpin_p   [expr {$eCp - $wTp / 2.0 - 0.4}]
+
+# gt block under the calibration path
+set wd    [size_of cdec_w]
+set ld    [size_of cdec_l]
+set xr1x  -2.5
+set yd    [expr {$vref_y - 1.6 - $wd / 2.0 - 0.44}]
+set gnd_t [expr {$yd + $wd / 2.0 + 0.275}]
+set gnd_b [expr {$yd - $wd / 2.0 - 0.275}]
+set cDt   [expr {$gnd_b - 0.75}]
+set r1top [expr {$vref_y - 0.7}]
+set r1len [expr {[size_of div_l] + 4.32}]
+set r1ft  [expr {$r1top - $r1len + 1.0}]
+set gt_y  [expr {min($r1ft, $cDt - 0.45)}]
+
+# trim ladder and its switches
+set pitch 0.83
+set l2  [size_of res2_l]
+set l1  [size_of res1_l]
+set hf  1.08
+set ht  [expr {$l2 + 3.24}]
+set hl  [expr {$l1 + 3.24}]
+set cRb -0.7
+set wdn [size_of dn_w]
+set wdp [size_of dp_w]
+set yBt [expr {$l2 + 4.32 + 0.59}]
+set yBn [expr {$yBt + 0.8 + $wdn / 2.0}]
+set tBn [expr {$yBn + $wdn / 2.0}]
+set bBp [expr {$tBn + 1.0}]
+set yBp [expr {$bBp + $wdp / 2.0}]
+set tBp [expr {$yBp + $wdp / 2.0}]
+set yBv [expr {$tBp + 0.8}]
+proc column {col} { global pitch; return [expr {$col * $pitch}] }
+
+# frame origins
+set xa  6.8
+set xr0 14.2
+set yr0 0.9
+set yc  [expr {$yr0 + $hf - $gt_y}]
+set ya  [expr {$yc + $jog_y + 0.55 - $cPB}]
+set xd  [expr {($xr1x + 0.925 + $xr0 - $xa - 0.925) / 2.0}]
+set xds [expr {$ld / 2.0 + 0.145}]
+
+set edge_r [expr {$xr0 + [column 16] + 0.6}]
+set bot_y  [expr {$yr0 + $cRb - 0.3}]
+set top_y  [expr {max($yr0 + $yBv + 0.95, $ya + $cST + 0.6)}]
+
+# ---------------------------------------------------------------------------
+# Comparator: tail
+# ---------------------------------------------------------------------------
+
+# The tail and the pair are halves mirrored about the axis, so every gate
+# contact has its mirror image.
+origin $xa $ya
+nfet xtail_l -1.2 $yT $wt 5
+nfet xtail_r  1.2 $yT $wt 5 1
+
+# clk bar under the fingers, picked up beyond each end
+gatebar -2.325 2.325 $yTb
+foreach s {-1 1} {
+    rect li [expr {$s * 2.325}] [expr {$yTb - 0.085}] [expr {$s * 2.885}] [expr {$yTb + 0.085}]
+    mcon [expr {$s * 2.8}] $yTb
+    via1 [expr {$s * 2.8}] $yTb
 }
 
-# Gate strap: li bars over the top and bottom poly contacts, joined by a
-# metal 1 strap beside the last strip, taken on to a track or rail
-proc gate {name net y {layer m2}} {
-    global dev via1s
-    set d [dict get $dev $name]
-    set strips [dict get $d strips]
-    set nf [dict get $d nf]
-    set x [dict get $d strap]
-    set first [expr {([lindex $strips 0] + [lindex $strips 1]) / 2.0 - [dict get $d pad]}]
-    set alternate [expr {$nf > 1 && [dict get $d l] < 0.26}]
-    set rows [list]
-    if {!$alternate || $nf > 1} { lappend rows [dict get $d top] }
-    lappend rows [dict get $d bottom]
-    if {$alternate} {
-        # Contacts alternate: finger 0 at the bottom, finger 1 at the top.
-        set top_first [expr {([lindex $strips 1] + [lindex $strips 2]) / 2.0 - [dict get $d pad]}]
-        rect li $top_first [expr {[dict get $d top] - 0.085}] [expr {$x + 0.125}] [expr {[dict get $d top] + 0.085}]
-        rect li $first [expr {[dict get $d bottom] - 0.085}] [expr {$x + 0.125}] [expr {[dict get $d bottom] + 0.085}]
+# tail strips up to the pair and across on a bar, vss strips down to the
+# ring
+for {set k 0} {$k <= 10} {incr k} {
+    set x [expr {-2.4 + 0.48 * $k}]
+    if {$k % 2} {
+        vwire m1 $x [expr {$wt / 2.0 - 0.1}] [expr {$yP - $wp / 2.0 + 0.1}] 0.23
+        via1 $x $yT
     } else {
-        foreach row $rows {
-            rect li $first [expr {$row - 0.085}] [expr {$x + 0.125}] [expr {$row + 0.085}]
-        }
-    }
-    foreach row $rows { mcon_at $x $row }
-    set lo [expr {min([dict get $d bottom], $y) - 0.145}]
-    set hi [expr {max([dict get $d top], $y) + 0.145}]
-    if {$y < [dict get $d bottom]} { set lo [expr {$y - 0.16}] }
-    if {$y > [dict get $d top]}    { set hi [expr {$y + 0.16}] }
-    rect m1 [expr {$x - 0.115}] $lo [expr {$x + 0.115}] $hi
-    if {$layer eq "m2"} {
-        via1_at $x $y
-        lappend via1s [list $x $y]
-        touch $net $y $x
+        vwire m1 $x $cPB [expr {-$wt / 2.0 + 0.1}] 0.23
     }
 }
+hwire m2 -2.08 2.08 $yT
 
 # ---------------------------------------------------------------------------
-# Rails and wells
+# Comparator: input pair
 # ---------------------------------------------------------------------------
 
-proc rail {type x1 x2 y} {
-    if {$type eq "vss"} { set diff psd; set cont psc } else { set diff nsd; set cont nsc }
-    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect li [expr {$x1 + 0.1}] [expr {$y - 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
-    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+# ABBA, with xin_p (A) on the outer fingers, xin_n (B) on the inner ones
+# and a dummy beyond each end. Strips from the left: tail x1 tail x2 tail
+# x2 tail x1 tail.
+nlvt xpair_l  -0.96 $yP $wp 4
+nlvt xpair_r   0.96 $yP $wp 4 1
+nlvt xpair_dl -2.72 $yP $wp 1
+nlvt xpair_dr  2.72 $yP $wp 1
+
+# gate bars under the row, and the bridge of the two inner top contacts
+gatebar -1.845 -1.125 $yPb
+gatebar -0.885  0.885 $yPb
+gatebar  1.125  1.845 $yPb
+gatebar -0.405  0.405 $yPt
+
+# gp and gn on their own tracks. The contacts sit a little under the bars
+# to clear the x strips above.
+foreach x {-1.44 1.44} {
+    mcon $x [expr {$yPb - 0.02}]
+    vwire m1 $x $gp_y $yPb 0.26
+    via1 $x $gp_y
+}
+foreach x {-0.48 0.48} {
+    mcon $x [expr {$yPb - 0.02}]
+    via1 $x $gn_y
+}
+hwire m2 -4.64 1.6 $gp_y
+hwire m2 -1.6 4.64 $gn_y
+
+# x1 and x2 strips up to the latch, joined on tracks of mirrored extent
+foreach x {-1.44 -0.48 0.48 1.44} {
+    vwire m1 $x [expr {$yP + $wp / 2.0 - 0.1}] [expr {$yL - $wn / 2.0 + 0.1}] 0.23
+}
+foreach x {-1.44 1.44} { via1 $x $x1_y }
+foreach x {-0.48 0.48} { via1 $x $x2_y }
+hwire m2 -4.64 1.6 $x1_y
+hwire m2 -1.6 4.64 $x2_y
+
+# dummies tied to the tail row's outer vss strips
+foreach s {-1 1} {
+    rect m1 [expr {$s * 2.285}] [expr {$wt / 2.0 - 0.2}] [expr {$s * 3.075}] [expr {$yP + $wp / 2.0}]
+    mcon [expr {$s * 2.72}] $yPb
 }
 
-# Track heights of a channel: lo tracks serve the row below, hi tracks the
-# row above, and a net on both sides is joined by a metal 3 line.
-proc channel {bottom nlo nhi {pitch 0.5}} {
-    set ys [dict create]
-    for {set k 0} {$k < $nlo} {incr k} { dict set ys lo$k [expr {$bottom + 0.55 + $pitch * $k}] }
-    set base [expr {$bottom + 0.55 + $pitch * $nlo + 0.3}]
-    for {set k 0} {$k < $nhi} {incr k} { dict set ys hi[expr {$nhi - 1 - $k}] [expr {$base + $pitch * $k}] }
-    return [list $ys [expr {$base + $pitch * ($nhi - 1) + 0.55}]]
+# ---------------------------------------------------------------------------
+# Comparator: latch nfets
+# ---------------------------------------------------------------------------
+
+# xlat_n1 (A) in two halves outside, xlat_n2 (B) inside, with a dummy
+# beyond each end. Strips from the left: o1 x1, x2 o2 x2, x1 o1.
+nlvt xlat_n1_l -1.68 $yL $wn 1
+nlvt xlat_n1_r  1.68 $yL $wn 1 1
+nlvt xlat_n2    0.0  $yL $wn 2
+nlvt xlat_ndl  -2.72 $yL $wn 1
+nlvt xlat_ndr   2.72 $yL $wn 1
+
+# o2 gates of the outer halves, o1 gate of the inner pair
+set ypick [expr {$eN + 0.3}]
+gatebar -0.315 0.405 $yLt
+hwire li -0.565 0.565 $yLt 0.17
+foreach s {-1 1} {
+    rect li [expr {$s * 1.115}] [expr {$yLt - 0.085}] [expr {$s * 1.845}] [expr {$yLt + 0.085}]
+    mcon [expr {$s * 1.2}] $ypick
+    mcon [expr {$s * 0.48}] $ypick
 }
 
-# Device extent above and below the row centre
-proc reach {w kind} { return [expr {$w / 2.0 + ($kind eq "p" ? 0.49 : 0.45)}] }
+# dummies tied to the ring
+foreach s {-1 1} {
+    rect m1 [expr {$s * 2.365}] [expr {$yL - $wn / 2.0}] [expr {$s * ($pring - 0.1)}] [expr {$yLt + 0.145}]
+    mcon [expr {$s * 2.72}] $yLt
+}
 
-# A spot for a metal 3 line inside the spans that the net already has on
-# every height it joins, or in the gap between them, clear of via1 cuts
-# and of other lines
-set sensitive {x1 x2 o1 o2 gp gn}
+# ---------------------------------------------------------------------------
+# Comparator: latch and precharge pfets
+# ---------------------------------------------------------------------------
 
-proc free_x {net ys} {
-    global tracks via1s lines sensitive
-    set los [list]
-    set his [list]
-    foreach y $ys {
-        set key [list $net [format %.3f $y]]
-        if {![dict exists $tracks $key]} { error "net $net has no track at y = $y" }
-        lassign [dict get $tracks $key] a b
-        lappend los $a
-        lappend his $b
+# xlat_p1 (A) outside, xlat_p2 (B) inside, then dummies, then the
+# precharge pairs: xpre_x1 and xpre_o1 on the left, xpre_o2 and xpre_x2
+# mirrored on the right. Every device stands on the row's lower edge, and
+# the row's top and the clk bar follow the taller of the latch and the
+# precharge widths, so the bar never crosses a diffusion.
+pfet xlat_p1_l -1.68 $yQ $wl 1
+pfet xlat_p1_r  1.68 $yQ $wl 1 1
+pfet xlat_p2    0.0  $yQ $wl 2
+pfet xlat_pdl  -2.72 $yQ $wl 1
+pfet xlat_pdr   2.72 $yQ $wl 1
+pfet xpre_l    -4.0  $yR $wr 2
+pfet xpre_r     4.0  $yR $wr 2 1
+
+# A pfet finger without a contact at a bar's side ends short of it, so
+# the bar's poly reaches down to that end.
+set ypickp [expr {$eP - 0.3}]
+gatebar -0.405 0.315 $yQb
+rect poly 0.165 $yQb 0.315 [expr {$eP - 0.12}]
+hwire li -0.565 0.565 $yQb 0.17
+foreach s {-1 1} {
+    rect li [expr {$s * 1.115}] [expr {$yQb - 0.085}] [expr {$s * 1.845}] [expr {$yQb + 0.085}]
+    mcon [expr {$s * 1.2}] $ypickp
+    mcon [expr {$s * 0.48}] $ypickp
+}
+
+# clk over each precharge pair, picked up outside its vdd strip from the
+# clk track. A li bar across the axis ran over the latch pfets' top gate
+# contacts and loaded o2 more than o1.
+foreach s {-1 1} {
+    gatebar [expr {$s * 4.315}] [expr {$s * 3.595}] $yQt
+    rect poly [expr {$s * 4.315}] [expr {$eT + 0.12}] [expr {$s * 3.595}] $yQt
+    rect li [expr {$s * 4.315}] [expr {$yQt - 0.085}] [expr {$s * 3.595}] [expr {$cClk + 0.085}]
+    hwire li [expr {$s * 3.595}] [expr {$s * 4.715}] $cClk 0.17
+    mcon [expr {$s * 4.6}] $cClk
+    via1 [expr {$s * 4.6}] $cClk
+}
+via2 0 $cClk
+
+# vdd strips up to the ring, dummies tied to them
+foreach x {-4.0 -1.44 -0.48 0.48 1.44 4.0} {
+    vwire m1 $x $yQ $cNT 0.23
+}
+foreach s {-1 1} {
+    rect m1 [expr {$s * 2.365}] [expr {$yQ - $wl / 2.0}] [expr {$s * 3.075}] $cNT
+    mcon [expr {$s * 2.72}] $yQd
+}
+
+# ---------------------------------------------------------------------------
+# Comparator: channel between the latch rows
+# ---------------------------------------------------------------------------
+
+# o1 and o2 cross both rings on metal 1 and meet on tracks of mirrored
+# extent
+foreach x {-1.92 0 1.92} {
+    vwire m1 $x [expr {$eN - 0.1}] [expr {$eP + 0.1}] 0.23
+}
+foreach x {-1.2 -0.48 0.48 1.2} {
+    vwire m1 $x $ypick $ypickp 0.23
+}
+vwire m1 -3.52 $o1_y [expr {$eP + 0.1}] 0.23
+vwire m1  3.52 $o2_y [expr {$eP + 0.1}] 0.23
+foreach x {-3.52 -1.92 -0.48 0.48 1.92} { via1 $x $o1_y }
+foreach x {-1.2 0 1.2 3.52} { via1 $x $o2_y }
+hwire m2 -3.68 2.08 $o1_y
+hwire m2 -2.08 3.68 $o2_y
+
+# x1 and x2 rise outside the nfet ring to the precharge pair
+foreach {x y} [list -4.48 $x1_y 4.48 $x2_y] {
+    via2 $x $y
+    vwire m3 $x $y $yR
+    via2 $x $yR
+    via1 $x $yR
+}
+
+# ---------------------------------------------------------------------------
+# Comparator: rings and well
+# ---------------------------------------------------------------------------
+
+# The ring segments between the latch rows carry li only, so that o1 and
+# o2 cross them on metal 1.
+tap p [expr {-$pring - 0.185}] [expr {$pring + 0.185}] $cPB
+hwire m1 -5.35 5.35 $cPB
+tap p [expr {-$pring - 0.185}] [expr {$pring + 0.185}] $cP
+foreach s {-1 1} {
+    vtap p [expr {$s * $pring}] [expr {$cPB - 0.185}] [expr {$cP + 0.185}]
+    vwire m1 [expr {$s * $pring}] [expr {$cPB - 0.15}] $eN
+    for {set y [expr {$cPB + 0.6}]} {$y < $eN - 0.2} {set y [expr {$y + 0.6}]} {
+        mcon [expr {$s * $pring}] $y
     }
-    set lo [tcl::mathfunc::max {*}$los]
-    set hi [tcl::mathfunc::min {*}$his]
-    if {$lo > $hi} { lassign [list $hi $lo] lo hi }
-    set ylo [tcl::mathfunc::min {*}$ys]
-    set yhi [tcl::mathfunc::max {*}$ys]
-    set mid [expr {($lo + $hi) / 2.0}]
-    set steps [expr {int(($hi - $lo + 12.0) / 0.05) + 1}]
-    for {set k 0} {$k <= $steps} {incr k} {
-        # search outwards from the middle, up to 6 um beyond the range
-        set x [expr {$mid + ($k % 2 ? 1 : -1) * ($k + 1) / 2 * 0.05}]
-        set clear 1
-        foreach v $via1s {
-            lassign $v vx vy
-            foreach y $ys {
-                if {abs($vy - $y) < 0.01 && abs($vx - $x) < 0.36} { set clear 0 }
-            }
-        }
-        foreach other $lines {
-            lassign $other onet ox olo ohi
-            # lines of the comparator's inner nodes keep a wider gap
-            set gap [expr {$net in $sensitive || $onet in $sensitive ? 1.5 : 0.7}]
-            if {abs($ox - $x) < $gap && $olo < $yhi + 0.5 && $ylo < $ohi + 0.5} { set clear 0 }
-        }
-        if {$clear} { return [expr {round($x * 200) / 200.0}] }
+}
+for {set x [expr {-$pring + 0.3}]} {$x < $pring - 0.2} {set x [expr {$x + 0.48}]} {
+    mcon $x $cPB
+}
+
+tap n [expr {-$nring - 0.185}] [expr {$nring + 0.185}] $cN
+tap n [expr {-$nring - 0.185}] [expr {$nring + 0.185}] $cNT
+hwire m1 [expr {-$nring - 0.15}] [expr {$nring + 0.15}] $cNT
+foreach s {-1 1} {
+    vtap n [expr {$s * $nring}] [expr {$cN - 0.185}] [expr {$cNT + 0.185}]
+    vwire m1 [expr {$s * $nring}] [expr {$cN + 0.15}] [expr {$cNT + 0.15}]
+    for {set y [expr {$cN + 0.5}]} {$y < $cNT - 0.3} {set y [expr {$y + 0.6}]} {
+        mcon [expr {$s * $nring}] $y
     }
-    error "no room for a line of $net near x = $lo to $hi"
 }
-
-proc join_tracks {net ys} {
-    set x [free_x $net $ys]
-    line $net $x $ys
-    return $x
+for {set x [expr {-$nring + 0.3}]} {$x < $nring - 0.2} {set x [expr {$x + 0.48}]} {
+    mcon $x $cNT
 }
+rect nwell [expr {-$nring - 0.365}] [expr {$cN - 0.365}] [expr {$nring + 0.365}] [expr {$tS1 + 0.25}]
 
 # ---------------------------------------------------------------------------
-# Trim legs
+# Comparator: SR latch
 # ---------------------------------------------------------------------------
 
-# Each column holds one leg of the code side (a) or the fixed copy (b):
-# 0.64/0.15 over 0.64/0.33 over the 1.28/0.15 switch, one finger a unit.
-# The code side fills the lower tier and the fixed copy the upper one, so
-# that x1 and x2 each cross one tier only; interleaving the two sides
-# doubled both, and their load sets the decision time. The gradient offset
-# between the tiers is trimmed out with the rest. Each leg stays in one
-# piece, because the wiring of its upper node must grow with the bit's
-# width, and bit 5 stands in the middle of its tier.
-set legs_t2 {{4 a 16 0} {2 a 4 0} {0 a 1 0} {5 a 32 0} {1 a 2 0} {3 a 8 0}}
-set legs_t1 {{4 b 16 0} {2 b 4 0} {0 b 1 0} {5 b 32 0} {1 b 2 0} {3 b 8 0}}
+# Two NAND gates over the ring, the q half left and the qb half right.
+# Their gates run as poly columns from the pfet row to the nfet row, as in
+# a standard cell: o1 and o2 outside, the cross-coupled inputs inside.
+pfet xsq_p  -1.68 $yS1 $wsp 2
+pfet xsqb_p  1.68 $yS1 $wsp 2 1
+nfet xsq_n  -1.68 $yS2 $wsn 2
+nfet xsqb_n  1.68 $yS2 $wsn 2 1
 
-# Heights of one tier above its base, and the tier's total height
-proc tier_heights {nslot} {
-    set h [dict create]
-    dict set h rail 0.25
-    # tail lies next to the switches, the gate tracks under it
-    foreach {key y} {bot2 1.05 bot1 1.55 tail 2.05} { dict set h $key $y }
-    set y [expr {2.45 + [reach 1.28 n]}]
-    dict set h s $y
-    lassign [channel [expr {$y + [reach 1.28 n]}] $nslot [expr {$nslot + 1}]] c2 top
-    dict set h c2 $c2
-    set y [expr {$top + [reach 0.64 n]}]
-    dict set h b $y
-    set bar [expr {$y + [reach 0.64 n] + 0.5}]
-    dict set h bar $bar
-    set y [expr {$bar + 0.5 + [reach 0.64 n]}]
-    dict set h t $y
-    # x1 and x2 are kept apart by vb, and away from the leg nodes
-    for {set k 0} {$k < 3} {incr k} { dict set h top$k [expr {$y + [reach 0.64 n] + 0.55 + 1.0 * $k}] }
-    dict set h height [expr {$y + [reach 0.64 n] + 0.55 + 2.0 + 0.45}]
-    return $h
-}
+foreach s {-1 1} {
+    # gate columns
+    rect poly [expr {$s * 1.845}] [expr {$tS1 + 0.1}] [expr {$s * 1.995}] [expr {$bS2 - 0.1}]
+    rect poly [expr {$s * 1.365}] [expr {$tS1 + 0.4}] [expr {$s * 1.515}] $bS2
 
-proc tier {name columns base nslot near stretch} {
-    global cursor row_y dev
-    set h [tier_heights $nslot]
-    set tier_y [dict create]
-    dict for {key value} $h { if {$key ne "c2"} { dict set tier_y $key [expr {$base + $value}] } }
-    foreach {key value} [dict get $h c2] { dict set tier_y c2$key [expr {$base + $value}] }
-    set Y $tier_y
-
-    # The drain track next to the legs alternates between tiers, so that
-    # x1 and x2 carry the same strip lengths. A drain track under the row
-    # would lie beside the leg nodes, whose coupling to x1 or x2 bends the
-    # trim steps.
-    dict set Y x1 [dict get $Y [expr {$near eq "x1" ? "top0" : "top2"}]]
-    dict set Y x2 [dict get $Y [expr {$near eq "x1" ? "top2" : "top0"}]]
-
-    set left 1.0
-    set seen [dict create]
-    set n 0
-    foreach column $columns {
-        lassign $column bit side units slot
-        set width [expr {$units == 1 ? 0.62 : $units * 0.62}]
-        set centre [expr {$left + $width / 2.0}]
-        set tag "$name$n"
-        incr n
-        set node n$bit$side
-        set mid  m$bit$side
-        set x12 [expr {$side eq "a" ? "x1" : "x2"}]
-
-        foreach {row l w} {t 0.15 0.64 b 0.33 0.64 s 0.15 1.28} {
-            set half [expr {$units == 1 ? $l / 2.0 + 0.145 : $units * [pitch $l] / 2.0}]
-            set row_y [dict get $Y $row]
-            set cursor [expr {$centre - $half}]
-            fet leg$bit${side}_${row}_$tag n $w $l $units
-        }
-
-        # top device: drain on x1 or x2, source down to the node's bar
-        sd leg$bit${side}_t_$tag odd $x12 [dict get $Y $x12]
-        sd leg$bit${side}_t_$tag even $node [dict get $Y bar] m1
-        gate leg$bit${side}_t_$tag vb [dict get $Y top1]
-
-        # bottom device: drain up to the bar, gate strap down to vb
-        sd leg$bit${side}_b_$tag even $node [dict get $Y bar] m1
-        sd leg$bit${side}_b_$tag odd $mid [dict get $Y c2hi[expr {$slot + 1}]]
-        gate leg$bit${side}_b_$tag vb [dict get $Y c2hi0]
-        foreach row {t b} {
-            foreach x [strip_list leg$bit${side}_${row}_$tag even] { lappend bars($node) $x }
-        }
-
-        # switch to the tail
-        sd leg$bit${side}_s_$tag odd $mid [dict get $Y c2lo$slot]
-        sd leg$bit${side}_s_$tag even tail [dict get $Y tail]
-        if {$side eq "a"} {
-            gate leg$bit${side}_s_$tag trim$bit [dict get $Y [expr {$slot == 0 ? "bot1" : "bot2"}]]
-        } elseif {$bit == 5} {
-            gate leg$bit${side}_s_$tag vdd [dict get $Y bot1]
-        } else {
-            gate leg$bit${side}_s_$tag vss [dict get $Y rail] m1
-        }
-
-        # the first column of a node carries the jump of its lower node
-        if {![dict exists $seen $node]} {
-            dict set seen $node 1
-            line $mid [expr {$left - 0.45}] [list [dict get $Y c2lo$slot] [dict get $Y c2hi[expr {$slot + 1}]]]
-        }
-        set left [expr {$left + $width + 1.1}]
+    # vdd strips down to the ring, vss strips up to the tap
+    foreach x {2.16 1.2} {
+        vwire m1 [expr {$s * $x}] $cNT [expr {$yS1 - $wsp / 2.0 + 0.1}] 0.23
     }
+    vwire m1 [expr {$s * 2.16}] [expr {$tS2 - 0.1}] $cST 0.23
 
-    # The upper node of a leg is a metal 1 bar under its top devices, so its
-    # wiring grows with the bit's width. Halves side by side share one bar;
-    # the halves of the fixed copy, which stand apart, are joined over their
-    # bars on metal 2.
-    set y [dict get $Y bar]
-    foreach node [array names bars] {
-        set pieces [list]
-        foreach x [lsort -real $bars($node)] {
-            if {[llength $pieces] && $x - [lindex $pieces end 1] < 1.5} {
-                lset pieces end 1 $x
-            } else {
-                lappend pieces [list $x $x]
-            }
-        }
-        foreach piece $pieces {
-            lassign $piece lo hi
-            rect m1 [expr {$lo - 0.115}] [expr {$y - 0.16}] [expr {$hi + 0.115}] [expr {$y + 0.16}]
-            if {[llength $pieces] > 1} {
-                set x [expr {round(($lo + $hi) / 2.0 * 200) / 200.0}]
-                via1_at $x $y
-                touch $node $y $x
-            }
-        }
-        if {[llength $pieces] == 1} {
-            box values [i [lindex $pieces 0 0]] [i $y] [i [lindex $pieces 0 0]] [i $y]
-            label $node c metal1
-        }
+    # output: pfet strip and nfet strip joined across the channel
+    set yj [expr {$tS1 + 0.6}]
+    vwire m1 [expr {$s * 1.68}] [expr {$tS1 - 0.1}] [expr {$yj + 0.115}] 0.23
+    hwire m1 [expr {$s * 1.795}] [expr {$s * 1.085}] $yj 0.23
+    vwire m1 [expr {$s * 1.2}] [expr {$yj - 0.115}] [expr {$bS2 + 0.1}] 0.23
+
+    # o1 or o2 at the pfet's lower contact, beside the vdd strip
+    rect li [expr {$s * 2.685}] [expr {$ypo - 0.085}] [expr {$s * 1.755}] [expr {$ypo + 0.085}]
+    mcon [expr {$s * 2.6}] $ypo
+    via1 [expr {$s * 2.6}] $ypo
+    hwire m2 [expr {$s * 3.68}] [expr {$s * 2.44}] $ypo
+    via2 [expr {$s * 3.52}] $ypo
+
+    # cross-coupled input at the nfet's upper contact
+    set ypq [expr {$tS2 + 0.275}]
+    rect li [expr {$s * 1.765}] [expr {$ypq - 0.085}] [expr {$s * 1.275}] [expr {$ypq + 0.085}]
+    mcon [expr {$s * 1.68}] [expr {$tS2 + 0.3}]
+
+    # a top-level piece over the middle strip, so that its label holds
+    centred m1 [expr {$s * 1.68}] $yS2 0.23 0.4
+}
+
+# q and qb cross over the axis on their tracks
+vwire m1 -1.2  [expr {$tS2 - 0.1}] $q_y 0.23
+vwire m1  1.68 [expr {$tS2 + 0.3}] $q_y 0.23
+vwire m1  1.2  [expr {$tS2 - 0.1}] $qb_y 0.23
+vwire m1 -1.68 [expr {$tS2 + 0.3}] $qb_y 0.23
+foreach x {-1.2 1.68} { via1 $x $q_y }
+foreach x {1.2 -1.68} { via1 $x $qb_y }
+hwire m2 -1.36 1.84 $q_y
+hwire m2 -1.84 1.36 $qb_y
+
+# o1 and o2 rise from their tracks to the NAND gates
+via2 -3.52 $o1_y
+via2  3.52 $o2_y
+vwire m3 -3.52 $o1_y $ypo
+vwire m3  3.52 $o2_y $ypo
+
+# tap over the nfets
+tap p -2.6 2.6 $cST
+hwire m1 -2.6 2.6 $cST
+for {set x -2.3} {$x < 2.4} {set x [expr {$x + 0.46}]} { mcon $x $cST }
+
+# ---------------------------------------------------------------------------
+# Calibration path
+# ---------------------------------------------------------------------------
+
+# The pad switch, tie and series gate sit left of the axis, and their
+# copies on the reference side are mirrored right of it, so gp_in and
+# gn_in carry the same diffusion and wiring. The cal inverter stands on
+# the axis between them. nfets stand on one line and pfets hang from
+# another, so every strip meets its partner in the other row straight
+# across the channel between them.
+origin $xa $yc
+
+# The tie switches carry contacts over the middle 30 % of each finger
+# only, so that vref and gp_in face each other over that short length.
+set tie {diffcov 30 viasrc 30 viadrn 30}
+nlvt xpad_n    -5.52 [expr {$wPn / 2.0}] $wPn 2
+nlvt xtie_n    -4.0  [expr {$wTn / 2.0}] $wTn 2 0 $tie
+nlvt xsw_n     -2.72 [expr {$wSn / 2.0}] $wSn 1
+nfet xcal_n     0.0  [expr {$wCn / 2.0}] $wCn 2
+nlvt xref_n     2.72 [expr {$wSn / 2.0}] $wSn 1 1
+nlvt xreftie_n  4.0  [expr {$wTn / 2.0}] $wTn 2 1 $tie
+nlvt xrefpad_n  5.52 [expr {$wPn / 2.0}] $wPn 2 1
+pfet xpad_p    -5.52 [expr {$eCp - $wPp / 2.0}] $wPp 2
+pfet xtie_p    -4.0  [expr {$eCp - $wTp / 2.0}] $wTp 2 0 $tie
+pfet xsw_p     -2.72 [expr {$eCp - $wSp / 2.0}] $wSp 1
+pfet xcal_p     0.0  [expr {$eCp - $wCp / 2.0}] $wCp 2
+pfet xref_p     2.72 [expr {$eCp - $wSp / 2.0}] $wSp 1 1
+pfet xreftie_p  4.0  [expr {$eCp - $wTp / 2.0}] $wTp 2 1 $tie
+pfet xrefpad_p  5.52 [expr {$eCp - $wPp / 2.0}] $wPp 2 1
+
+# strips straight across the channel
+foreach x {-6.0 -5.52 -5.04 -2.96 -2.48 0.0 2.48 2.96 5.04 5.52 6.0} {
+    vwire m1 $x [expr {$eCp - 0.1}] 0.1 0.23
+}
+
+# gp_in and gn_in bars over both rows, just under the middle of each tie
+# switch, and vref and gt just over it, taken down on metal 3
+foreach s {-1 1} {
+    foreach {y dy} [list $gpin_n 0.49 $gpin_p 0.85] {
+        foreach x {5.52 4.48 3.52 2.96} { via1 [expr {$s * $x}] $y }
+        hwire m2 [expr {$s * 5.68}] [expr {$s * 2.8}] $y
+        via1 [expr {$s * 4.0}] [expr {$y + $dy}]
+        via2 [expr {$s * 4.0}] [expr {$y + $dy}]
     }
+    vwire m3 [expr {$s * 4.0}] $vref_y [expr {$gpin_n + 0.49}]
+    via1 [expr {$s * 4.0}] $vref_y
+    via2 [expr {$s * 4.0}] $vref_y
+}
 
-    # Nets in stretch run the whole width of the tier, which evens out the
-    # loads of x1 and x2 where the other side's columns stand outermost.
-    foreach net $stretch {
-        touch $net [dict get $Y $net] 1.0
-        touch $net [dict get $Y $net] [expr {$left - 1.1}]
+# taps between the rows, cal inverter sources to them
+tap p -6.4 6.4 $cCp
+tap n -6.4 6.4 $cCn
+foreach x {-0.48 0.48} {
+    vwire m1 $x $cCp 0.1 0.23
+    mcon $x $cCp
+    vwire m1 $x [expr {$eCp - 0.1}] $cCn 0.23
+    mcon $x $cCn
+}
+rect nwell -6.8 [expr {$bCp - 0.7}] 6.8 [expr {$cCn + 0.365}]
+
+# inp from the left edge, and the outer strips of the pad copy to gt
+foreach x {-6.0 -5.04 5.04 6.0} { via1 $x $inp_y }
+hwire m2 -6.8 -4.88 $inp_y
+hwire m2 3.84 6.16 $inp_y
+via2 4.0 $inp_y
+
+# ---------------------------------------------------------------------------
+# Calibration path: gates
+# ---------------------------------------------------------------------------
+
+# nfet gates over the row, picked up on tracks under the comparator. The
+# copies' gates take vdd and vss on tracks that mirror cal and calb.
+foreach s {-1 1} {
+    foreach {x1 x2 w} [list 5.835 5.115 $wPn 4.315 3.595 $wTn] {
+        gatebar [expr {$s * $x1}] [expr {$s * $x2}] [expr {$w + 0.275}]
     }
-    dict set Y right $left
-    return $Y
+    rect li [expr {$s * 3.185}] [expr {$wSn + 0.19}] [expr {$s * 2.555}] [expr {$wSn + 0.36}]
 }
-
-# ---------------------------------------------------------------------------
-# Floorplan: trim tiers
-# ---------------------------------------------------------------------------
-
-set tier_height [dict get [tier_heights 1] height]
-set t2 [tier t2 $legs_t2 0.0 1 x1 {}]
-set t1 [tier t1 $legs_t1 $tier_height 1 x2 {}]
-set y_r2 [expr {2 * $tier_height + 0.25}]
-
-# ---------------------------------------------------------------------------
-# Floorplan: comparator and calibration path
-# ---------------------------------------------------------------------------
-
-# Tracks under the comparator's nfet row (A), between its rows (L below,
-# H above) and over its pfet row (C). The inner nodes x1, x2, o1, o2, q and
-# qb are spaced 1 um apart, which keeps their load near that of a lone
-# wire; shields at the usual pitch would double it.
-foreach {name y} {A0 0 A5 0.5 A4 1.0 A3 1.5 A1 2.5 A2 3.5} { set $name [expr {$y_r2 + 0.8 + $y}] }
-set y_n [expr {$A2 + 0.45 + [reach 3.8 n]}]
-lassign [channel [expr {$y_n + [reach 3.8 n]}] 5 6 1.0] chan_b top
-foreach {name slot} {L1 lo0 L2 lo1 LQ lo2 LQB lo3 L0 lo4
-                     H1 hi0 H2 hi1 HQ hi2 HQB hi3 H3 hi4 H4 hi5} {
-    set $name [dict get $chan_b $slot]
+gatebar -0.315 0.405 [expr {$wCn + 0.275}]
+rect li 0.405 [expr {$wCn + 0.19}] 0.585 [expr {$wCn + 0.36}]
+foreach {x w y} [list -5.52 $wPn $calb_top -4.0 $wTn $cal_top -3.1 $wSn $vddg_y \
+                      0.5 $wCn $cal_top 3.1 $wSn $vddg_y 4.0 $wTn $cal_top 5.52 $wPn $calb_top] {
+    mcon $x [expr {$w + 0.3}]
+    vwire m1 $x [expr {$w + 0.3}] $y 0.23
+    via1 $x $y
 }
-set y_p [expr {$top + [reach 2 p]}]
-set C0 [expr {$y_p + [reach 2 p] + 0.55}]
-set y_r3 [expr {$C0 + 0.7}]
+via1 5.52 $vddg_y
+hwire m2 -3.26 5.68 $vddg_y
+hwire m2 -4.16 1.06 $cal_top
+hwire m2 -5.68 0.16 $calb_top
+hwire m2  2.32 6.66 $cal_top
+hwire m2  2.32 5.68 $calb_top
+vwire m1 0.0 [expr {$wCn - 0.1}] $calb_top 0.23
+via1 0.0 $calb_top
 
-# nfet row of the comparator: the tail device, then the SR latch halves,
-# latch nfets and the input pair ABBA with dummies. The tail sits at the
-# end, because its load matters little and between the halves it would
-# lengthen o1 and o2.
-set row_y $y_n
-set cursor 1.0
-fet xtail     n 3.8 0.15 10
-fet xsq_n2    n 1   0.15 1
-fet xsq_n1    n 1   0.15 1
-fet xlat_n1   n 1   0.15 2
-fet dummy_l   n 2   0.15 1
-fet xin_p_l   n 2   0.15 2
-fet xin_n_l   n 2   0.15 2
-fet xin_n_r   n 2   0.15 2
-fet xin_p_r   n 2   0.15 2
-fet dummy_r   n 2   0.15 1
-fet xlat_n2   n 1   0.15 2
-fet xsqb_n1   n 1   0.15 1
-fet xsqb_n2   n 1   0.15 1
-set right_n $cursor
-set x_centre [expr {([lindex [dict get $dev xin_n_l strips] end] + [lindex [dict get $dev xin_n_r strips] 0]) / 2.0}]
-
-sd   xsq_n2 0 vss $y_r2 m1
-sd   xsq_n2 1 sq $L0
-gate xsq_n2 o1 $L1
-sd   xsq_n1 0 sq $L0
-sd   xsq_n1 1 q $LQ
-gate xsq_n1 qb $LQB
-sd   xlat_n1 even x1 $A1
-sd   xlat_n1 odd o1 $L1
-gate xlat_n1 o2 $L2
-foreach side {l r} {
-    sd   dummy_$side all vss $y_r2 m1
-    gate dummy_$side vss $y_r2 m1
-    sd   xin_p_$side even tail $A0
-    sd   xin_p_$side odd x1 $A1
-    gate xin_p_$side gp $A3
-    sd   xin_n_$side even tail $A0
-    sd   xin_n_$side odd x2 $A2
-    gate xin_n_$side gn $A4
+# gp and gn come down outside the comparator and step in to their strips
+foreach s {-1 1} {
+    vwire m1 [expr {$s * 2.48}] [expr {$wSn - 0.1}] $jog_y 0.23
+    via1 [expr {$s * 2.48}] $jog_y
 }
-sd   xtail even vss $y_r2 m1
-sd   xtail odd tail $A0
-gate xtail clk $A5
-sd   xlat_n2 even x2 $A2
-sd   xlat_n2 odd o2 $L2
-gate xlat_n2 o1 $L1
-sd   xsqb_n1 0 qb $LQB
-sd   xsqb_n1 1 sqb $L0
-gate xsqb_n1 q $LQ
-sd   xsqb_n2 0 sqb $L0
-sd   xsqb_n2 1 vss $y_r2 m1
-gate xsqb_n2 o2 $L2
+hwire m2 -4.64 -2.32 $jog_y
+hwire m2  2.32  4.64 $jog_y
 
-# pfet row of the comparator, mirrored about the tail's centre line
-set row_y $y_p
-set cursor [expr {max(1.0, $x_centre - 0.5 - (3 * 0.44 + 2 * 0.96 + 4 * 1.0))}]
-fet xsq_p1    p 2   0.15 1
-fet xsq_p2    p 2   0.15 1
-fet xpre_x1   p 1.5 0.15 2
-fet xpre_o1   p 1   0.15 1
-fet xlat_p1   p 1   0.15 2
-fet xlat_p2   p 1   0.15 2
-fet xpre_o2   p 1   0.15 1
-fet xpre_x2   p 1.5 0.15 2
-fet xsqb_p2   p 2   0.15 1
-fet xsqb_p1   p 2   0.15 1
-set right_p $cursor
-
-sd   xsq_p1 0 vdd $y_r3 m1
-sd   xsq_p1 1 q $HQ
-gate xsq_p1 o1 $H1
-sd   xsq_p2 0 q $HQ
-sd   xsq_p2 1 vdd $y_r3 m1
-gate xsq_p2 qb $HQB
-sd   xpre_x1 even vdd $y_r3 m1
-sd   xpre_x1 odd x1 $H3
-gate xpre_x1 clk $C0
-sd   xpre_o1 0 vdd $y_r3 m1
-sd   xpre_o1 1 o1 $H1
-gate xpre_o1 clk $C0
-sd   xlat_p1 even vdd $y_r3 m1
-sd   xlat_p1 odd o1 $H1
-gate xlat_p1 o2 $H2
-sd   xlat_p2 even vdd $y_r3 m1
-sd   xlat_p2 odd o2 $H2
-gate xlat_p2 o1 $H1
-sd   xpre_o2 0 o2 $H2
-sd   xpre_o2 1 vdd $y_r3 m1
-gate xpre_o2 clk $C0
-sd   xpre_x2 even vdd $y_r3 m1
-sd   xpre_x2 odd x2 $H4
-gate xpre_x2 clk $C0
-sd   xsqb_p2 0 vdd $y_r3 m1
-sd   xsqb_p2 1 qb $HQB
-gate xsqb_p2 q $HQ
-sd   xsqb_p1 0 qb $HQB
-sd   xsqb_p1 1 vdd $y_r3 m1
-gate xsqb_p1 o2 $H2
-
-# ---------------------------------------------------------------------------
-# Floorplan: calibration path
-# ---------------------------------------------------------------------------
-
-# pfet row on the vdd tap, nfet row above, gp side left of the centre line
-# and gn side right of it; D tracks lie between the two rows. The vref
-# strips leave each row on the side away from gp_in, because every fF from
-# the data onto vref shows twelve times in the lane's vref ripple.
-set P_vref [expr {$y_r3 + 0.8}]
-set y_p2 [expr {$P_vref + 0.55 + [reach 3 p]}]
-lassign [channel [expr {$y_p2 + [reach 3 p]}] 6 6] chan_d top
-foreach {name slot} {P_in lo0 P_g lo1 P_cal lo2 P_calb lo3 P_inp lo4 P_vss lo5
-                     N_in hi0 N_g hi1 N_cal hi2 N_calb hi3 N_inp hi4 N_vdd hi5} {
-    set $name [dict get $chan_d $slot]
-}
-set y_n2 [expr {$top + [reach 3 n]}]
-set N_vref [expr {$y_n2 + [reach 3 n] + 0.55}]
-set y_r5 [expr {$N_vref + 0.8}]
-
-set row_y $y_p2
-set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 1.92 + 0.96 + 2 * 1.0))}]
-fet xpad_p    p 3   0.15 4
-fet xtie_p    p 3   0.15 4 1.0 30
-fet xsw_p     p 2   0.15 2 3.0
-fet xref_p    p 2   0.15 2
-fet xrefpad_p p 3   0.15 4
-fet xcal_p    p 3   0.15 4
-set right_p2 $cursor
-
-sd   xpad_p even inp $P_inp
-sd   xpad_p odd gp_in $P_in
-gate xpad_p cal $P_cal
-sd   xtie_p even vref $P_vref
-sd   xtie_p odd gp_in $P_in
-gate xtie_p calb $P_calb
-sd   xsw_p odd gp_in $P_in
-sd   xsw_p even gp $P_g
-gate xsw_p vss $P_vss
-sd   xref_p odd gn_in $P_in
-sd   xref_p even gn $P_g
-gate xref_p vss $P_vss
-sd   xrefpad_p even vref $P_vref
-sd   xrefpad_p odd gn_in $P_in
-gate xrefpad_p vss $P_vss
-sd   xcal_p even vdd $y_r3 m1
-sd   xcal_p odd calb $P_calb
-gate xcal_p cal $P_cal
-
-set row_y $y_n2
-set cursor [expr {max(1.0, $x_centre - 1.5 - (2 * 0.96 + 0.44 + 2 * 1.0))}]
-fet xpad_n    n 3   0.15 2
-fet xtie_n    n 3   0.15 2 1.0 30
-fet xsw_n     n 2   0.15 1 3.0
-fet xref_n    n 2   0.15 1
-fet xrefpad_n n 3   0.15 2
-fet xcal_n    n 3   0.15 2
-set right_n2 $cursor
-
-sd   xpad_n even inp $N_inp
-sd   xpad_n odd gp_in $N_in
-gate xpad_n calb $N_calb
-sd   xtie_n even vref $N_vref
-sd   xtie_n odd gp_in $N_in
-gate xtie_n cal $N_cal
-sd   xsw_n 0 gp_in $N_in
-sd   xsw_n 1 gp $N_g
-gate xsw_n vdd $N_vdd
-sd   xref_n 0 gn $N_g
-sd   xref_n 1 gn_in $N_in
-gate xref_n vdd $N_vdd
-sd   xrefpad_n even vref $N_vref
-sd   xrefpad_n odd gn_in $N_in
-gate xrefpad_n vdd $N_vdd
-sd   xcal_n even vss $y_r5 m1
-sd   xcal_n odd calb $N_calb
-gate xcal_n cal $N_cal
-
-# ---------------------------------------------------------------------------
-# Floorplan: vb capacitor
-# ---------------------------------------------------------------------------
-
-# xcb is 16 gates of 5/5 in two rows of eight, sharing a vss tap between them
-set y_d  [expr {$y_r5 + 1.05}]
-set y_x1 [expr {$y_d + 0.5 + [reach 5 n]}]
-set y_r4 [expr {$y_x1 + [reach 5 n] + 0.5}]
-set y_x2 [expr {$y_r4 + 0.5 + [reach 5 n]}]
-set y_e  [expr {$y_x2 + [reach 5 n] + 0.55}]
-set y_top [expr {$y_e + 0.5}]
-
-foreach {name y strap} [list xcb_1 $y_x1 $y_d xcb_2 $y_x2 $y_e] {
-    set row_y $y
-    set cursor 1.0
-    fet $name n 5 5 8
-    sd   $name all vss $y_r4 m1
-    gate $name vb $strap
-}
-
-# ---------------------------------------------------------------------------
-# Joins between rows
-# ---------------------------------------------------------------------------
-
-# x1, x2 and tail rise through the middle of the legs to the pair
-foreach {net ys} [list \
-    x1   [list [dict get $t2 x1] $A1 $H3] \
-    x2   [list [dict get $t1 x2] $A2 $H4] \
-    tail [list [dict get $t2 tail] [dict get $t1 tail] $A0]] {
-    join_tracks $net $ys
-}
-
-foreach {net ys} [list \
-    o1 [list $L1 $H1] o2 [list $L2 $H2] q [list $LQ $HQ] qb [list $LQB $HQB] \
-    gp [list $A3 $P_g $N_g] gn [list $A4 $P_g $N_g] clk [list $A5 $C0] \
-    gp_in [list $P_in $N_in] gn_in [list $P_in $N_in] cal [list $P_cal $N_cal] \
-    calb [list $P_calb $N_calb] inp [list $P_inp $N_inp]] {
-    set port_x($net) [join_tracks $net $ys]
-}
-
-# ---------------------------------------------------------------------------
-# Margin lines, resistor and supplies
-# ---------------------------------------------------------------------------
-
-set x_m [expr {max([dict get $t2 right], [dict get $t1 right], $right_n, $right_p, $right_n2, $right_p2, [lindex [dict get $dev xcb_1 strips] end] + 1.0) + 0.5}]
-set x_vdd [expr {$x_m + 3.8}]
-set x_vss -2.5
-set x_res [expr {$x_m + 2.2}]
-
-
-# xrb runs up the right side from vb near the legs towards vref
-set p [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
-foreach {key value} {l 30 guard 0} { dict set p $key $value }
-box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 xrb {*}$p
-select cell xrb
-lassign [box values] x1 y1 x2 y2
-set res_bottom 1.0
-move e [expr {[i $x_res] - ($x1 + $x2) / 2}]
-move n [expr {[i $res_bottom] - $y1}]
-select clear
-set res_top [expr {$res_bottom + ($y2 - $y1) / 200.0}]
-
-# A stub height on a resistor head, clear of every track that reaches the
-# margin and of the vdd tracks that will cross it to the right strap
-proc clear_y {from to} {
-    global tracks x_m t1 N_vdd
-    set busy [list [dict get $t1 bot1] $N_vdd]
-    dict for {key span} $tracks {
-        if {[lindex $span 1] > $x_m - 1.0} { lappend busy [lindex $key 1] }
+# pfet gates under the row
+foreach s {-1 1} {
+    foreach {x1 x2 w} [list 5.925 5.205 $wPp 4.405 3.685 $wTp] {
+        set b [expr {$eCp - $w}]
+        gatebar [expr {$s * $x1}] [expr {$s * $x2}] [expr {$b - 0.32}]
+        rect poly [expr {$s * $x2}] [expr {$b - 0.32}] [expr {$s * ($x2 + 0.15)}] [expr {$b - 0.12}]
     }
-    for {set y $from} {$y <= $to} {set y [expr {$y + 0.05}]} {
-        set clear 1
-        foreach other $busy {
-            if {abs($other - $y) < 0.5} { set clear 0 }
+    rect li [expr {$s * 4.785}] [expr {$eCp - $wTp - 0.405}] [expr {$s * 4.405}] [expr {$eCp - $wTp - 0.235}]
+}
+set b [expr {$eCp - $wCp}]
+gatebar -0.405 0.315 [expr {$b - 0.32}]
+rect poly 0.165 [expr {$b - 0.32}] 0.315 [expr {$b - 0.12}]
+rect li 0.315 [expr {$b - 0.405}] 0.585 [expr {$b - 0.235}]
+foreach s {-1 1} {
+    set y [expr {$eCp - $wSp - 0.345}]
+    rect li [expr {$s * 2.885}] [expr {$y - 0.06}] [expr {$s * 2.315}] [expr {$y + 0.11}]
+    mcon [expr {$s * 2.4}] $y
+    vwire m1 [expr {$s * 2.4}] $vssg_y $y 0.23
+    via1 [expr {$s * 2.4}] $vssg_y
+}
+foreach {x w y} [list -5.52 $wPp $cal_bot -4.62 $wTp $calb_bot 0.5 $wCp $cal_bot \
+                      4.62 $wTp $calb_bot 5.52 $wPp $vssg_y] {
+    set yp [expr {$eCp - $w - 0.345}]
+    mcon $x $yp
+    vwire m1 $x $y $yp 0.23
+    via1 $x $y
+}
+hwire m2 -2.56 5.68 $vssg_y
+hwire m2 -6.8 1.06 $cal_bot
+hwire m2 -4.78 0.16 $calb_bot
+hwire m2 4.46 6.66 $calb_bot
+vwire m1 0.0 $calb_bot [expr {$eCp - $wCp + 0.1}] 0.23
+via1 0.0 $calb_bot
+
+# cal rises beside the inverter from the lower track to the upper one
+foreach y [list $cal_bot $cal_top] { via2 0.9 $y }
+vwire m3 0.9 $cal_bot $cal_top
+
+# The copies' vss track over the nfets and vdd track under the pfets
+# reach the stripes over the taps on metal 3, at the right edge.
+via2 6.5 $cal_top
+vwire m3 6.5 $cCp $cal_top
+via3 6.5 $cCp
+via2 6.5 $calb_bot
+vwire m3 6.5 $calb_bot $cCn
+via3 6.5 $cCn
+
+# ---------------------------------------------------------------------------
+# gt: decoupling and divider
+# ---------------------------------------------------------------------------
+
+# Under the calibration path, right of the axis. gt comes down from the
+# copies of the pad switch and tie to the top of the decoupling gate, and
+# leaves from its bottom to the divider and the ladder.
+device xcdec sky130_fd_pr__nfet_01v8 $xd $yd [list w $wd l $ld nf 1]
+vwire m1 4.0 $gnd_t $vref_y 0.23
+mcon 4.0 $gnd_t
+mcon $xd $gnd_b
+vwire m1 $xd $gt_y $gnd_b 0.23
+via1 $xd $gt_y
+
+# decoupling strips to a tap under the gate
+tap p [expr {$xd - $xds - 0.3}] [expr {$xd + $xds + 0.3}] $cDt
+foreach s {-1 1} {
+    vwire m1 [expr {$xd + $s * $xds}] $cDt [expr {$yd + $wd / 2.0}] 0.23
+    mcon [expr {$xd + $s * $xds}] $cDt
+}
+
+# divider strip: vref at its upper head, gt at its lower one
+res xr1 $xr1x [expr {$r1top - $r1len / 2.0}] [size_of div_l]
+hwire m2 -6.8 [expr {$xr1x + 0.16}] $vref_y
+via1 $xr1x $vref_y
+vwire m1 $xr1x $vref_y [expr {$r1top - 1.0}] 0.25
+vwire m1 $xr1x $gt_y $r1ft 0.25
+via1 $xr1x $gt_y
+hwire m2 [expr {$xr1x - 0.16}] [expr {$xr0 - $xa + [column 2] + 0.16}] $gt_y
+
+# ---------------------------------------------------------------------------
+# Trim ladder
+# ---------------------------------------------------------------------------
+
+# Strips side by side at the generator's 0.83 um pitch, their feet on one
+# line. Legs, the termination and xr2 are one strip each, and each link is
+# a shorter strip at the foot of its column. d0 to d6 and dt are at the
+# top under their switches, m0 to m6 at the foot. A dummy strip on vss
+# closes each end.
+origin $xr0 $yr0
+set ladder {
+    0  xrdum_l  2
+    1  xrl6     2
+    2  xr2      2
+    3  xrs6     1
+    4  xrl5     2
+    5  xrs5     1
+    6  xrl4     2
+    7  xrs4     1
+    8  xrl3     2
+    9  xrs3     1
+    10 xrl2     2
+    11 xrs2     1
+    12 xrl1     2
+    13 xrs1     1
+    14 xrl0     2
+    15 xrt      2
+    16 xrdum_r  2
+}
+foreach {col name unit} $ladder {
+    set l [expr {$unit == 2 ? $l2 : $l1}]
+    res $name [column $col] [expr {$l / 2.0 + 2.16}] $l
+}
+via1 [column 2] $hf
+
+# feet joined across neighbours, m5 to m0
+foreach {a b} {3 4 5 6 7 8 9 10 11 12 13 15} {
+    rect m1 [expr {[column $a] - 0.125}] [expr {$hf - 0.6}] [expr {[column $b] + 0.125}] [expr {$hf + 0.6}]
+}
+
+# each link's upper head down to the foot of its leg on the left
+foreach col {5 7 9 11 13} {
+    set xg [expr {[column $col] - $pitch / 2.0}]
+    vwire m1 $xg $hf $hl 0.2
+    rect m1 $xg [expr {$hl - 0.3}] [expr {[column $col] + 0.125}] [expr {$hl + 0.3}]
+    rect m1 [expr {[column [expr {$col - 1}]] - 0.125}] [expr {$hf - 0.3}] $xg [expr {$hf + 0.3}]
+}
+
+# m6 from xrs6's upper head to the top of xr2 and the foot of xrl6
+set xg [expr {[column 3] - $pitch / 2.0}]
+vwire m1 $xg [expr {$hl - 0.3}] [expr {$ht + 0.3}] 0.2
+rect m1 [expr {[column 2] - 0.125}] [expr {$ht - 0.3}] $xg [expr {$ht + 0.3}]
+set xg1 [expr {[column 2] - $pitch / 2.0}]
+rect m1 $xg1 [expr {$hl - 0.3}] [expr {[column 3] + 0.125}] [expr {$hl + 0.3}]
+vwire m1 $xg1 $hf $hl 0.2
+rect m1 [expr {[column 1] - 0.125}] [expr {$hf - 0.3}] $xg1 [expr {$hf + 0.3}]
+
+# ---------------------------------------------------------------------------
+# Trim switches
+# ---------------------------------------------------------------------------
+
+# One inverter per bit over its leg, trim in at the top, d out at the
+# bottom straight into the leg's head. xdterm sits over xrt. Each entry
+# gives the bit, the column of its leg and the side of its supply strip.
+set bits {6 1 1 5 4 -1 4 6 -1 3 8 -1 2 10 -1 1 12 -1 0 14 -1}
+
+foreach {bit col s} $bits {
+    set x [column $col]
+    set flip [expr {$s > 0}]
+    nfet xdn$bit [expr {$x + $s * 0.24}] $yBn $wdn 1 $flip
+    pfet xdp$bit [expr {$x + $s * 0.24}] $yBp $wdp 1 $flip
+    centred poly [expr {$x + $s * 0.24}] [expr {($tBn + $bBp) / 2.0}] 0.33 [expr {$bBp - $tBn - 0.265}]
+
+    # d down into the head, supplies to their taps
+    vwire m1 $x [expr {$ht + 0.9}] [expr {$bBp + 0.1}] 0.23
+    vwire m1 [expr {$x + $s * 0.48}] $yBt [expr {$yBn - $wdn / 2.0 + 0.1}] 0.23
+    mcon [expr {$x + $s * 0.48}] $yBt
+    vwire m1 [expr {$x + $s * 0.48}] [expr {$tBp - 0.1}] $yBv 0.23
+    mcon [expr {$x + $s * 0.48}] $yBv
+
+    # trim at the pfet's upper contact, picked up over the d strip and
+    # taken to the top edge
+    set yt [expr {$tBp + 0.32}]
+    set xt [expr {$x - $s * 0.05}]
+    rect li [expr {$x + $s * 0.405}] [expr {$yt - 0.085}] [expr {$x - $s * 0.135}] [expr {$yt + 0.085}]
+    mcon $xt [expr {$yt + 0.025}]
+    vwire m1 $xt [expr {$yt + 0.025}] [expr {$top_y - $yr0}] 0.23
+    vwire m1 $xt [expr {$top_y - $yr0 - 0.4}] [expr {$top_y - $yr0}] 0.3
+    set port(trim$bit) [list [expr {$xr0 + $xt}] [expr {$top_y - 0.2}] metal1]
+}
+
+set x [column 15]
+nfet xdterm [expr {$x + 0.24}] $yBn $wdn 1
+vwire m1 $x [expr {$ht + 0.9}] [expr {$tBn - 0.1}] 0.23
+vwire m1 [expr {$x + 0.48}] $yBt [expr {$yBn - $wdn / 2.0 + 0.1}] 0.23
+mcon [expr {$x + 0.48}] $yBt
+mcon [expr {$x + 0.24}] [expr {$tBn + 0.3}]
+vwire m1 [expr {$x + 0.24}] [expr {$tBn + 0.3}] $yBv 0.23
+mcon [expr {$x + 0.24}] $yBv
+
+# taps and well of the switches, dummy heads to vss
+tap p -0.3 [expr {[column 16] + 0.3}] $yBt
+tap n -0.3 [expr {[column 16] + 0.3}] $yBv
+rect nwell -0.5 [expr {$tBn + 0.45}] [expr {[column 16] + 0.5}] [expr {$yBv + 0.365}]
+vwire m1 [column 0] [expr {$ht + 0.9}] $yBt 0.25
+mcon [column 0] $yBt
+rect m1 [expr {[column 15] + 0.365}] [expr {$ht + 0.9}] [expr {[column 16] + 0.125}] $yBt
+foreach col {0 16} {
+    vwire m1 [column $col] $cRb $hf 0.25
+}
+
+# ---------------------------------------------------------------------------
+# clk, q and qb
+# ---------------------------------------------------------------------------
+
+# clk comes in at the top edge on the axis to its track over the latch
+# pfets, then down both sides, outside the rings, to the ends of the tail
+# bar. A vss line on metal 3 stands between each clk riser and the gp or
+# gn riser beside it.
+origin $xa $ya
+vwire m3 0 $cClk [expr {$top_y - $ya}]
+hwire m2 [expr {-$xclk - 0.16}] [expr {$xclk + 0.16}] $cClk
+foreach s {-1 1} {
+    via2 [expr {$s * $xclk}] $cClk
+    vwire m3 [expr {$s * $xclk}] $yTb $cClk
+    via2 [expr {$s * $xclk}] $yTb
+    hwire m2 [expr {$s * 2.64}] [expr {$s * ($xclk + 0.16)}] $yTb
+
+    via1 [expr {$s * 5.2}] $cPB
+    via2 [expr {$s * 5.2}] $cPB
+    vwire m3 [expr {$s * 5.2}] [expr {$cPB - 0.15}] [expr {$gn_y + 0.6}]
+}
+set port(clk) [list $xa [expr {$top_y - 0.2}] metal3]
+
+foreach {x y net} [list -0.8 $q_y q 0.8 $qb_y qb] {
+    via2 $x $y
+    vwire m3 $x $y [expr {$top_y - $ya}]
+    set port($net) [list [expr {$xa + $x}] [expr {$top_y - 0.2}] metal3]
+}
+
+# gp and gn down to the calibration path
+set jog [expr {$yc + $jog_y - $ya}]
+foreach {x y} [list -4.48 $gp_y 4.48 $gn_y] {
+    via2 $x $y
+    vwire m3 $x $jog $y
+    via2 $x $jog
+}
+
+# ---------------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------------
+
+# Metal 4 stripes over every tap row run the whole width and meet a vss
+# and a vdd spine on metal 3 at each edge, so each row is fed from both
+# ends. Stacks take them down to the rails. The left spines stop short of
+# the comparator, whose sides carry the mirrored clk feeds there.
+origin 0 0
+set spines [list \
+    vss 0.2                    0.4 $bot_y                        [expr {$ya + $cPB + 0.25}] \
+    vdd 1.3                    0.6 $bot_y                        [expr {$yc + $vddg_y + 0.25}] \
+    vdd 1.9                    0.6 [expr {$ya + $cNT - 0.25}]    $top_y \
+    vss 0.2                    0.4 [expr {$yr0 + $yBt - 0.25}]   $top_y \
+    vdd [expr {$edge_r - 1.2}] 0.6 $bot_y                        $top_y \
+    vss [expr {$edge_r - 0.3}] 0.6 $bot_y                        $top_y]
+set stripes [list \
+    vss [expr {$yr0 + $cRb}] \
+    vss [expr {$yc + $vssg_y}] \
+    vdd [expr {$yc + $cCn}] \
+    vss [expr {$yc + $cCp}] \
+    vdd [expr {$yc + $vddg_y}] \
+    vss [expr {$ya + $cPB}] \
+    vdd [expr {$ya + $cNT}] \
+    vss [expr {$yr0 + $yBt}] \
+    vss [expr {$ya + $cST}] \
+    vdd [expr {$yr0 + $yBv}]]
+
+foreach {net x width y1 y2} $spines { vwire m3 $x $y1 $y2 $width }
+foreach {net y} $stripes {
+    hwire m4 0.1 $edge_r $y 0.8
+    foreach {other x width y1 y2} $spines {
+        if {$other eq $net && $y > $y1 && $y < $y2} { via3 $x $y }
+    }
+}
+
+# The comparator's stripes and the switch bank's shift against each other
+# when sizes change. Close stripes of one net are joined into one, and
+# close stripes of two nets stop the script.
+set last {}
+foreach {net y} [lsort -stride 2 -index 1 -real $stripes] {
+    if {[llength $last] && $y - [lindex $last 1] < 1.1} {
+        if {$net ne [lindex $last 0]} {
+            error "supply stripes [lindex $last 0] and $net meet near y = $y; move a row"
         }
-        if {$clear} { return [expr {round($y * 200) / 200.0}] }
+        rect m4 0.1 [lindex $last 1] $edge_r $y
     }
-    error "no stub height between $from and $to"
+    set last [list $net $y]
 }
-set y_vb   [clear_y [expr {$res_bottom + 0.4}] [expr {$res_bottom + 1.7}]]
-set y_vref [clear_y [expr {$res_top - 1.7}] [expr {$res_top - 0.4}]]
-foreach {net y} [list vb $y_vb vref $y_vref] {
-    via1_at $x_res $y
-    lappend via1s [list $x_res $y]
-    touch $net $y $x_res
-}
-line vb   $x_m [list $y_vb [dict get $t2 top1] [dict get $t2 c2hi0] [dict get $t1 top1] [dict get $t1 c2hi0] $y_d $y_e]
-line vref [expr {$x_m + 0.8}] [list $y_vref $P_vref $N_vref]
 
-# vss taps and the left strap, vdd tap and the right strap
-foreach y [list [dict get $t2 rail] [dict get $t1 rail] $y_r2 $y_r5 $y_r4] {
-    rail vss -1.8 [expr {$x_m - 0.4}] $y
-    rect m1 [expr {$x_vss - 0.5}] [expr {$y - 0.25}] -1.8 [expr {$y + 0.25}]
+# bottom tap under the ladder and the divider, across the whole width
+set y [expr {$yr0 + $cRb}]
+tap p 0.1 $edge_r $y
+hwire m1 0.1 $edge_r $y
+for {set x 0.4} {$x < $edge_r - 0.2} {set x [expr {$x + 0.6}]} { mcon $x $y }
+foreach x [list 0.2 [expr {$edge_r - 0.3}]] { via1 $x $y; via2 $x $y }
+rect m1 [expr {$xr0 + [column 16]}] $y $edge_r [expr {$y + 0.3}]
+foreach s {-1 1} {
+    vwire m1 [expr {$xa + $xd + $s * $xds}] $y [expr {$yc + $cDt}] 0.23
 }
-rect m1 [expr {$x_vss - 0.5}] [expr {[dict get $t2 rail] - 0.25}] [expr {$x_vss + 0.5}] [expr {$y_r4 + 0.25}]
-rail vdd -0.5 [expr {$x_m - 0.4}] $y_r3
-rect m1 [expr {$x_m - 0.4}] [expr {$y_r3 - 0.25}] [expr {$x_vdd + 0.5}] [expr {$y_r3 + 0.25}]
-set y_low_vdd [dict get $t1 bot1]
-rect m1 [expr {$x_vdd - 0.5}] [expr {$y_low_vdd - 0.3}] [expr {$x_vdd + 0.5}] [expr {$N_vdd + 0.3}]
-foreach y [list $y_low_vdd $N_vdd] {
-    via1_at $x_vdd $y
-    touch vdd $y $x_vdd
+
+# rails of the calibration path and the comparator
+stack $xa [expr {$yc + $vssg_y}] m2
+stack $xa [expr {$yc + $vddg_y}] m2
+foreach x {-1.8 1.8} {
+    stack [expr {$xa + $x}] [expr {$yc + $cCp}] li
+    stack [expr {$xa + $x}] [expr {$yc + $cCn}] li
 }
-via1_at $x_vss $P_vss
-touch vss $P_vss $x_vss
-rect nwell -1.0 [expr {$y_p - [reach 2 p] - 0.4}] [expr {$x_m - 0.2}] [expr {$y_p2 + [reach 3 p] + 0.4}]
+foreach x {-1.2 1.2} {
+    stack [expr {$xa + $x}] [expr {$ya + $cPB}]
+    stack [expr {$xa + $x}] [expr {$ya + $cNT}]
+}
+foreach x {-1.6 1.6} { stack [expr {$xa + $x}] [expr {$ya + $cST}] }
+
+# switch rails on the supply strips of bits 5, 3 and 1
+foreach {bit col s} $bits {
+    if {$bit % 2 == 0} { continue }
+    set x [expr {$xr0 + [column $col] + $s * 0.48}]
+    stack $x [expr {$yr0 + $yBt}]
+    stack $x [expr {$yr0 + $yBv}]
+}
 
 # ---------------------------------------------------------------------------
-# Ports
+# Labels and ports
 # ---------------------------------------------------------------------------
-
-# trim inputs leave at the bottom edge on metal 3
-set y_edge -1.5
-foreach bit {0 1 2 3 4 5} {
-    set y [dict get $t2 bot1]
-    set name [lindex [lsearch -all -inline [dict keys $dev] leg${bit}a_s_*] 0]
-    touch trim$bit $y [expr {[lindex [dict get $dev $name strips] 0] + 0.1}]
-    set port_x(trim$bit) [free_x trim$bit [list $y]]
-    line trim$bit $port_x(trim$bit) [list $y]
-    rect m3 [expr {$port_x(trim$bit) - 0.17}] $y_edge [expr {$port_x(trim$bit) + 0.17}] $y
-}
-
-draw_tracks
 
 # One label on each inner net, so that extractions keep the schematic's
 # names. A second label would let Magic join two pieces across an open.
-set ports {inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss}
-set named [dict create]
-dict for {key span} $tracks {
-    lassign $key net y
-    if {$net in $ports || [dict exists $named $net]} { continue }
-    dict set named $net 1
-    box values [i [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]] [i $y] \
-               [i [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]] [i $y]
-    label $net c metal2
+proc name {net x y layer} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $net c $layer
+}
+set ytail [expr {$ya + ($wt / 2.0 + $yP - $wp / 2.0) / 2.0}]
+foreach {net x y layer} [list \
+    tail   $xa                     $ytail                    metal1 \
+    x1     [expr {$xa - 3.0}]      [expr {$ya + $x1_y}]      metal2 \
+    x2     [expr {$xa + 3.0}]      [expr {$ya + $x2_y}]      metal2 \
+    o1     [expr {$xa - 2.8}]      [expr {$ya + $o1_y}]      metal2 \
+    o2     [expr {$xa + 2.8}]      [expr {$ya + $o2_y}]      metal2 \
+    gp     [expr {$xa - 3.0}]      [expr {$ya + $gp_y}]      metal2 \
+    gn     [expr {$xa + 3.0}]      [expr {$ya + $gn_y}]      metal2 \
+    sq     [expr {$xa - 1.68}]     [expr {$ya + $yS2}]       metal1 \
+    sqb    [expr {$xa + 1.68}]     [expr {$ya + $yS2}]       metal1 \
+    gp_in  [expr {$xa - 5.0}]      [expr {$yc + $gpin_n}]    metal2 \
+    calb   $xa                     [expr {$yc + $calb_top}]  metal2 \
+    gn_in  [expr {$xa + 5.0}]      [expr {$yc + $gpin_n}]    metal2 \
+    gt     [expr {$xr0 - 0.6}]     [expr {$yc + $gt_y}]      metal2 \
+    m0     [expr {$xr0 + [column 14]}] [expr {$yr0 + $hf}]       metal1 \
+    m1     [expr {$xr0 + [column 12]}] [expr {$yr0 + $hf}]       metal1 \
+    m2     [expr {$xr0 + [column 10]}] [expr {$yr0 + $hf}]       metal1 \
+    m3     [expr {$xr0 + [column 8]}]  [expr {$yr0 + $hf}]       metal1 \
+    m4     [expr {$xr0 + [column 6]}]  [expr {$yr0 + $hf}]       metal1 \
+    m5     [expr {$xr0 + [column 4]}]  [expr {$yr0 + $hf}]       metal1 \
+    m6     [expr {$xr0 + [column 1]}]  [expr {$yr0 + $hf}]       metal1 \
+    dt     [expr {$xr0 + [column 15]}] [expr {$yr0 + $ht + 1.2}] metal1] {
+    name $net $x $y $layer
+}
+foreach {bit col s} $bits {
+    name d$bit [expr {$xr0 + [column $col]}] [expr {$yr0 + $ht + 1.2}] metal1
 }
 
-set port_y(inp)  $P_inp
-set port_y(clk)  $A5
-set port_y(cal)  $P_cal
-set port_y(q)    $LQ
-set port_y(qb)   $LQB
-set port_x(vref) [expr {$x_m + 0.8}]
-set port_y(vref) $P_vref
-foreach bit {0 1 2 3 4 5} { set port_y(trim$bit) [expr {$y_edge + 0.3}] }
-
+set port(inp)  [list 0.2 [expr {$yc + $inp_y}] metal2]
+set port(vref) [list 0.2 [expr {$yc + $vref_y}] metal2]
+set port(cal)  [list 0.2 [expr {$yc + $cal_bot}] metal2]
+set port(vss)  [list [expr {$edge_r / 2.0}] [expr {$ya + $cPB}] metal4]
+set port(vdd)  [list [expr {$edge_r / 2.0}] [expr {$ya + $cNT}] metal4]
 set index 1
-foreach name $ports {
-    switch $name {
-        vdd     { centred m1 $x_vdd $y_r3 0.5 0.4; set layer metal1 }
-        vss     { centred m1 $x_vss $y_r2 0.5 0.4; set layer metal1 }
-        default { centred m3 $port_x($name) $port_y($name) 0.34 0.4; set layer metal3 }
-    }
-    label $name c $layer
+foreach net {inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss} {
+    lassign $port($net) x y layer
+    name $net $x $y $layer
     port make $index
     incr index
 }
@@ -812,7 +1022,7 @@ foreach name $ports {
 # ---------------------------------------------------------------------------
 
 select top cell
-puts "rx_sampler: [expr {($x_vdd + 0.5 - $x_vss + 0.5)}] um x [expr {$y_top - $y_edge}] um"
+puts [format "rx_sampler: %.2f um x %.2f um" $edge_r [expr {$top_y - $bot_y}]]
 writeall force
 gds write rx_sampler.gds
 quit -noprompt

@@ -2,121 +2,120 @@
 * rx_sampler.spice    StrongARM sampler with SR latch and trim
 * ---------------------------------------------------------------------------
 
-.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+.subckt rx_sampler inp vref clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss
 
 * ---------------------------------------------------------------------------
 * Calibration switch
 * ---------------------------------------------------------------------------
 
 * cal inverter
-xcal_n   calb cal   vss  vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ holds calb against the pad edges coupled through xpad_n
-xcal_p   calb cal   vdd  vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ holds calb against the pad edges coupled through xpad_n
+xcal_n    calb  cal   vss   vss sky130_fd_pr__nfet_01v8     w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ holds calb against the pad edges coupled through xpad_n
+xcal_p    calb  cal   vdd   vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ holds calb against the pad edges coupled through xpad_n
 
-* Each decision kicks gp, and the kick drains through the series gate and
-* then through the pad switch in operation or the tie during cal. The
-* series gate carries both, and the pad switch and tie are four times its
-* width, so their mismatch moves the cal code little. A tie on gp itself
-* put the cal code up to 21 mV from the threshold with cal low.
+* The nfets from inp to gp are low-threshold. Standard ones reach about
+* 50 kohm at mid-rail at ss, -40 C and 1.71 V, and the comparator then
+* carries its previous decision on gp and gn.
 
 * pad switch, open while cal is high
-xpad_n   inp  calb  gp_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ low resistance against the series gate
-xpad_p   inp  cal   gp_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ flat resistance near the rails
+xpad_n    inp   calb  gp_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ low resistance against the series gate
+xpad_p    inp   cal   gp_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ flat resistance near the rails
 
 * tie to vref while cal is high
-xtie_n   vref cal   gp_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matches xpad_n
-xtie_p   vref calb  gp_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matches xpad_p
+xtie_n    vref  cal   gp_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xpad_n
+xtie_p    vref  calb  gp_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p
 
-* series gate, always on
-xsw_n    gp_in vdd  gp   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ about 3.9 kohm with the pfet, 5 kohm with the pad switch
-xsw_p    gp_in vss  gp   vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ flat resistance near the rails
+* series gate, always on, the one path to gp in both modes
+xsw_n     gp_in vdd   gp    vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ about 3 kohm with the pfet at mid-rail, wide enough to damp the kick at cold
+xsw_p     gp_in vss   gp    vdd sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ flat resistance near the rails
 
-* Copy of the pad switch and series gate, always on, so the vref input
-* sees the same source resistance and kickback path as the data input.
-xrefpad_n vref vdd  gn_in vss sky130_fd_pr__nfet_01v8 w=6     l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ matches xpad_n
-xrefpad_p vref vss  gn_in vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ matches xpad_p
-xref_n   gn_in vdd  gn   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsw_n
-xref_p   gn_in vss  gn   vdd sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xsw_p
+* Copy of the pad switch and tie on the reference side, so gn settles
+* from each kick through the same path as gp. With gn_in tied straight to
+* the DAC the gp side kept 50 to 60 mV more of the precharge kick at
+* ss, -40 C and code 0, which bent the threshold against the code.
+xrefpad_n gt    vdd   gn_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xpad_n, always on
+xrefpad_p gt    vss   gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p, always on
+xreftie_n gt    vss   gn_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xtie_n, always off
+xreftie_p gt    vdd   gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xtie_p, always off
+
+* copy of the series gate on the reference side
+xref_n    gn_in vdd   gn    vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches xsw_n
+xref_p    gn_in vss   gn    vdd sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matches xsw_p
 
 * ---------------------------------------------------------------------------
 * StrongARM comparator
 * ---------------------------------------------------------------------------
 
 * tail and input pair
-xtail    tail clk   vss  vss sky130_fd_pr__nfet_01v8 w=38    l=0.15 ad=11.02 as=11.02 pd=76.58 ps=76.58   $ pulls tail low fast against the load of 63 leg units, decision at ss
-xin_p    x1   gp    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
-xin_n    x2   gn    tail vss sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ offset sigma about 6 mV
+xtail     tail  clk   vss   vss sky130_fd_pr__nfet_01v8     w=40    l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6   $ decision at ss, -40 C and code 127, where the pair's common mode is lowest
+xin_p     x1    gp    tail  vss sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ low-threshold for overdrive at ss, -40 C; offset sigma about 6 mV
+xin_n     x2    gn    tail  vss sky130_fd_pr__nfet_01v8_lvt w=10    l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ low-threshold for overdrive at ss, -40 C; offset sigma about 6 mV
 
 * cross-coupled latch
-xlat_n1  o1   o2    x1   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
-xlat_n2  o2   o1    x2   vss sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
-xlat_p1  o1   o2    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
-xlat_p2  o2   o1    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
+xlat_n1   o1    o2    x1    vss sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low-threshold for regeneration at ss, -40 C
+xlat_n2   o2    o1    x2    vss sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ low-threshold for regeneration at ss, -40 C
+xlat_p1   o1    o2    vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
+xlat_p2   o2    o1    vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ least size for matching
 
 * precharge
-xpre_o1  o1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
-xpre_o2  o2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ restores in under 1 ns
-xpre_x1  x1   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ x leads o in precharge against the leg load, else the latch nfet pulls the high o down
-xpre_x2  x2   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ x leads o in precharge against the leg load, else the latch nfet pulls the high o down
+xpre_o1   o1    clk   vdd   vdd sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ drawn in one cell with xpre_x, so it shares its width
+xpre_o2   o2    clk   vdd   vdd sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ drawn in one cell with xpre_x, so it shares its width
+xpre_x1   x1    clk   vdd   vdd sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ restores x against the wider pair's drains within the precharge half
+xpre_x2   x2    clk   vdd   vdd sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58   $ restores x against the wider pair's drains within the precharge half
 
 * ---------------------------------------------------------------------------
 * Trim DAC
 * ---------------------------------------------------------------------------
 
-* The legs draw about 50 fC through their gates on each rising clock edge,
-* because their sources follow the tail. Their gates sit on vb, a copy of
-* vref behind xrb and xcb, so that charge dips vb by about 20 mV instead of
-* moving the shared vref. vb carries no DC current and settles to vref.
-xrb      vref vb    vss  sky130_fd_pr__res_xhigh_po w=0.35 l=30   $ about 220 kohm, passes only the ripple
-xcb      vss  vb    vss  vss sky130_fd_pr__nfet_01v8 w=5     l=5    m=16 mult=16 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3 pF, four times the MIM density, vb is in inversion at every corner
+* The trim moves gt, not x1 and x2. A 7-bit R-2R ladder between the
+* rails gives vdac, and R2 and R1 divide it against vref, so the node is
+* vref + alpha*(vdac - vref) at gt, with alpha about 0.068, a step of about
+* 0.96 mV and about 61 mV each side of mid code at 1.8 V. Every resistor
+* is the same xhigh_po strip, so alpha is a ratio and holds over corners.
+* The switches invert the code, so a higher code lowers the threshold.
 
-* Each leg is a 0.64/0.15 device over a 0.64/0.33 device, both on vb, with
-* a switch to the tail, so its current follows the input pair. Legs on x1 follow the code,
-* the copy on x2 is fixed at code 32, so code 32 is balanced and code 63
-* lowers the threshold. Leg diffusions are shared between neighbouring
-* fingers, so each device carries half a contacted drain and source.
-* Every device placed with m also carries mult, because the kit divides
-* its mismatch by mult and not by m. Without it a 32-unit leg takes the
-* mismatch of a single unit.
+* bit switches
+xdn0      d0    trim0 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp0      d0    trim0 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn1      d1    trim1 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp1      d1    trim1 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn2      d2    trim2 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp2      d2    trim2 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn3      d3    trim3 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp3      d3    trim3 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn4      d4    trim4 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp4      d4    trim4 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn5      d5    trim5 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp5      d5    trim5 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
+xdn6      d6    trim6 vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ below 2 kohm against the 266 kohm leg at ss, -40 C
+xdp6      d6    trim6 vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ near the nfet's resistance, so both states weigh alike
 
-* legs on x1
-xleg0a_t x1    vb    n0a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ unit, 0.64 um or wider tracks the pair
-xleg0a_b n0a   vb    m0a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ longer, sets the unit against the pair
-xleg0a_s m0a   trim0 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 mult=1  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ switch, drop small against the leg
-xleg1a_t x1    vb    n1a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
-xleg1a_b n1a   vb    m1a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
-xleg1a_s m1a   trim1 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 mult=2  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 2 units
-xleg2a_t x1    vb    n2a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
-xleg2a_b n2a   vb    m2a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
-xleg2a_s m2a   trim2 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 mult=4  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 4 units
-xleg3a_t x1    vb    n3a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
-xleg3a_b n3a   vb    m3a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
-xleg3a_s m3a   trim3 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 mult=8  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 8 units
-xleg4a_t x1    vb    n4a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
-xleg4a_b n4a   vb    m4a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
-xleg4a_s m4a   trim4 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 mult=16 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 16 units
-xleg5a_t x1    vb    n5a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
-xleg5a_b n5a   vb    m5a  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
-xleg5a_s m5a   trim5 tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=32 mult=32 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 32 units
+* termination, through a switch that is always on
+xdterm    dt    vdd   vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xdn0
+xrt      dt    m0    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
 
-* fixed copy on x2, bit 5 on and the rest off
-xleg0b_t x2    vb    n0b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ unit, 0.64 um or wider tracks the pair
-xleg0b_b n0b   vb    m0b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=1 mult=1  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ longer, sets the unit against the pair
-xleg0b_s m0b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=1 mult=1  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ switch, drop small against the leg
-xleg1b_t x2    vb    n1b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
-xleg1b_b n1b   vb    m1b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=2 mult=2  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 2 units
-xleg1b_s m1b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=2 mult=2  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 2 units
-xleg2b_t x2    vb    n2b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
-xleg2b_b n2b   vb    m2b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=4 mult=4  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 4 units
-xleg2b_s m2b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=4 mult=4  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 4 units
-xleg3b_t x2    vb    n3b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
-xleg3b_b n3b   vb    m3b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=8 mult=8  ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 8 units
-xleg3b_s m3b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=8 mult=8  ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 8 units
-xleg4b_t x2    vb    n4b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
-xleg4b_b n4b   vb    m4b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=16 mult=16 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 16 units
-xleg4b_s m4b   vss   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=16 mult=16 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 16 units
-xleg5b_t x2    vb    n5b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.15 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
-xleg5b_b n5b   vb    m5b  vss sky130_fd_pr__nfet_01v8 w=0.64  l=0.33 m=32 mult=32 ad=0.093 as=0.093 pd=0.93 ps=0.93   $ 32 units
-xleg5b_s m5b   vdd   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=32 mult=32 ad=0.186 as=0.186 pd=1.57 ps=1.57   $ 32 units
+* 2R legs of one 266 kohm strip and R links of one 133 kohm strip
+xrl0     d0    m0    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R, 1.2 % mismatch sigma
+xrl1     d1    m1    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs1     m0    m1    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+xrl2     d2    m2    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs2     m1    m2    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+xrl3     d3    m3    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs3     m2    m3    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+xrl4     d4    m4    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs4     m3    m4    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+xrl5     d5    m5    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs5     m4    m5    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+xrl6     d6    m6    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R
+xrs6     m5    m6    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=20     $ unit
+
+* divider against vref
+xr2      m6    gt    vss   sky130_fd_pr__res_xhigh_po w=0.35 l=40     $ 2R, draws at most 2 uA from vref at the end codes
+xr1      gt    vref  vss   sky130_fd_pr__res_xhigh_po w=0.35 l=4.5    $ about 33 kohm, sets alpha
+
+* Decoupling of gt, so the kick through the reference copies meets a
+* stiff node as the kick through xsw does at the pad. Without it the
+* mid-code threshold sat 77 mV from vref.
+xcdec     vss   gt    vss   vss sky130_fd_pr__nfet_01v8     w=5     l=7    ad=1.45 as=1.45 pd=10.6 ps=10.6   $ about 300 fF, in inversion at every corner
 
 * ---------------------------------------------------------------------------
 * NAND SR latch
@@ -125,14 +124,14 @@ xleg5b_s m5b   vdd   tail vss sky130_fd_pr__nfet_01v8 w=1.28  l=0.15 m=32 mult=3
 * The o1 and o2 gates sit at the bottom of each stack, so their load does
 * not depend on the stored state. With them on top the sampler showed a
 * few mV of hysteresis between decisions.
-xsq_p1   q    o1    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise, this edge is timed
-xsq_p2   q    qb    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsq_p1
-xsq_n1   q    qb    sq   vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
-xsq_n2   sq   o1    vss  vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
+xsq_p1    q     o1    vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise, this edge is timed
+xsq_p2    q     qb    vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsq_p1
+xsq_n1    q     qb    sq    vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
+xsq_n2    sq    o1    vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
 
-xsqb_p1  qb   o2    vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise, this edge is timed
-xsqb_p2  qb   q     vdd  vdd sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsqb_p1
-xsqb_n1  qb   q     sqb  vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
-xsqb_n2  sqb  o2    vss  vss sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
+xsqb_p1   qb    o2    vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ fast rise, this edge is timed
+xsqb_p2   qb    q     vdd   vdd sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matches xsqb_p1
+xsqb_n1   qb    q     sqb   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
+xsqb_n2   sqb   o2    vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ series pair
 
 .ends rx_sampler
