@@ -76,8 +76,9 @@ per slice. The blocks and their ports are listed below.
      - ph9 rstb clk250 vdd vss
      - /2 of ph9, rstb retimed by two flops on ph9
    * - rx_sampler
-     - inp vref clk cal trim0..trim5 q qb vdd vss
-     - StrongARM, NAND SR latch, 6-bit trim, series calibration gate
+     - inp vref clk cal trim0..trim6 q qb vdd vss
+     - StrongARM, NAND SR latch, 7-bit trim on the reference side, series
+       calibration gate
    * - rx_vrefcap
      - vref vss
      - MIM decoupling on the lane's vref
@@ -107,8 +108,8 @@ The signal conventions below hold between the blocks.
    * - d0..d23 of rx_demux
      - d0..d11 are s0..s11 of the earlier 2 ns and d12..d23 of the later
        2 ns, captured on the rising clk250 edge
-   * - trim5..trim0
-     - offset binary, code 32 is the mid code, code 63 lowers the threshold
+   * - trim6..trim0
+     - offset binary, code 64 is the mid code, code 127 lowers the threshold
        most
    * - cal
      - high opens the pad switch in front of the series gate and ties the
@@ -328,24 +329,37 @@ pad_overshoot on commit 2934a10 (schematic), with every line ending in
 4.2 Receiver
 ------------
 
-The sampler is a StrongARM comparator with an 8/0.15 input pair, 2/0.15
-latch pairs, a 38 um tail, 3 um precharge devices on the integration nodes
-and a NAND SR latch. The trim is a 6-bit offset-binary pair of leg sets on
-the integration nodes. Each unit is a 0.64/0.15 device over a 0.64/0.33
-device with a switch to the tail, so its current follows the input pair,
-and the longer bottom device sets the step. The legs on x1 follow the code,
-and the copy on x2 is fixed at code 32. Their gates sit on a local node fed
-from vref through 220 kohm of kit poly and held by 3 pF of nfet gate
-capacitance, so the legs' kickback never reaches vref. Devices placed with
-m also carry mult, because the kit divides its mismatch by mult.
+The sampler is a StrongARM comparator with a low-threshold 10/0.15 input
+pair, low-threshold 2/0.15 latch nfets, 2/0.15 latch pfets, a 40 um tail,
+1.5 um precharge devices and a NAND SR latch. The trim moves the threshold
+in the voltage domain on the reference side, so no trim device or wire
+touches the integration nodes x1 and x2. A 7-bit R-2R ladder of 0.35 um
+xhigh_po strips (2R is one 40 um strip of about 266 kohm) is switched
+between the rails by an inverter per bit, and a 40 um strip and a 4.5 um
+strip divide its output against vref onto the node gt, so that gt = vref +
+alpha (vdac - vref) with alpha about 0.068. The step is about 0.96 mV and
+the full code moves gt about 61 mV each side of the mid code 64 at 1.8 V.
+Every resistor is the same strip, so alpha and the step are ratios that
+hold over corners and temperature. A higher code lowers the threshold. gt
+is held by a 5/7 um nfet gate (about 300 fF), and its Thevenin resistance
+of about 30 kohm gives a 9 ns time constant, so the logic waits 16 lines
+(64 ns) after each code change of its search. Each sampler draws at most
+about 2 uA from vref at the end codes and well under 1 uA at trimmed
+codes.
 
 While cal is high, a pad switch (6/12 um) between inp and the node gp_in
 opens, and a tie of the same size holds gp_in at vref. An always-on series
-gate (2/4 um, about 3.9 kohm at mid-rail) joins gp_in to the comparator's
-gate gp, so the kick of each decision drains through the same series gate
-in operation and in calibration. The vref input reaches gn through the same
-two-stage path. The cal inverter is 6/12 um, so that pad edges coupled
-through the open pad switch do not move calb and, through it, vref. The demultiplexer retimes s0 to s5 on ph9
+gate (3/4 um) joins gp_in to the comparator's gate gp, so the kick of each
+decision drains through the same series gate in operation and in
+calibration. The reference side is the same path: gt reaches gn through a
+copy of the pad switch that is always on, a copy of the tie that is always
+off and a copy of the series gate. Without the copies, gp kept 50 to 60 mV
+more of the precharge kick than gn at ss, -40 C and code 0, which bent the
+threshold against the code (design failure note on the uneven kick). Every
+nfet from inp to gp and its copies is low-threshold, because standard
+nfets reach about 50 kohm at mid-rail at ss, -40 C and 1.71 V. The cal
+inverter is 6/12 um, so that pad edges coupled through the open pad switch
+do not move calb and, through it, vref. The demultiplexer retimes s0 to s5 on ph9
 and s6 to s11 on ph3, holds the earlier cycle in a second ph9 register, and
 loads all 24 outputs on every second ph9 edge through a glitch-free gated
 clock whose select is clk250 sampled on ph3.
@@ -546,17 +560,16 @@ Section 5 include it.
 ------------------
 
 The sampler is the one drawn block. ``layout/rx_sampler.tcl`` places the
-kit's nfet_01v8, pfet_01v8 and res_xhigh_po_0p35 generators in Magic and
-draws its own wires, taps, wells and labels, and ``make layout`` writes the
-GDS and the extraction into ``build/layout/``. The cell is 54.5 um by
-87.9 um (4,772 um2). From the bottom up it holds the code side's trim legs,
-the fixed copy's legs, a vss tap, the comparator's nfet and pfet rows, a
-vdd tap, the calibration path's pfet and nfet rows, a vss tap and the 3 pF
-capacitor xcb as two rows of eight 5/5 gates. xrb runs up the right side,
-vss is strapped on the left in metal 1 and vdd on the right. Every port is
-labelled in the top cell, the signals on metal 3. The device rows sit
-between substrate and n-well tap rows, and the generators are placed
-without their guard rings, so no ring surrounds the comparator yet.
+kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and res_xhigh_po_0p35 generators
+in Magic at coordinates written in the script and draws its own wires,
+taps, rings, wells and labels, and ``make layout`` writes the GDS and the
+extraction into ``build/layout/``. Every device size stands in one table at
+the top of the script. The cell is 28.2 um by 52.6 um (1,484 um2). The
+comparator sits at the top, symmetric about one vertical axis, with the
+calibration path and its reference copies below it, the decoupling gate
+right of the axis and the trim ladder as a column of strips at the bottom.
+vdd and vss run on metal 4 stripes across the whole width and reach the
+rows from both sides. Every port is labelled in the top cell.
 
 .. image:: rx_sampler_layout.png
 
@@ -569,169 +582,187 @@ The matched groups are arranged as the table below gives.
    * - Devices
      - Arrangement
    * - Input pair
-     - four 2-finger quarters of 2 um in one row, ABBA with xin_p
-       outermost, one dummy finger at each end, same orientation
-   * - Latch, precharge, SR latch
-     - mirrored about the pair's centre line
-   * - Calibration path
-     - gp side left and gn side right of the centre line, mirrored. The tie
-       switches have contacts over 30 % of each finger, which cuts the vref
-       to gp_in coupling from 3.8 to 1.1 fF
-   * - Trim legs
-     - each leg a column of top device, bottom device and switch, in the
-       order 4 2 0 5 1 3. The code side fills the lower tier and the fixed
-       copy the upper one. The upper node of each leg is one metal 1 bar, so
-       its wiring grows with the bit's weight
+     - four 2.5 um fingers in one row, ABBA about the axis, a dummy at each
+       end, inside a p+ ring
+   * - Latch nfets and pfets
+     - interleaved ABA about the axis with dummies at both row ends, the
+       nfets inside the p+ ring and the pfets inside an n+ ring in their
+       own n-well
+   * - Precharge and SR latch
+     - mirrored about the axis, every pfet of the latch row on the row's
+       lower edge
+   * - Pad switch, tie, series gate
+     - left of the axis in a well of their own, away from the latch and
+       precharge pfets; their reference copies mirrored right of the axis,
+       so gp_in and gn_in see the same diffusion and wiring, with the cal
+       inverter on the axis
+   * - Trim ladder
+     - 0.35 um strips side by side at 0.83 um pitch with their feet on one
+       line, a dummy strip on vss at each end, the bit switches along the
+       top edge
 
-The two sides' legs stand in separate tiers rather than interleaved,
-because interleaving made x1 and x2 each cross both tiers (36 fF of wiring
-each against 27 and 24 fF). The gradient between the tiers is a systematic
-offset that the calibration removes.
-
-The benches simulate the project's own extraction,
-``build/layout/rx_sampler_ext.spice``. It is a flat, capacitance-only
-extraction by Magic with parallel fingers merged and mult equal to the
-finger count, because the kit scales mismatch by mult. It holds 70 devices
-where Magic's unmerged netlist holds 467, which would cost the lane about
-four times its CPU time with twelve samplers. signoff checks that it
-matches the schematic and holds at least half of Magic's capacitance. The
-sampler's own configuration ``signoff/rx_sampler.toml`` gave the results
-below on commit 665dbfc.
+The node capacitances below are the totals to all other nets in the
+project's extraction, wiring only, against the budget the design was
+sized to. The budget of x1 and x2 comes from the plan. o1 and o2 set the
+decision at ss, -40 C: on scaled copies of the extraction each fF on them
+cost 15 to 20 ps at code 127. gp and gn form the series gate's time
+constant.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
-
-   * - Check
-     - Result
-   * - DRC, the kit's KLayout deck and Magic's full rules
-     - no violation
-   * - LVS
-     - 69 devices and 14 ports match
-   * - Wiring, own extraction
-     - 492 fF
-   * - Wiring, Magic's extraction
-     - 493 fF
-
-The critical nodes carry the wiring below (total to all other nets, own
-extraction of commit 665dbfc).
-
-.. list-table::
-   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
 
    * - Net
      - x1
      - x2
      - o1
      - o2
-     - q
-     - qb
      - gp
      - gn
-     - tail
-     - vb
-   * - Wiring, fF
-     - 26.9
-     - 23.7
-     - 11.2
-     - 11.4
-     - 12.2
-     - 11.3
-     - 15.4
-     - 15.0
-     - 78.4
-     - 147.4
+   * - Budget, fF
+     - 20
+     - 20
+     - 10
+     - 10
+     - 10
+     - 10
+   * - Extracted, fF
+     - 5.00
+     - 4.83
+     - 7.50
+     - 6.74
+     - 7.20
+     - 7.02
 
-The schematic was sized against 0.5 to 1 fF of estimated wire load on
-these nodes, and the drawn sampler misses its rows. The table below gives
-the sampler decks on the extracted layout of commit 665dbfc against the
-schematic without wire loads (``signoff sim`` of benches rx_sampler,
-sampler and rx_sampler_ripple with the layout key set in a copy of the
-configuration).
+gp_in and gn_in carry 8.79 and 8.66 fF, gt 15.8 fF, inp 6.7 fF and clk
+14.1 fF. gt and gn_in couple to no data, clock or trim net. The largest
+couplings left unequal are o1 and o2 to vss (1.36 against 0.90 fF), from
+o1's outer strips beside the latch nfet dummies, and clk to o2 and o1
+(0.37 against 0.29 fF).
+
+The benches simulate the project's own extraction,
+``build/layout/rx_sampler_ext.spice``. It is a flat, capacitance-only
+extraction by Magic with parallel fingers merged and mult equal to the
+finger count, because the kit scales mismatch by mult. signoff checks that
+it matches the schematic and holds at least half of Magic's capacitance.
+DRC (the kit's KLayout deck and Magic's full rules) finds no violation,
+and LVS matches 65 devices and 15 ports, with 199 fF of wiring.
+
+The sampler's own configuration ``signoff/rx_sampler.toml`` holds its block
+rows on the extraction at five corners, the slice's three and the sf and
+fs processes at -40 C and 1.71 V, each at -40 and 125 C. The table below
+gives its rx_sampler deck (``signoff run signoff/rx_sampler.toml`` on the
+working tree of commit bd1cbd8, extracted layout). Thresholds come from the
+second decision after the operating point, and the decision times are
+taken 10 mV about those thresholds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 22 9 9 9 9 9 9 9 9 9 9
 
-   * - Figure
-     - Schematic, tt
-     - Extracted, tt
-     - Extracted, ss_125C_1v71
-   * - Decision for 10 mV, ps
-     - 276.8
-     - 494.6
-     - 725.5
+   * - Corner
+     - tt
+     - tt
+     - ss
+     - ss
+     - ff
+     - ff
+     - sf
+     - sf
+     - fs
+     - fs
+   * - Temperature, C
+     - -40
+     - 125
+     - -40
+     - 125
+     - -40
+     - 125
+     - -40
+     - 125
+     - -40
+     - 125
+   * - Decision, code 0, ps
+     - 212
+     - 200
+     - failed
+     - 271
+     - 183
+     - 165
+     - 229
+     - 213
+     - 388
+     - 235
+   * - Decision, code 64, ps
+     - 213
+     - 206
+     - 395
+     - 291
+     - 172
+     - 165
+     - 230
+     - 217
+     - 383
+     - 255
+   * - Decision, code 127, ps
+     - 235
+     - 218
+     - 520
+     - 330
+     - 170
+     - 168
+     - 244
+     - 225
+     - 519
+     - 294
    * - Trim range, smaller side, mV
-     - 69.6
-     - 71.4
-     - 63.7
+     - 65.0
+     - 64.2
+     - 45.1
+     - 60.9
+     - 67.5
+     - 67.7
+     - 61.8
+     - 60.8
+     - 53.3
+     - 60.9
    * - Largest trim step, mV
-     - 2.57
-     - 3.80
-     - 3.75
-   * - Trim reversals
-     - 0
-     - 0
-     - 0
-   * - Offset after trim, 30 seeds, worst, mV
-     - 4.50
-     - 5.53
-     - not run
-   * - vref ripple at ff_n40C_1v89, mV
-     - 1.99
-     - 7.25
-     - not run
-
-The wiring on x1, x2, o1 and o2 about doubles their load, and so the
-decision time. The charge on the code side's upper leg nodes is dumped at
-each evaluation, so their wiring bends the steps at the carries into bits
-3 and 5. Taking only those capacitors out of the extraction brings the
-31 to 32 step back to about 2.2 mV. The tie switch's own coupling from
-gp_in to vref (1.1 fF per sampler) and the kick through the slower
-comparator raise the vref ripple (design failure note on the vref
-coupling). At tt and -40 C the range falls to
-36.3 mV. The design failure notes on the layout's wiring load and on the
-drawn decision give the layouts and sizings tried.
-
-A lane at ff_n40C_1v89 with an earlier drawn sampler in all twelve places
-(a private copy of the configuration, built from the layout script of
-about 18:04, between commits 648b3bc and 36d387f, with 63 fF on x1 and
-x2) carried PRBS7 with 0 errors of 160 and an eye of 1616 mV and 0.94 UI,
-but read 27.9 mV of vref ripple, most of it coupled from gp_in through
-the tie switch before its contacts were shortened. At ss_125C_1v71 the lane stopped in its block decks, because the
-threshold searches of that sampler ended at the window's edge. The sampler
-is therefore not placed back in the lane. Every lane and block figure in
-this datasheet comes from the schematic, which carries no wire load on the
-sampler now that the layout holds its wiring.
-
-The sampler's own configuration holds the extracted sampler alone with the
-short bench ``rx_sampler_drawn``. It finds the code-32 threshold from the
-second decision of each run, then times two decisions 10 mV above and
-10 mV below it, each after a decision the other way, and reports the worse
-one. Its row drawn_decision stands in the pending list. The table below
-gives the bench from ``signoff run signoff/rx_sampler.toml`` on commit
-5c5e15b (layout of commit 665dbfc).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
-   * - Decision for 10 mV, schematic, ps
-     - 276.2
-     - 380.2
-     - 169.2
-   * - Decision for 10 mV, extracted, ps (at most 400)
-     - 497.1, not met
-     - 696.2, not met
-     - 322.0
-   * - Code-32 threshold, extracted, mV
+     - 1.05
+     - 1.03
+     - 1.01
+     - 0.98
+     - 1.08
+     - 1.09
+     - 1.00
+     - 0.97
+     - 1.00
+     - 0.98
+   * - Mid-code offset, mV
+     - -0.6
+     - +1.1
+     - -6.0
+     - -1.9
+     - +2.4
+     - +6.0
      - +0.3
-     - +1.3
-     - +5.5
+     - +2.3
+     - -6.3
+     - -3.1
+
+The decision misses its 400 ps row at the lowest supply and -40 C with the
+slow nfet: at code 127 (520 ps at ss and 519 ps at fs) and at code 0 at
+ss, where the decision 10 mV above the searched threshold did not resolve.
+Both the pfets of the latch and of the SR latch turn on only once o1 or o2
+has fallen by about their threshold, 0.8 V there, and the pair's current
+is lowest where the trim puts its gates 60 mV below vref. The rows stand in
+the pending list with the sizings tried (design failure note on the cold
+decision of the drawn sampler). No trim step reverses at any corner, and
+the trim steps and ranges are met everywhere. The searched thresholds lie
+about 10 to 13 mV below the settled ones, because gt settles over some
+tens of ns of clocking, so in every corner all eleven settled decisions
+10 mV above the searched mid-code threshold went low. This offset is
+common to every code and drops out of the steps and ranges, and the
+calibration of the logic runs settled.
 
 5. Lane
 =======
@@ -910,6 +941,59 @@ lane eyes of 1588, 1434 and 1700 mV with 0.94, 0.90 and 0.93 UI, energy of
 ripple of 2.27, 1.72 and 2.97 mV at the three corners, with 0 errors of
 160 bits at each. The vref ripple at the fast corner, 2.97 mV against its
 3 mV row, is the smallest margin of the lane.
+
+With the drawn sampler with its reference-side trim placed back at all
+twelve positions, the lane gave the figures below (``signoff sim`` of the
+bench lane on the working tree of commit bd1cbd8, extracted layout). At
+ff_n40C_1v89 the run did not finish within the bench's 40 minutes on a
+machine running three lanes and the sampler's configuration at once, and
+its time-out was raised to 90 minutes; the clean-clone CI run gives that
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_125C_1v71
+   * - Bits compared after alignment, and bit errors
+     - 160, 0
+     - 160, 0
+   * - Pick found on the model, trim codes found on the model
+     - -1, 64 to 65
+     - 1, 62
+   * - Eye height and width at the sampler input
+     - 1543 mV, 0.93 UI
+     - 1361 mV, 0.88 UI
+   * - Eye at sampler 0's gate
+     - 1477 mV, 0.89 UI
+     - 1209 mV, 0.85 UI
+   * - Model eye error against the transistor eye, %
+     - 3.4
+     - 2.0
+   * - Latency, pad to word, ns
+     - 20.97
+     - 21.14
+   * - Energy, pJ/bit (of which the twelve samplers)
+     - 8.36 (0.87)
+     - 7.66 (0.80)
+   * - vref ripple, peak to peak, mV (at most 3)
+     - 8.10, not met
+     - 6.44, not met
+   * - Receive pad peak and trough, V
+     - 1.887, -0.099
+     - 1.787, -0.097
+   * - Lane bench CPU time, s
+     - 1,488
+     - 1,343
+
+The samplers' energy fell from about 2.7 to 0.8 to 0.9 pJ/bit, because the
+trim no longer steers current through legs on x1 and x2. The eyes are
+within 40 to 55 mV of the schematic's. The vref ripple misses its row: the
+drawn tie switches couple gp_in, which follows the pad, to vref by 1.3 fF
+per sampler, and twelve samplers put each pad edge on vref (design failure
+note on the tie coupling). The row stands in the pending list.
 
 The pad overshoots the 1.95 V to which the kit's documentation holds the
 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
@@ -1166,7 +1250,7 @@ with the 125 MHz word rate as an enable. The registers and every time-out
 run on pclk, so APB accesses complete and training ends with a report when
 the forwarded clock is missing. Every crossing between clocks is a two-flop
 synchroniser or a toggle handshake. Every output is 0 or 1 after reset, and
-the trim codes reset to the mid code 32. The modules are listed below.
+the trim codes reset to the mid code 64. The modules are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1187,7 +1271,7 @@ the trim codes reset to the mid code 32. The modules are listed below.
      - idle word, PRBS7 from seed 7'h7F, the alignment word or the user
        word, as two bytes with d0 first
    * - toulane_trim
-     - successive approximation of the twelve 6-bit trim codes of a lane
+     - successive approximation of the twelve 7-bit trim codes of a lane
        with cal asserted, 16 decisions per step, final count reported
    * - toulane_train
      - CAL, LOCK, ALIGN, CHECK, REPAIR, CHECK again and ACTIVE, with
@@ -1298,7 +1382,7 @@ rx_clk250 (63 pclk cycles without a ping echo) fails CAL and sets
 STATUS[17].
 
 A trim search fails a sampler only when it ends on code 0 with more than 8
-ones in 16, or on code 63 with fewer than 8. The final count is reported in
+ones in 16, or on code 127 with fewer than 8. The final count is reported in
 TRIM_COUNT and not judged. Lane deskew is correct while every lane lies
 within 7 UI of the reference lane, against at most 4 UI between lanes that
 the 2 UI skew limit allows.
@@ -1308,7 +1392,7 @@ the 2 UI skew limit allows.
 
 The ports of toulane_top are listed below. Lane l of a bus of W bits per
 lane is ``bus[W*l +: W]``, and sampler k of lane l has its trim code at
-``trim[6*(12*l+k) +: 6]``.
+``trim[7*(12*l+k) +: 7]``.
 
 .. list-table::
    :header-rows: 1
@@ -1486,9 +1570,11 @@ value. Unmapped addresses give pslverr. Lane l runs from 0 to 16.
      - 8
    * - 0x040
      - TRIM_SETTLE
-     - [7:0] rx_clk250 lines dropped after each code change
+     - [7:0] rx_clk250 lines dropped after each code change, 64 ns at
+       the default, where the trim voltage's 9 ns time constant leaves
+       under 0.1 mV of a 30 mV step
      - RW
-     - 4
+     - 16
    * - 0x044
      - TRIM_OVERRIDE
      - [16:0] lane takes TRIM_SET and skips the search
@@ -1506,9 +1592,9 @@ value. Unmapped addresses give pslverr. Lane l runs from 0 to 16.
      - 0
    * - 0x400 + 16l + 4j
      - TRIM_SET
-     - code of sampler 4j+i in [8i+5:8i], j = 0 to 2
+     - code of sampler 4j+i in [8i+6:8i], j = 0 to 2
      - RW
-     - 32
+     - 64
    * - 0x800 + 4l
      - LANE_STATUS
      - [2:0] pick, [3] locked, [4] tracking, [5] sticky, [6] aligned,
@@ -1588,8 +1674,7 @@ The cases that the review findings ask for are listed below.
    * - R1
      - offsets across the range at 0, 0.5 and 2 mV noise with no lane
        flagged, and two samplers beyond the range on one lane flagged at
-       each noise level, 5 mV past the range ends (the 6-bit range is about
-       +-97 mV at the typical corner, so +-60 mV lies inside it)
+       each noise level, 5 mV past the range ends of the model's trim
    * - calibration
      - one sampler at least 20 mV beyond the end of its trim range on a
        data lane, at each end, flagged in CAL and repaired onto the spare
@@ -1786,15 +1871,18 @@ caught by ``signoff run signoff/rx_sampler.toml`` on a copy of commit
      - the aligner's rotation search never tries rotation 15
      - logic_failures
      - 28 of 43 cases, 0
-   * - rx_sampler_trim_copy_on
-     - every switch of the sampler's fixed trim copy tied on
+   * - rx_sampler_trim_bits_swapped
+     - trim bits 5 and 6 exchanged at the sampler, in schematic and layout
+       alike, so the threshold is not monotonic in the code
      - skew_training_errors
-     - no run of twelve trains, 1,228,800 bits counted in error; 0 (slow)
+     - no run of twelve trains, 1,228,800 bits counted in error (typical,
+       ``signoff sim`` of bench model on the patched copy); 0
    * - rx_sampler_layout_vss_via
-     - the via1 joining the vss strap to the calibration path's vss track
-       left out, so three pfet gates float
+     - the via stack joining the vss stripe to the track that holds the
+       gates of xsw_p, xref_p and xrefpad_p left out
      - LVS of rx_sampler
-     - no match; 69 devices and 14 ports match
+     - no match (port vss lacks three pfet gates); 65 devices and 15
+       ports match
 
 The CPU time of the benches, as measured in the ``signoff sim`` runs that
 closed them on the shared eight-core machine, is given below. Loaded runs

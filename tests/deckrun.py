@@ -121,3 +121,11 @@ def cell(name):
 
 def standin(name):
     return STANDINS / f"{name}.spice"
+
+
+def swap_sampler_outputs(text):
+    """Deck edit that connects the sampler's q and qb the wrong way round."""
+    old = "t6 q qb vdd 0 rx_sampler"
+    if text.count(old) != 1:
+        raise DeckError("sampler instance not found")
+    return text.replace(old, "t6 qb q vdd 0 rx_sampler")

@@ -154,12 +154,7 @@ def test_dead_output_clips_every_search(tmp_path):
 
 # q and qb swapped at the sampler turn every decision over
 def test_swapped_outputs_fail(tmp_path):
-    def swap(text):
-        old = "t6 q qb vdd 0 rx_sampler"
-        if text.count(old) != 1:
-            raise DeckError("sampler instance not found")
-        return text.replace(old, "t6 qb q vdd 0 rx_sampler")
-    run = sampler(tmp_path, edit=swap)
+    run = sampler(tmp_path, edit=deckrun.swap_sampler_outputs)
     assert run.failed
     assert run.figures.get("trim_clipped_searches", 0) > 0
     assert "sampler_decision_ps" not in run.figures

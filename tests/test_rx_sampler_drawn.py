@@ -63,12 +63,7 @@ def test_dead_output_fails(tmp_path):
 
 # q and qb swapped at the sampler turn every decision over
 def test_swapped_outputs_fail(tmp_path):
-    def swap(text):
-        old = "t6 q qb vdd 0 rx_sampler"
-        if text.count(old) != 1:
-            raise DeckError("sampler instance not found")
-        return text.replace(old, "t6 qb q vdd 0 rx_sampler")
-    run = drawn(tmp_path, edit=swap)
+    run = drawn(tmp_path, edit=deckrun.swap_sampler_outputs)
     assert run.failed
     assert "decision_10mv_ps" not in run.figures
 

@@ -11,9 +11,10 @@ OUT=${CORNERS_OUT:-build/runs/corners/sweep}
 RESULTS=${CORNERS_RESULTS:-build/corners/results.md}
 JOBS=${CORNERS_JOBS:-2}
 
+# The sampler's decision, trim, hold and ripple decks run in its own
+# configuration, which holds the sf and fs processes at -40 C as corners.
 BENCHES=${CORNERS_BENCHES:-"tx_driver tx_clkbuf tx_clkdiv tx_ser2 tx_mux4
-  rx_clkrx rx_clkbuf rx_clkdiv rx_demux
-  rx_sampler rx_sampler_cal rx_sampler_ripple rx_sampler_hold"}
+  rx_clkrx rx_clkbuf rx_clkdiv rx_demux rx_sampler_cal"}
 CORNERS=${CORNERS_LIST:-"ss_n40C_1v71 ss_n40C_1v89 ff_125C_1v71
   sf_025C_1v80_rc_high sf_025C_1v80_rc_low
   fs_025C_1v80_rc_high fs_025C_1v80_rc_low

@@ -16,32 +16,33 @@ One data lane and the forwarded-clock lane are built in hand-written SPICE on th
 
 ## Results
 
-The table below gives the specification's rows and the main project rows. "Schematic" means the transistor schematic with estimated wire loads (the sampler, whose layout now holds its own wiring, carries none), "extracted layout" the drawn sampler's own extraction, "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. Unless the last column names another run, every figure comes from the clean-clone CI run of commit 6c7d2a4 (`make test`, `signoff run` of both configurations). The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
+The table below gives the specification's rows and the main project rows. "Extracted layout" means the lane or deck with the drawn sampler's extraction at all twelve positions and every other block as its transistor schematic with estimated wire loads, "schematic" a deck without the sampler, "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. The figures come from `signoff sim` and `signoff run` on the working tree of commit bd1cbd8 and the commits after it (the sampler of this README), each bench at each corner in its own run folder; the clean-clone CI run is the sign-off. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, schematic |
-| Eye height at the sampler input | at least 120 mV (slow) | 1588 mV | 1434 mV | 1700 mV | `lane`, schematic |
-| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.94 UI | 0.90 UI | 0.93 UI | `lane`, schematic |
-| Pad-to-word latency | at most 48 ns | 20.98 ns | 21.15 ns | 20.87 ns | `lane`, schematic and RTL |
-| Energy | at most 30 pJ/bit (typical) | 9.93 pJ/bit | 9.06 pJ/bit | 10.90 pJ/bit | `lane`, schematic |
-| Model eye against the transistor eye | within 20 % | 3.9 % | 4.4 % | 2.4 % | `lane`, model and schematic |
-| Sampler offset after trim, worst of 30 seeds | at most 10 mV | 4.50 mV | 2.97 mV | 3.11 mV | `sampler`, schematic |
-| Static skew trained, worst time | within 1,000 word clocks | 287 | 287 | 287 | `model`, model and RTL |
-| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | `model`, model and RTL |
-| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 720 mV, 0.75 UI | 549 mV, 0.71 UI | 919 mV, 0.78 UI | `model`, model |
+| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | not finished | `lane`, extracted layout |
+| Eye height at the sampler input | at least 120 mV (slow) | 1543 mV | 1361 mV | not finished | `lane`, extracted layout |
+| Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.93 UI | 0.88 UI | not finished | `lane`, extracted layout |
+| Pad-to-word latency | at most 48 ns | 20.97 ns | 21.14 ns | not finished | `lane`, extracted layout and RTL |
+| Energy | at most 30 pJ/bit (typical) | 8.36 pJ/bit | 7.66 pJ/bit | not finished | `lane`, extracted layout |
+| Model eye against the transistor eye | within 20 % | 3.4 % | 2.0 % | not finished | `lane`, model and extracted layout |
+| Sampler offset after trim, worst of 30 seeds | at most 10 mV | 3.92 mV | 5.24 mV | 5.46 mV | `sampler`, extracted layout |
+| Trim step beside the final code, worst of 30 seeds (project row) | at most 3 mV | 1.11 mV | 2.52 mV | 1.33 mV | `sampler`, extracted layout |
+| Static skew trained, worst time | within 1,000 word clocks | 342 | 342 | | `model` on the schematic of the first 7-bit candidate, model and RTL |
+| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | | `model` on the schematic of the first 7-bit candidate, model and RTL |
+| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 802 mV, 0.77 UI | 608 mV, 0.74 UI | | `model` on the schematic of the first 7-bit candidate, model |
 | Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | `logic`, RTL |
-| Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1705 | | | `logic`, RTL |
-| Receive pad peak (project row) | at most 1.95 V | 1.889 V | 1.792 V | 1.987 V, not met | `lane`, schematic |
-| vref ripple, lane and sampler deck (project rows) | at most 3 mV | 2.27, 1.72 mV | 1.72, 1.57 mV | 2.97, 1.99 mV | `lane` and `rx_sampler_ripple`, schematic |
-| Sampler decision at 10 mV (project row) | at most 400 ps | 277 ps | 382 ps | 169 ps | `rx_sampler`, schematic |
-| Trim step, trim range (project rows) | at most 3 mV, at least 45 mV | 2.57, 69.6 mV | 1.81, 48.5 mV | 2.43, 55.7 mV | `rx_sampler`, schematic |
-| Sampler at ss, -40 C, 1.71 V (project rows) | at most 400 ps, at least 45 mV | | 631 ps, 0 mV, not met | | `rx_sampler` held at -40 C, schematic |
-| Drawn sampler decision at 10 mV (project row, `signoff/rx_sampler.toml`) | at most 400 ps | 497 ps, not met | 696 ps, not met | 322 ps | `rx_sampler_drawn`, extracted layout |
-| Drawn sampler DRC, LVS (`signoff/rx_sampler.toml`) | no violation, match | no violation, 69 devices and 14 ports match | | | layout checks, drawn layout |
+| Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1909 | | | `logic`, RTL |
+| Receive pad peak (project row) | at most 1.95 V | 1.887 V | 1.787 V | not finished | `lane`, extracted layout |
+| Lane vref ripple (project row) | at most 3 mV | 8.10 mV, not met | 6.44 mV, not met | not finished | `lane`, extracted layout |
+| Sampler decision at 10 mV, codes 0, 64 and 127 (project rows) | at most 400 ps | 212 to 235 ps | 271 to 330 ps | 165 to 183 ps | `rx_sampler`, extracted layout, at -40 and 125 C |
+| Sampler decision at -40 C and 1.71 V, ss and fs (project rows) | at most 400 ps | | ss 395 ps at code 64, 520 ps at code 127, code 0 failed | | `rx_sampler`, extracted layout |
+| Trim range and largest step (project rows) | at least 45 mV, at most 3 mV | 64.2, 1.05 mV | 45.1, 1.01 mV | 67.5, 1.09 mV | `rx_sampler`, extracted layout, worst of -40 and 125 C |
+| Sampler ripple deck, hold flips (project rows) | at most 3 mV, 0 | 4.75 mV, 0 | 4.57 mV, 0 | 5.03 mV, 0 | `rx_sampler_ripple`, `rx_sampler_hold`, extracted layout |
+| Drawn sampler DRC, LVS (`signoff/rx_sampler.toml`) | no violation, match | no violation, 65 devices and 15 ports match | | | layout checks, drawn layout |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The sampler is drawn and passes DRC and LVS in its own configuration, `signoff/rx_sampler.toml`, but its extracted netlist decides too slowly, so it is not placed back in the lane and the rows that ask for the extracted sampler are met on the schematic only (datasheet, Section 4.3). The lane's vref ripple at the fast corner rose from 2.89 to 2.97 mV when the sampler's estimated wire loads left the schematic, which is now the lane's smallest margin. The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
+The sampler's trim is a 7-bit R-2R ladder that moves its reference gate, so no trim device loads the integration nodes, and the drawn sampler (1,484 um2, about 5 fF of wiring on x1 and x2) is placed back at all twelve positions: the lane, the model's block decks, the mismatch bench and the calibration deck simulate its extraction. Its own configuration `signoff/rx_sampler.toml` holds its block rows at five corners, the slice's three and the sf and fs processes at -40 C and 1.71 V, each at -40 and 125 C. The fast-corner lane on the extraction did not finish within its 40-minute time-out on a loaded machine in these runs, so its time-out is now 90 minutes and the clean-clone CI run gives that corner. Two things are not met and stand in `signoff/pending`: the drawn tie switches couple the pad's edges onto vref (lane ripple 6 to 8 mV against 3 mV), and at -40 C and 1.71 V with the slow nfet the decision misses 400 ps at the end codes. The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -51,7 +52,7 @@ Two commands do all the set-up on a fresh machine: a Python virtual environment 
 |---|---|
 | `make lane` | runs the lane at the typical corner (`signoff sim signoff/toulane.toml lane --corner tt_025C_1v80`) |
 | `make test` | builds the sampler layout, then runs the tests (`pytest -n 4 tests`) beside `signoff run` whole on `signoff/rx_sampler.toml` and `signoff/toulane.toml`, then prints `signoff/pending` and pytest's output; a failure of any fails it |
-| `make layout` | draws the sampler in Magic (`layout/rx_sampler.tcl`) and writes its GDS and the merged extraction into `build/layout/`; `make test` runs it first |
+| `make layout` | draws the sampler in Magic (`layout/rx_sampler.tcl`) and writes its GDS and the merged extraction into `build/layout/`; `make test` and `make lane` run it first |
 | `make layout-plot` | redraws `doc/rx_sampler_layout.png` from that GDS |
 | `make corners` | runs the block decks once at the crossed corners, outside CI (about an hour) |
 
