@@ -123,15 +123,16 @@ def test_settled_drift_counted(tmp_path):
 # ---------------------------------------------------------------------------
 
 # A polarity that never decides within the clock period leaves its code
-# without figures and the run failed, whatever the other decisions read.
+# and the worst decision without figures, so their rows fail, whatever the
+# other decisions read. The trim figures still stand.
 @pytest.mark.parametrize("delays_ps, group, message", [
     ((150, 300, 200, 4000, 260, 120), "mid", "clock edge 2, code 64, failed"),
     ((150, 300, 200, 220, 4000, 120), "high", "clock edge 2, code 127, failed"),
 ], ids=["neg at mid code", "pos at high code"])
 def test_decision_never_made_fails(tmp_path, delays_ps, group, message):
     run = sampler(tmp_path, delays_ps=delays_ps)
-    assert run.failed
-    assert message in run.output
+    assert f"missed: decision at {message}" in run.output
+    assert run.figures["trim_range_mv"] == pytest.approx(63.0, abs=0.04)
     assert "sampler_decision_ps" not in run.figures
     assert not any(name.startswith(f"sampler_decision_{group}") for name in run.figures)
     for index, other in enumerate(GROUPS):
