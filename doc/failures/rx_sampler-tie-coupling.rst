@@ -23,3 +23,13 @@ Fix
 Not built yet. A tie split in two switches in series, with their middle
 node pulled to vss while cal is low, shunts the coupling before it reaches
 vref. Both rows stand in the pending list with these figures.
+
+The pad switch shows the same fault the other way round. With cal high it
+is open, and its drawn strips couple inp to gp_in by 4.2 fF, so with
+PRBS7 on inp the closed tie passes the edges to vref. The calibration deck
+reads a vref shift of 22.4, 18.8 and 25.5 mV at tt, ss and ff on the
+extraction (0.48 mV on the schematic, 0.01 mV with inp held at either
+rail), and the code found with PRBS7 on inp lies 3 codes (about 3 mV) from
+the others. A pad switch split the same way, with its middle node grounded
+while cal is high, is the fix. Rows cal_vref_shift and cal_code_spread
+stand in the pending list.

@@ -38,11 +38,12 @@ The table below gives the specification's rows and the main project rows. "Extra
 | Sampler decision at 10 mV, codes 0, 64 and 127 (project rows) | at most 400 ps | 212 to 235 ps | 271 to 330 ps | 165 to 183 ps | `rx_sampler`, extracted layout, at -40 and 125 C |
 | Sampler decision at -40 C and 1.71 V, ss and fs (project rows) | at most 400 ps | | ss 395 ps at code 64, 520 ps at code 127, code 0 failed | | `rx_sampler`, extracted layout |
 | Trim range and largest step (project rows) | at least 45 mV, at most 3 mV | 64.2, 1.05 mV | 45.1, 1.01 mV | 67.5, 1.09 mV | `rx_sampler`, extracted layout, worst of -40 and 125 C |
+| Calibration deck: vref shift with PRBS7 on inp, code spread (project rows) | at most 1 mV, at most 1 code | 22.4 mV, 3 codes, not met | 18.8 mV, 3 codes, not met | 25.5 mV, 3 codes, not met | `rx_sampler_cal`, extracted layout |
 | Sampler ripple deck, hold flips (project rows) | at most 3 mV, 0 | 4.75 mV, 0 | 4.57 mV, 0 | 5.03 mV, 0 | `rx_sampler_ripple`, `rx_sampler_hold`, extracted layout |
 | Drawn sampler DRC, LVS (`signoff/rx_sampler.toml`) | no violation, match | no violation, 65 devices and 15 ports match | | | layout checks, drawn layout |
 | OpenROAD flow rows | no violation, no negative slack | not built | | | |
 
-The sampler's trim is a 7-bit R-2R ladder that moves its reference gate, so no trim device loads the integration nodes, and the drawn sampler (1,484 um2, about 5 fF of wiring on x1 and x2) is placed back at all twelve positions: the lane, the model's block decks, the mismatch bench and the calibration deck simulate its extraction. Its own configuration `signoff/rx_sampler.toml` holds its block rows at five corners, the slice's three and the sf and fs processes at -40 C and 1.71 V, each at -40 and 125 C. The fast-corner lane on the extraction did not finish within its 40-minute time-out on a loaded machine in these runs, so its time-out is now 90 minutes and the clean-clone CI run gives that corner. Two things are not met and stand in `signoff/pending`: the drawn tie switches couple the pad's edges onto vref (lane ripple 6 to 8 mV against 3 mV), and at -40 C and 1.71 V with the slow nfet the decision misses 400 ps at the end codes. The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
+The sampler's trim is a 7-bit R-2R ladder that moves its reference gate, so no trim device loads the integration nodes, and the drawn sampler (1,484 um2, about 5 fF of wiring on x1 and x2) is placed back at all twelve positions: the lane, the model's block decks, the mismatch bench and the calibration deck simulate its extraction. Its own configuration `signoff/rx_sampler.toml` holds its block rows at five corners, the slice's three and the sf and fs processes at -40 C and 1.71 V, each at -40 and 125 C. The fast-corner lane on the extraction did not finish within its 40-minute time-out on a loaded machine in these runs, so its time-out is now 90 minutes and the clean-clone CI run gives that corner. Two things are not met and stand in `signoff/pending`: the drawn tie and pad switches couple the pad's edges onto vref while they are open (lane ripple 6 to 8 mV against 3 mV, and 19 to 26 mV in calibration with PRBS7 on the pad), and at -40 C and 1.71 V with the slow nfet the decision misses 400 ps at the end codes. The OpenROAD flow is not built, and every row or part not met stands in `signoff/pending` with its reason.
 
 ## Commands
 
