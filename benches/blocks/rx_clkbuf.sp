@@ -44,9 +44,9 @@ X12 in12 out12 vdd vss rx_clkbuf
 X18 in18 out18 vdd18 vss rx_clkbuf
 X15 in15 out15 vdd vss rx_clkbuf
 
-Xs12 pad vref out12 vss vss vss vss vss vss vsmp q12 qb12 vsmp vss rx_sampler
-Xs18 pad vref out18 vss vss vss vss vss vss vsmp q18 qb18 vsmp vss rx_sampler
-Xs15 pad vref out15 vss vss vss vss vss vss vsmp q15 qb15 vsmp vss rx_sampler
+Xs12 pad vref out12 vss vss vss vss vss vss vss vsmp q12 qb12 vsmp vss rx_sampler
+Xs18 pad vref out18 vss vss vss vss vss vss vss vsmp q18 qb18 vsmp vss rx_sampler
+Xs15 pad vref out15 vss vss vss vss vss vss vss vsmp q15 qb15 vsmp vss rx_sampler
 
 Cw12  out12 0 5f
 Cw18  out18 0 11f
@@ -67,7 +67,7 @@ Vcin cinsrc 0 PULSE(0 {vdd} 0.3n 80p 80p 0.92n 2n)
 Rcin cinsrc cin 10
 Vqin cin cinpin 0
 Xcin cinpin cinout vdd vss rx_clkbuf
-Xscin pad vref cinout vss vss vss vss vss vss vsmp qcin qbcin vsmp vss rx_sampler
+Xscin pad vref cinout vss vss vss vss vss vss vss vsmp qcin qbcin vsmp vss rx_sampler
 Cwcin cinout 0 5f
 Cqcin qcin   0 5f
 Cqbcin qbcin 0 2f
