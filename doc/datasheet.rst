@@ -373,45 +373,50 @@ clock whose select is clk250 sampled on ph3.
      - ss_125C_1v71
      - ff_n40C_1v89
      - Row
-   * - Sampler decision for 10 mV, ps
-     - 284
-     - 392
-     - 174
-     - sampler_decision, at most 400
-   * - Trim range, smaller end, mV
-     - 69.5
-     - 48.9
-     - 56.5
+   * - Sampler decision for 10 mV, codes 0, 64 and 127, ps
+     - 212 to 235
+     - 271 to 330
+     - 165 to 183
+     - decision_low, _mid, _high, at most 400
+   * - Trim range, smaller side, mV
+     - 64.2
+     - 45.1
+     - 67.5
      - trim_range, at least 45
    * - Largest trim step, mV
-     - 2.60
-     - 1.83
-     - 2.41
+     - 1.05
+     - 1.01
+     - 1.09
      - trim_step, at most 3
-   * - Output flips while the input moves in precharge, of 10
+   * - Output flips while the input moves in precharge, of 21
      - 0
      - 0
      - 0
-     - sampler_hold_flips, 0
-   * - Sampler input capacitance in evaluation, fF
-     - 68.4
-     - 73.0
-     - 64.9
+     - hold_flips, 0
+   * - Sampler input capacitance in evaluation, fF (schematic, tt)
+     - 70.9
      -
-   * - vref shift with cal high, inp at 0 V, vdd or PRBS7, mV
-     - 0.35
-     - 0.47
-     - 0.28
+     -
+     -
+   * - vref shift with cal high, inp at 0 V or vdd, mV
+     - 0.01
+     - 0.01
+     - 0.01
+     - cal_vref_shift, at most 1
+   * - vref shift with cal high, PRBS7 at inp, mV
+     - 22.4, not met
+     - 18.8, not met
+     - 25.5, not met
      - cal_vref_shift, at most 1
    * - Spread of calibration codes over those inputs
-     - 0
-     - 0
-     - 0
+     - 3, not met
+     - 3, not met
+     - 3, not met
      - cal_code_spread, at most 1
    * - vref ripple, twelve samplers on twelve phases, mV
-     - 1.71
-     - 1.57
-     - 1.99
+     - 4.75, not met
+     - 4.57, not met
+     - 5.03, not met
      - vref_ripple, at most 3
    * - Forwarded-clock receiver duty cycle, %
      - 50.6
@@ -419,14 +424,14 @@ clock whose select is clk250 sampled on ph3.
      - 50.8
      - clkrx_duty, 40 to 60
    * - Phase buffer 20-80 % rise and 80-20 % fall, ps
-     - 36.9, 33.8
-     - 44.8, 43.3
-     - 31.7, 25.8
+     - 40.2, 34.7
+     - 49.6, 44.2
+     - 33.4, 26.8
      - rx_clkbuf_rise, rx_clkbuf_fall, at most 50
    * - Phase buffer delay difference, one sampler each, ps
-     - 1.64
-     - 1.97
-     - 1.34
+     - 1.37
+     - 1.68
+     - 1.12
      - rx_clkbuf_phase_error, at most 10
    * - The same, worst of 30 mismatch seeds, ps
      - 3.69
@@ -449,112 +454,79 @@ clock whose select is clk250 sampled on ph3.
      - 3.94
      - demux_stable, at least 3
 
-The phase buffer is an n3/p6.75 input stage driving an n8/p22 output stage
-(widths in um). Each phase drives one sampler, whose clock input is about
-59 fF, and the block bench loads every buffer with a real sampler at the mid
-trim code plus 5 or 11 fF of wire. With the earlier fixed loads of 12 to
-25 fF the output pull-up was 18 um, and on the real sampler it gave a
-50.2 ps rise at the slow corner, so it was widened to 22 um. The buffer
-figures come from ``signoff sim`` of the bench rx_clkbuf on commit eba0ba5
-(schematic).
+The phase buffer is an n3/p6.75 input stage driving an n10/p28 output
+stage (widths in um). Each phase drives one drawn sampler, whose clock
+input is about 60 fF of gates and 14 fF of its own wiring, and the block
+bench loads every buffer with a real sampler at the mid trim code plus 5
+or 11 fF of wire. On the drawn sampler the earlier n8/p22 stage rose in
+54.2 ps at the slow corner, so it was widened, and the rise now reads
+49.6 ps there, the buffer's thinnest margin. The rise, fall and delay
+difference come from ``signoff sim`` of the bench rx_clkbuf without its
+mismatch samples on commit 783da9b (extracted sampler as load, schematic
+buffer). The mismatch row is from the n8/p22 stage (commit eba0ba5) and
+is run again by CI.
 
-The sampler's figures in the table above come from ``signoff sim`` runs of
-the rx_sampler, rx_sampler_cal and rx_sampler_hold decks on commit fea5d86
-(schematic). The threshold decks read the second decision of each run,
-because the first decision after the operating point was off by up to 6 mV
-by a different amount at each code. The mid-code offset of the nominal
-sampler is -1.35 mV at the typical corner (rx_sampler deck on the
-schematic of commit 648b3bc, without wire loads). The 6-bit trim and the wider
-tail raised the sampler's clock load from 33 to 59 fF. Its energy per
-decision is 735 fJ at the typical corner, taken on the sampler alone. The
-calibration path raised the input capacitance from about 23 to 65 to 73 fF,
-because the pad now sees the wide pad switch and gp_in, so every line of the
-lane ends in about 850 fF of receivers and wire. The sampler's hold margin at
-the fast corner is thin, with q peaking at 0.74 V against a 0.945 V
-threshold during precharge.
+The sampler's decision, trim and hold figures come from ``signoff run
+signoff/rx_sampler.toml`` on the working tree of commit bd1cbd8 and the
+calibration figures from ``signoff sim`` of bench rx_sampler_cal on the
+same tree, all on the extraction. The decision column gives the range over
+codes 0, 64 and 127 at -40 and 125 C, the trim columns the worse
+temperature. The threshold decks read the second decision of each run. The
+input capacitance is the rx_sampler deck on the schematic at the typical
+corner, and the sampler's energy per decision there is 260 fJ (735 fJ with
+the current legs).
 
 The ripple deck runs twelve samplers on twelve phases with cal low, PRBS7
-at inp through 51 ohm and vref through 500 ohm with rx_vrefcap. It reads the
-largest deviation of vref from vdd/2 between 12 and 36 ns, a window that
-holds the pattern's longest runs of seven ones and six zeros. The first
-clock edges after the operating point draw about 40 fC from vref through the
-copy gates on gn, because every tail moves from its DC level to its clocked
-one. The dip this leaves (4.3 to 6.5 mV) settles in about 3 ns, lies before
-the window and is printed on its own (vref_startup_mv). The trim legs' bias
-vb recovers from the same start-up through 220 kohm and 3 pF over about
-0.7 us, which holds vref 0.7 to 0.9 mV below mid-rail through the window.
-Within the pattern the pad reaches vref through the tail, which floats in
-precharge and is charged by the data input to between 0.25 and 0.9 V. At the
-typical corner each rising pad edge puts about 7 fC into vref and each
-falling edge takes about 5 fC, summed over the twelve samplers. The deck's
-earlier figure of 3.12 to 3.45 mV was read from 6 ns, where this start-up
-dip had not yet settled, and it rose when rx_vrefcap went from four to ten
-plates because the larger capacitor settles the dip more slowly.
-
-The ripple deck's figures are given below (signoff sim of commit 9a00e26,
-schematic).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure
-     - tt_025C_1v80
-     - ss_125C_1v71
-     - ff_n40C_1v89
-   * - vref ripple, 12 to 36 ns, mV
-     - 1.76
-     - 1.64
-     - 2.09
-   * - vref mean shift over the window, mV
-     - -0.78
-     - -0.71
-     - -0.89
-   * - Start-up dip before the window, mV
-     - 5.26
-     - 4.30
-     - 6.45
+at inp through 51 ohm and vref through 500 ohm with 5.8 pF, the low-corner
+value of rx_vrefcap. It reads the largest deviation of vref from vdd/2
+between 12 and 36 ns, a window that holds the pattern's longest runs of
+seven ones and six zeros. On the extraction it reads 3.7 to 5.0 mV at every
+corner of the sampler's configuration, against 1.3 mV on the schematic at
+the typical corner, because the open tie switches couple gp_in, which
+follows the pad, to vref by 1.3 fF per sampler. With cal high the open pad
+switches couple inp to gp_in by 4.2 fF, which the closed tie passes on to
+vref, so PRBS7 on inp moves vref by about 20 mV in the calibration deck
+while a pad held at either rail moves it by 0.01 mV. Both stand in the
+pending list, and the design failure note on the tie coupling gives the
+fix.
 
 The sampler mismatch bench (bench ``sampler``) runs one sampler with inp
-through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF) and vref through
-500 ohm with rx_vrefcap. In the deck it runs the trim search of the logic
-with cal high, six steps of one decision each, and then bisects the
-threshold with cal low at the final code in twelve steps. Thirty fixed seeds
-at each corner of commit fea5d86 (schematic) gave the figures below.
+through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF). Its vref comes
+through 6 kohm and 0.48 pF, a lane's 500 ohm and rx_vrefcap scaled by
+twelve, so the trim's DC current from vref of a lane's twelve trimmed
+samplers is in the offsets, which are read against mid-rail. In the deck it
+runs the trim search of the logic with cal high, seven steps of one
+decision each, bisects the threshold with cal low at the final code in
+twelve steps, and reads the trim steps on each side of the final code from
+operating points of the trim voltage. Thirty fixed seeds at each corner on
+the extraction (``signoff sim`` of bench sampler with 30 samples on the
+working tree of commit bd1cbd8) gave the figures below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 34 22 22 22
 
    * - Figure
      - tt_025C_1v80
      - ss_125C_1v71
      - ff_n40C_1v89
-   * - Untrimmed offset, mV
-     - -18.3 to 20.4, sigma 10.8
-     - -15.2 to 16.9, sigma 8.4
-     - -16.6 to 21.2, sigma 10.8
-   * - Final codes
-     - 24 to 42
-     - 23 to 43
-     - 24 to 44
-   * - Offset after trim, magnitude, mV
-     - 0.04 to 4.50, none above 10
-     - 0.26 to 3.11, none above 10
-     - 0.04 to 2.82, none above 10
+   * - Offset after trim, magnitude, mV (at most 10)
+     - 0.04 to 3.92
+     - 0.04 to 5.24
+     - 0.55 to 5.46
+   * - Trim step beside the final code, mV (at most 3)
+     - 0.93 to 1.11
+     - 0.88 to 2.52
+     - 0.95 to 1.33
 
-The row sampler_offset is met. In the earlier design the code found with cal
-high disagreed with the operating threshold by up to 21 mV, because each
-decision's kick on gp drained through the series gate in operation and
-through the tie during calibration, and the threshold mismatch of those
-nfets, which have little overdrive at mid-rail, gave the two paths different
-resistances. The runs that showed it and the three designs tried are in the
-design failure note on the offset after trim.
+The rows sampler_offset and trim_step_final are met. The design review
+found the ladder's step between codes 63 and 64 spread by 0.99 mV (one
+sigma) over 200 DAC seeds, which the largest step of 2.52 mV at the slow
+corner reflects.
 
-The calibration path totals about 5 kohm at mid-rail, and with the
-comparator's gate it forms a time constant of about 102 ps at the typical
-corner, which the model measures at every corner. The lane figures of
-Section 5 include it.
+The calibration path totals about 5 kohm at mid-rail on each side, and
+with the comparator's gate it forms a time constant that the model
+measures at every corner. The lane figures of Section 5 include it.
 
 4.3 Sampler layout
 ------------------
@@ -647,6 +619,41 @@ finger count, because the kit scales mismatch by mult. signoff checks that
 it matches the schematic and holds at least half of Magic's capacitance.
 DRC (the kit's KLayout deck and Magic's full rules) finds no violation,
 and LVS matches 65 devices and 15 ports, with 199 fF of wiring.
+
+The wiring moves the sampler's figures as the table below gives, at the
+typical corner and 25 C (rx_sampler deck in plain ngspice with the kit's
+typical models, on the schematic and on the extraction of commit
+bd1cbd8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Schematic
+     - Extracted layout
+   * - Decision for 10 mV, codes 0, 64 and 127, ps
+     - 145, 148, 158
+     - 205, 211, 226
+   * - Trim range, smaller side, and largest step, mV
+     - 63.0, 1.01
+     - 64.5, 1.04
+   * - Mid-code offset, mV
+     - -3.9
+     - -0.8
+   * - Clock input, fF
+     - 60.2
+     - 75.8
+   * - Input capacitance in evaluation, fF
+     - 70.9
+     - 80.1
+   * - Energy per decision, fJ
+     - 260
+     - 308
+
+The decision is about 45 % slower on the extraction, mostly through the
+7 fF of wiring on each of o1 and o2 and the clock's 14 fF. The clock's
+wiring is what pushed the phase buffer's rise past 50 ps (Section 4.2).
 
 The sampler's own configuration ``signoff/rx_sampler.toml`` holds its block
 rows on the extraction at five corners, the slice's three and the sf and
@@ -1719,7 +1726,12 @@ The block decks were run once outside CI by ``make corners`` (configuration
 ranges allow: the slow process at -40 C and 1.71 or 1.89 V, the fast
 process at 125 C and 1.71 V, the sf and fs processes at 25 C and 1.80 V
 with the resistors and capacitors high and low, and sf and fs at -40 C and
-1.71 V. Every figure is from the schematic.
+1.71 V. Every figure is from the schematic. The sampler's decision, trim,
+hold and ripple decks have since moved to the sampler's own
+configuration, which runs them on the extraction at the sf and fs
+processes at -40 C and 1.71 V and at both temperature ends of every corner
+(Section 4.3), so ``make corners`` no longer runs them. The sampler
+figures below are from the 6-bit sampler before that change.
 
 Every row of the TX blocks, rx_clkrx, rx_clkbuf (with its thirty mismatch
 seeds), rx_clkdiv and rx_demux is met at the nine crossed corners. The
@@ -1840,8 +1852,9 @@ way forward.
 
 ``make test`` builds the sampler layout and runs the pytest suite on four
 workers beside ``signoff run`` whole on ``signoff/rx_sampler.toml`` (DRC,
-LVS and extraction of the drawn sampler, its decision bench and the layout
-fault) and on ``signoff/toulane.toml``, which runs every bench at the three
+LVS and extraction of the drawn sampler, its block rows on the extraction
+at five corners and both temperature ends, and the layout fault) and on
+``signoff/toulane.toml``, which runs every bench at the three
 corners of the specification. It prints signoff's output, the pending list and then
 pytest's output, and a failure of either fails the target. The tests of each
 Icarus bench share one worker, so every bench is simulated once. Only its last line, SIGNOFF PASS, is a sign-off. Every
@@ -1851,9 +1864,12 @@ reason, and CI prints that file.
 Four faults are planted as patches that signoff applies to a copy of the
 project, each turning its row or check from met to missed. They are listed
 below with the runs that showed each one caught. The clean-clone CI run of
-commit 998341e caught the first three again, and the layout fault was
-caught by ``signoff run signoff/rx_sampler.toml`` on a copy of commit
-6ffb61a.
+commit 998341e caught the first two. The sampler's circuit fault patches
+its schematic and its layout script alike and rebuilds the layout, so the
+extraction carries the slip; ``signoff sim`` of bench model at the typical
+corner on a patched copy showed it caught. The layout fault was caught by
+``signoff run signoff/rx_sampler.toml --only faults`` on the redrawn
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -1946,8 +1962,9 @@ deck's run time records.
 11. Parts not built yet
 =======================
 
-The parts below belong to the specification and are listed in the pending
-list that CI prints, each with its reason.
+The parts and rows below belong to the specification or to the project's
+own rows and are listed in the pending list that CI prints, each with its
+reason.
 
 .. list-table::
    :header-rows: 1
@@ -1955,15 +1972,19 @@ list that CI prints, each with its reason.
 
    * - Part
      - State
-   * - Sampler placed back
-     - drawn, with clean DRC and LVS, but the extracted sampler misses its
-       decision, trim step and ripple rows (Section 4.3), so it is not
-       placed back and the rows that ask for the extracted sampler are met
-       on the schematic only
+   * - Split tie and pad switches
+     - the open switches of the calibration path couple the pad onto vref
+       on the extraction, so the lane's vref ripple, the ripple deck and
+       the calibration deck's PRBS7 case miss their rows (Sections 4.2
+       and 5)
+   * - Sampler at -40 C and 1.71 V
+     - the decision misses 400 ps at code 127 with the slow nfet (ss and
+       fs) and does not resolve at code 0 at ss (Section 4.3)
+   * - Settled threshold searches
+     - the searches read the second decision, about 10 mV from the
+       settled threshold (Section 4.3)
    * - OpenROAD flow
      - not run, so the flow rows have no figure
-   * - Sampler at slow and cold crossings
-     - decision time and trim range missed at -40 C and 1.71 V (Section 9)
    * - Receive pad peak
      - above 1.95 V at the fast corner (Section 5)
    * - Low-EMI driver mode
