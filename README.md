@@ -16,7 +16,7 @@ One data lane and the forwarded-clock lane are built in hand-written SPICE on th
 
 ## Results
 
-The table below gives the specification's rows and the main project rows. "Extracted layout" means the lane or deck with the drawn sampler's extraction at all twelve positions and every other block as its transistor schematic with estimated wire loads, "schematic" a deck without the sampler, "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. The figures come from `signoff sim` and `signoff run` on the working tree of commit bd1cbd8 and the commits after it (the sampler of this README), each bench at each corner in its own run folder; the clean-clone CI run is the sign-off. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
+The table below gives the specification's rows and the main project rows. "Extracted layout" means the lane or deck with the drawn sampler's extraction at all twelve positions and every other block as its transistor schematic with estimated wire loads, "schematic" a deck without the sampler, "model" the statistical model built from block simulations at that corner, and "RTL" a logic simulation. The figures come from `signoff sim` and `signoff run` on the working tree of commit bd1cbd8 and the commits after it (the sampler of this README), each bench at each corner in its own run folder, and the model, logic and mismatch rows from the clean-clone CI run of commit 783da9b, which gave the same lane figures within 0.01 UI and 5 mV at tt and ss; the clean-clone CI run is the sign-off. The lane's bit counts come from a 244-UI transient and prove no error rate, and every rate from the model is an estimate with 5 ps rms TX and 5 ps rms clock jitter and the decision noise of the sampler.
 
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, source |
 |---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The table below gives the specification's rows and the main project rows. "Extra
 | Model eye against the transistor eye | within 20 % | 3.4 % | 2.0 % | not finished | `lane`, model and extracted layout |
 | Sampler offset after trim, worst of 30 seeds | at most 10 mV | 3.92 mV | 5.24 mV | 5.46 mV | `sampler`, extracted layout |
 | Trim step beside the final code, worst of 30 seeds (project row) | at most 3 mV | 1.11 mV | 2.52 mV | 1.33 mV | `sampler`, extracted layout |
-| Static skew trained, worst time | within 1,000 word clocks | 342 | 342 | | `model` on the schematic of the first 7-bit candidate, model and RTL |
-| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | | `model` on the schematic of the first 7-bit candidate, model and RTL |
-| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 802 mV, 0.77 UI | 608 mV, 0.74 UI | | `model` on the schematic of the first 7-bit candidate, model |
+| Static skew trained, worst time | within 1,000 word clocks | 342 | 342 | 342 | `model`, model on the extracted layout's block decks, and RTL |
+| Bit errors after training, skew reach | 0, at least 2 UI | 0, 2 UI | 0, 2 UI | 0, 2 UI | `model`, model on the extracted layout's block decks, and RTL |
+| Statistical eye at BER 1e-12 | at least 120 mV and 0.5 UI (slow) | 714 mV, 0.76 UI | 534 mV, 0.72 UI | 893 mV, 0.78 UI | `model`, model on the extracted layout's block decks |
 | Logic bench failures, calibration-failure cases | 0, at least 1 | 0 of 43, 5 | | | `logic`, RTL |
 | Reset test, unknown bits of bits inspected | 0, at least 256 | 0 of 1909 | | | `logic`, RTL |
 | Receive pad peak (project row) | at most 1.95 V | 1.887 V | 1.787 V | not finished | `lane`, extracted layout |
