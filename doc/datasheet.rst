@@ -343,21 +343,35 @@ Every resistor is the same strip, so alpha and the step are ratios that
 hold over corners and temperature. A higher code lowers the threshold. gt
 is held by a 5/7 um nfet gate (about 300 fF), and its Thevenin resistance
 of about 30 kohm gives a 9 ns time constant, so the logic waits 16 lines
-(64 ns) after each code change of its search. Each sampler draws at most
+(64 ns) after each code change of its search. While the sampler is
+clocked, the kicks that the reference copies pass back leave gt about
+15 mV above its operating point at the typical corner, so the settled
+threshold lies that much above the one of the first decisions. The
+calibration, which runs clocked, takes it up, at the cost of that much of
+the trim range on one side. Each sampler draws at most
 about 2 uA from vref at the end codes and well under 1 uA at trimmed
 codes.
 
-While cal is high, a pad switch (6/12 um) between inp and the node gp_in
-opens, and a tie of the same size holds gp_in at vref. An always-on series
-gate (3/4 um) joins gp_in to the comparator's gate gp, so the kick of each
-decision drains through the same series gate in operation and in
-calibration. The reference side is the same path: gt reaches gn through a
-copy of the pad switch that is always on, a copy of the tie that is always
-off and a copy of the series gate. Without the copies, gp kept 50 to 60 mV
+While cal is high, a pad switch (12/12 um) between inp and the node gp_in
+opens, and a tie holds gp_in at vref. The tie is two 6/12 um halves in
+series whose middle node tm a 1 um nfet grounds while cal is low, so the
+pad's edges on gp_in do not reach vref through the open tie's source and
+drain strips. An always-on series gate (3/4 um) joins gp_in to the
+comparator's gate gp, so the kick of each decision drains through the
+same series gate in operation and in calibration. The reference side is
+the same path: gt reaches gn through copies of the pad switch and of the
+split tie, switched by cal as the originals are, and a copy of the series
+gate, so gn sees the pad switch's path in operation and the tie's path in
+calibration, as gp does. With the copies held in their operating states,
+the split tie's higher resistance left the offset after trim about 9 mV
+low on average at the typical corner. Without the copies, gp kept 50 to 60 mV
 more of the precharge kick than gn at ss, -40 C and code 0, which bent the
 threshold against the code (design failure note on the uneven kick). Every
 nfet from inp to gp and its copies is low-threshold, because standard
-nfets reach about 50 kohm at mid-rail at ss, -40 C and 1.71 V. The cal
+nfets reach about 50 kohm at mid-rail at ss, -40 C and 1.71 V, and the pad
+switch's nfet is 12 um, because at 6 um gp_in followed a 10 mV input step
+by only about half within a clock period there (design failure note on
+the cold decision of the drawn sampler). The cal
 inverter is 6/12 um, so that pad edges coupled through the open pad switch
 do not move calb and, through it, vref. The demultiplexer retimes s0 to s5 on ph9
 and s6 to s11 on ph3, holds the earlier cycle in a second ph9 register, and
@@ -374,49 +388,49 @@ clock whose select is clk250 sampled on ph3.
      - ff_n40C_1v89
      - Row
    * - Sampler decision for 10 mV, codes 0, 64 and 127, ps
-     - 212 to 235
-     - 271 to 330
-     - 165 to 183
+     - 189 to 219
+     - 257 to 464, 464 not met
+     - 153 to 159
      - decision_low, _mid, _high, at most 400
    * - Trim range, smaller side, mV
-     - 64.2
-     - 45.1
-     - 67.5
+     - 64.7
+     - 51.7
+     - 68.0
      - trim_range, at least 45
    * - Largest trim step, mV
      - 1.05
-     - 1.01
-     - 1.09
+     - 1.03
+     - 1.10
      - trim_step, at most 3
    * - Output flips while the input moves in precharge, of 21
      - 0
      - 0
      - 0
      - hold_flips, 0
-   * - Sampler input capacitance in evaluation, fF (schematic, tt)
-     - 70.9
+   * - Sampler input capacitance in evaluation, fF (extraction, 25 C)
+     - 96.7
      -
      -
      -
    * - vref shift with cal high, inp at 0 V or vdd, mV
-     - 0.01
-     - 0.01
-     - 0.01
+     - 0.006
+     - 0.85
+     - 0.077
      - cal_vref_shift, at most 1
    * - vref shift with cal high, PRBS7 at inp, mV
-     - 22.4, not met
-     - 18.8, not met
-     - 25.5, not met
+     - 8.65, not met
+     - 6.47, not met
+     - 9.98, not met
      - cal_vref_shift, at most 1
    * - Spread of calibration codes over those inputs
-     - 3, not met
-     - 3, not met
-     - 3, not met
+     - 2, not met
+     - 2, not met
+     - 2, not met
      - cal_code_spread, at most 1
    * - vref ripple, twelve samplers on twelve phases, mV
-     - 4.75, not met
-     - 4.57, not met
-     - 5.03, not met
+     - 1.80
+     - 1.61
+     - 2.12
      - vref_ripple, at most 3
    * - Forwarded-clock receiver duty cycle, %
      - 50.6
@@ -467,28 +481,29 @@ buffer). The mismatch row is from the n8/p22 stage (commit eba0ba5) and
 is run again by CI.
 
 The sampler's decision, trim and hold figures come from ``signoff run
-signoff/rx_sampler.toml`` on the working tree of commit bd1cbd8 and the
+signoff/rx_sampler.toml`` on the working tree of this layout and the
 calibration figures from ``signoff sim`` of bench rx_sampler_cal on the
 same tree, all on the extraction. The decision column gives the range over
 codes 0, 64 and 127 at -40 and 125 C, the trim columns the worse
-temperature. The threshold decks read the second decision of each run. The
-input capacitance is the rx_sampler deck on the schematic at the typical
-corner, and the sampler's energy per decision there is 260 fJ (735 fJ with
-the current legs).
+temperature. The rx_sampler deck finds each threshold with a servo over
+120 ns of clocking, so gt has settled, and times the decisions in the
+same run (design failure note on the servo search). The input capacitance
+and energy per decision come from the same deck at the typical corner and
+25 C on the extraction.
 
 The ripple deck runs twelve samplers on twelve phases with cal low, PRBS7
 at inp through 51 ohm and vref through 500 ohm with 5.8 pF, the low-corner
 value of rx_vrefcap. It reads the largest deviation of vref from vdd/2
 between 12 and 36 ns, a window that holds the pattern's longest runs of
-seven ones and six zeros. On the extraction it reads 3.7 to 5.0 mV at every
-corner of the sampler's configuration, against 1.3 mV on the schematic at
-the typical corner, because the open tie switches couple gp_in, which
-follows the pad, to vref by 1.3 fF per sampler. With cal high the open pad
-switches couple inp to gp_in by 4.2 fF, which the closed tie passes on to
-vref, so PRBS7 on inp moves vref by about 20 mV in the calibration deck
-while a pad held at either rail moves it by 0.01 mV. Both stand in the
-pending list, and the design failure note on the tie coupling gives the
-fix.
+seven ones and six zeros. With the split tie it reads 1.5 to 2.1 mV on
+the extraction at tt, ss and ff at both temperature ends, against 3.7 to 5.0 mV with the single tie, which coupled
+gp_in to vref by 1.3 fF per sampler. With cal high the open pad switch
+still couples inp to gp_in by 1.79 fF, which the closed tie passes on to
+vref, so PRBS7 on inp moves vref by 6.5 to 10.0 mV in the calibration deck
+and the code found then lies 2 codes from the others, while a pad held at
+either rail moves vref by 0.006, 0.85 and 0.077 mV at tt, ss and ff. In training the partner sends
+idle words of zeros during CAL. Both calibration rows stand in the pending
+list with the attempts made (design failure note on the tie coupling).
 
 The sampler mismatch bench (bench ``sampler``) runs one sampler with inp
 through the pad network (50 ohm, 200 fF, 48 ohm and 230 fF). Its vref comes
@@ -500,7 +515,7 @@ decision each, bisects the threshold with cal low at the final code in
 twelve steps, and reads the trim steps on each side of the final code from
 operating points of the trim voltage. Thirty fixed seeds at each corner on
 the extraction (``signoff sim`` of bench sampler with 30 samples on the
-working tree of commit bd1cbd8) gave the figures below.
+working tree of this layout) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -511,18 +526,20 @@ working tree of commit bd1cbd8) gave the figures below.
      - ss_125C_1v71
      - ff_n40C_1v89
    * - Offset after trim, magnitude, mV (at most 10)
-     - 0.04 to 3.92
-     - 0.04 to 5.24
-     - 0.55 to 5.46
+     - 0.04 to 2.45
+     - 0.18 to 3.33
+     - 0.18 to 5.09
    * - Trim step beside the final code, mV (at most 3)
-     - 0.93 to 1.11
-     - 0.88 to 2.52
-     - 0.95 to 1.33
+     - 0.92 to 3.29, not met
+     - 0.87 to 1.00
+     - 0.96 to 2.47
 
-The rows sampler_offset and trim_step_final are met. The design review
-found the ladder's step between codes 63 and 64 spread by 0.99 mV (one
-sigma) over 200 DAC seeds, which the largest step of 2.52 mV at the slow
-corner reflects.
+The row sampler_offset is met. The design review found the ladder's step
+between codes 63 and 64 spread by 0.99 mV (one sigma) over 200 DAC seeds.
+On this layout seed 29 at tt settles on code 63, whose step to code 64
+reads 3.29 mV, so row trim_step_final stands in the pending list until
+the top of the ladder is segmented or its resistors grow (design review
+finding V7).
 
 The calibration path totals about 5 kohm at mid-rail on each side, and
 with the comparator's gate it forms a time constant that the model
@@ -536,10 +553,12 @@ kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8 and res_xhigh_po_0p35 generators
 in Magic at coordinates written in the script and draws its own wires,
 taps, rings, wells and labels, and ``make layout`` writes the GDS and the
 extraction into ``build/layout/``. Every device size stands in one table at
-the top of the script. The cell is 28.2 um by 52.6 um (1,484 um2). The
-comparator sits at the top, symmetric about one vertical axis, with the
-calibration path and its reference copies below it, the decoupling gate
-right of the axis and the trim ladder as a column of strips at the bottom.
+the top of the script. The cell is 29.0 um wide and covers 1,592 um2,
+against an aim of 1,500 um2. The split tie and the 12 um pad nfets cost
+about 110 um2 of it. The comparator sits at the top, symmetric about one
+vertical axis, with the calibration path and its reference copies below
+it, the decoupling gate right of the axis and the trim ladder as a column
+of strips at the bottom.
 vdd and vss run on metal 4 stripes across the whole width and reach the
 rows from both sides. Every port is labelled in the top cell.
 
@@ -567,7 +586,10 @@ The matched groups are arranged as the table below gives.
      - left of the axis in a well of their own, away from the latch and
        precharge pfets; their reference copies mirrored right of the axis,
        so gp_in and gn_in see the same diffusion and wiring, with the cal
-       inverter on the axis
+       inverter on the axis. The pad switch's strips run gp_in, inp,
+       gp_in with contacts over the middle 30 % of each finger, and the
+       tie's run gp_in, tm, vref, tm, gp_in, so inp and vref face only
+       gp_in or a grounded middle node
    * - Trim ladder
      - 0.35 um strips side by side at 0.83 um pitch with their feet on one
        line, a dummy strip on vss at each end, the bit switches along the
@@ -599,18 +621,20 @@ constant.
      - 10
      - 10
    * - Extracted, fF
-     - 5.00
-     - 4.83
-     - 7.50
-     - 6.74
-     - 7.20
-     - 7.02
+     - 5.02
+     - 4.86
+     - 7.60
+     - 6.85
+     - 7.88
+     - 7.68
 
-gp_in and gn_in carry 8.79 and 8.66 fF, gt 15.8 fF, inp 6.7 fF and clk
-14.1 fF. gt and gn_in couple to no data, clock or trim net. The largest
-couplings left unequal are o1 and o2 to vss (1.36 against 0.90 fF), from
-o1's outer strips beside the latch nfet dummies, and clk to o2 and o1
-(0.37 against 0.29 fF).
+gp_in and gn_in carry 11.0 and 10.8 fF, gt 14.0 fF, inp 3.2 fF, the tie's
+middle nodes tm and rtm 9.2 fF each and clk 14.0 fF. gt and gn_in couple
+to no data, clock or trim net. vref couples to gp_in by 0.006 fF and inp
+to gp_in by 1.79 fF, through the open pad switch's strips (design failure
+note on the tie coupling). The largest couplings left unequal are o1 and
+o2 to vss, from o1's outer strips beside the latch nfet dummies, and clk
+to o2 and o1.
 
 The benches simulate the project's own extraction,
 ``build/layout/rx_sampler_ext.spice``. It is a flat, capacitance-only
@@ -618,12 +642,11 @@ extraction by Magic with parallel fingers merged and mult equal to the
 finger count, because the kit scales mismatch by mult. signoff checks that
 it matches the schematic and holds at least half of Magic's capacitance.
 DRC (the kit's KLayout deck and Magic's full rules) finds no violation,
-and LVS matches 65 devices and 15 ports, with 199 fF of wiring.
+and LVS matches 71 devices and 15 ports, with 215 fF of wiring.
 
 The wiring moves the sampler's figures as the table below gives, at the
 typical corner and 25 C (rx_sampler deck in plain ngspice with the kit's
-typical models, on the schematic and on the extraction of commit
-bd1cbd8).
+typical models, on the schematic and on the extraction of this layout).
 
 .. list-table::
    :header-rows: 1
@@ -633,35 +656,37 @@ bd1cbd8).
      - Schematic
      - Extracted layout
    * - Decision for 10 mV, codes 0, 64 and 127, ps
-     - 145, 148, 158
-     - 205, 211, 226
+     - 137, 140, 147
+     - 194, 198, 210
    * - Trim range, smaller side, and largest step, mV
-     - 63.0, 1.01
-     - 64.5, 1.04
-   * - Mid-code offset, mV
-     - -3.9
-     - -0.8
+     - 63.5, 1.02
+     - 65.0, 1.05
+   * - Mid-code offset, settled, mV
+     - +10.8
+     - +14.2
    * - Clock input, fF
-     - 60.2
-     - 75.8
+     - 60.1
+     - 75.5
    * - Input capacitance in evaluation, fF
-     - 70.9
-     - 80.1
+     - 84.2
+     - 96.7
    * - Energy per decision, fJ
-     - 260
-     - 308
+     - 261
+     - 309
 
-The decision is about 45 % slower on the extraction, mostly through the
+The decision is about 40 % slower on the extraction, mostly through the
 7 fF of wiring on each of o1 and o2 and the clock's 14 fF. The clock's
 wiring is what pushed the phase buffer's rise past 50 ps (Section 4.2).
+The mid-code offset is mostly the settled shift of gt (Section 4.2).
 
 The sampler's own configuration ``signoff/rx_sampler.toml`` holds its block
 rows on the extraction at five corners, the slice's three and the sf and
 fs processes at -40 C and 1.71 V, each at -40 and 125 C. The table below
 gives its rx_sampler deck (``signoff run signoff/rx_sampler.toml`` on the
-working tree of commit bd1cbd8, extracted layout). Thresholds come from the
-second decision after the operating point, and the decision times are
-taken 10 mV about those thresholds.
+working tree of this layout, and ``signoff sim`` of the deck at tt and
+125 C after the ladder's start point was set, extracted layout).
+Thresholds come from the servo once gt has settled, and the decision times
+are taken 10 mV about those thresholds.
 
 .. list-table::
    :header-rows: 1
@@ -690,86 +715,95 @@ taken 10 mV about those thresholds.
      - -40
      - 125
    * - Decision, code 0, ps
-     - 212
-     - 200
-     - failed
-     - 271
-     - 183
-     - 165
-     - 229
-     - 213
-     - 388
-     - 235
+     - 201
+     - 189
+     - 351
+     - 257
+     - 159
+     - 153
+     - 219
+     - 202
+     - 332
+     - 222
    * - Decision, code 64, ps
-     - 213
-     - 206
-     - 395
-     - 291
-     - 172
-     - 165
-     - 230
-     - 217
-     - 383
-     - 255
+     - 201
+     - 194
+     - 352
+     - 276
+     - 156
+     - 154
+     - 219
+     - 205
+     - 346
+     - 241
    * - Decision, code 127, ps
-     - 235
-     - 218
-     - 520
-     - 330
-     - 170
-     - 168
-     - 244
-     - 225
-     - 519
-     - 294
+     - 219
+     - 203
+     - 464
+     - 311
+     - 155
+     - 156
+     - 227
+     - 212
+     - 461
+     - 276
    * - Trim range, smaller side, mV
-     - 65.0
-     - 64.2
-     - 45.1
-     - 60.9
-     - 67.5
-     - 67.7
-     - 61.8
-     - 60.8
-     - 53.3
-     - 60.9
+     - 65.7
+     - 64.7
+     - 51.7
+     - 61.6
+     - 68.0
+     - 68.2
+     - 62.1
+     - 61.3
+     - 55.8
+     - 61.6
    * - Largest trim step, mV
      - 1.05
+     - 1.04
      - 1.03
+     - 0.99
+     - 1.09
+     - 1.10
      - 1.01
      - 0.98
-     - 1.08
-     - 1.09
-     - 1.00
-     - 0.97
-     - 1.00
-     - 0.98
-   * - Mid-code offset, mV
-     - -0.6
-     - +1.1
-     - -6.0
-     - -1.9
-     - +2.4
-     - +6.0
-     - +0.3
-     - +2.3
-     - -6.3
-     - -3.1
+     - 1.02
+     - 0.99
+   * - Mid-code offset, settled, mV
+     - +12.8
+     - +16.8
+     - +8.1
+     - +12.5
+     - +17.5
+     - +22.3
+     - +14.5
+     - +18.1
+     - +7.2
+     - +11.6
+   * - Input capacitance, fF
+     - 91
+     - 102
+     - 88
+     - 101
+     - 93
+     - 101
+     - 85
+     - 98
+     - 92
+     - 103
 
-The decision misses its 400 ps row at the lowest supply and -40 C with the
-slow nfet: at code 127 (520 ps at ss and 519 ps at fs) and at code 0 at
-ss, where the decision 10 mV above the searched threshold did not resolve.
-Both the pfets of the latch and of the SR latch turn on only once o1 or o2
-has fallen by about their threshold, 0.8 V there, and the pair's current
-is lowest where the trim puts its gates 60 mV below vref. The rows stand in
-the pending list with the sizings tried (design failure note on the cold
-decision of the drawn sampler). No trim step reverses at any corner, and
-the trim steps and ranges are met everywhere. The searched thresholds lie
-about 10 to 13 mV below the settled ones, because gt settles over some
-tens of ns of clocking, so in every corner all eleven settled decisions
-10 mV above the searched mid-code threshold went low. This offset is
-common to every code and drops out of the steps and ranges, and the
-calibration of the logic runs settled.
+The decision misses its 400 ps row only at code 127 at the lowest supply
+and -40 C with the slow nfet, 464 ps at ss and 461 ps at fs. Both the
+pfets of the latch and of the SR latch turn on only once o1 or o2 has
+fallen by about their threshold, 0.8 V there, and the pair's current is
+lowest where the trim puts its gates 60 mV below vref. A 24 um pair
+brought it to about 400 ps but doubled the settled shift of gt. The row
+stands in the pending list with the attempts made (design failure note on
+the cold decision of the drawn sampler). Codes 0 and 64 meet the row at
+every corner since the pad nfets were widened, no trim step reverses, the
+trim steps and ranges are met everywhere, and no settled decision goes the
+wrong way. The mid-code offset of 7 to 22 mV is the settled shift of gt,
+which the calibration takes up.
 
 5. Lane
 =======
@@ -949,64 +983,75 @@ ripple of 2.27, 1.72 and 2.97 mV at the three corners, with 0 errors of
 160 bits at each. The vref ripple at the fast corner, 2.97 mV against its
 3 mV row, is the smallest margin of the lane.
 
-With the drawn sampler with its reference-side trim placed back at all
+With the drawn sampler (split tie, 12 um pad nfets) placed back at all
 twelve positions, the lane gave the figures below (``signoff sim`` of the
-bench lane on the working tree of commit bd1cbd8, extracted layout). At
-ff_n40C_1v89 the run did not finish within the bench's 40 minutes on a
-machine running three lanes and the sampler's configuration at once, and
-its time-out was raised to 90 minutes; the clean-clone CI run gives that
-corner.
+bench lane on the working tree of this layout, one corner per run,
+extracted layout).
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 40 20 20 20
 
    * - Figure
      - tt_025C_1v80
      - ss_125C_1v71
+     - ff_n40C_1v89
    * - Bits compared after alignment, and bit errors
      - 160, 0
      - 160, 0
+     - 160, 0
    * - Pick found on the model, trim codes found on the model
-     - -1, 64 to 65
-     - 1, 62
+     - -1, 65
+     - 1, 62 to 63
+     - -1, 70
    * - Eye height and width at the sampler input
-     - 1543 mV, 0.93 UI
-     - 1361 mV, 0.88 UI
+     - 1473 mV, 0.93 UI
+     - 1280 mV, 0.85 UI
+     - 1629 mV, 0.93 UI
    * - Eye at sampler 0's gate
-     - 1477 mV, 0.89 UI
-     - 1209 mV, 0.85 UI
+     - 1411 mV, 0.89 UI
+     - 1117 mV, 0.82 UI
+     - 1603 mV, 0.91 UI
    * - Model eye error against the transistor eye, %
-     - 3.4
-     - 2.0
+     - 2.6
+     - 1.5
+     - 2.6
    * - Latency, pad to word, ns
-     - 20.97
+     - 20.98
      - 21.14
+     - 20.85
    * - Energy, pJ/bit (of which the twelve samplers)
-     - 8.36 (0.87)
-     - 7.66 (0.80)
+     - 8.62 (0.87)
+     - 7.89 (0.79)
+     - 9.47 (0.98)
    * - vref ripple, peak to peak, mV (at most 3)
-     - 8.10, not met
-     - 6.44, not met
+     - 2.40
+     - 1.93
+     - 2.82
    * - Receive pad peak and trough, V
-     - 1.887, -0.099
-     - 1.787, -0.097
+     - 1.882, -0.092
+     - 1.781, -0.086
+     - 1.979, -0.096
    * - Lane bench CPU time, s
-     - 1,488
-     - 1,343
+     - 1,556
+     - 1,388
+     - 3,471
 
-The samplers' energy fell from about 2.7 to 0.8 to 0.9 pJ/bit, because the
-trim no longer steers current through legs on x1 and x2. The eyes are
-within 40 to 55 mV of the schematic's. The vref ripple misses its row: the
-drawn tie switches couple gp_in, which follows the pad, to vref by 1.3 fF
-per sampler, and twelve samplers put each pad edge on vref (design failure
-note on the tie coupling). The row stands in the pending list.
+The split tie brought the vref ripple from 8.10 and 6.44 mV at tt and ss
+with the single tie to the figures above. The 12 um pad nfets raise each
+sampler's input capacitance from 80 to 97 fF at the typical corner
+(Section 4.3), about 200 fF more on each pad, and the eyes sit 70 to
+80 mV below those of the single tie's layout. The model finds the
+trim codes from its own sampler deck, which reads the second decision
+after the operating point, so the codes do not hold the settled shift of
+gt (Section 4.2), and the lane's samplers sit about 15 mV from their
+settled thresholds, against eyes of 1.2 V and more.
 
 The pad overshoots the 1.95 V to which the kit's documentation holds the
 1.8 V devices (SkyWater SKY130 PDK documentation, Device Details, 1.8V NMOS
 FET and 1.8V PMOS FET, operating voltages where the SPICE models are valid)
-at the fast corner, 1.987 V, and the row pad_peak stands in the pending
-list.
+at the fast corner, 1.979 V in the lane above, and the row pad_peak stands
+in the pending list.
 
 The pad_overshoot block deck drives the victim and both neighbours with the
 driver through the channel ladder and its pads, with the lane's far-end
@@ -1868,8 +1913,9 @@ commit 998341e caught the first two. The sampler's circuit fault patches
 its schematic and its layout script alike and rebuilds the layout, so the
 extraction carries the slip; ``signoff sim`` of bench model at the typical
 corner on a patched copy showed it caught. The layout fault was caught by
-``signoff run signoff/rx_sampler.toml --only faults`` on the redrawn
-layout.
+``signoff run signoff/rx_sampler.toml`` on the working tree of this
+layout, and the circuit fault by ``signoff sim`` of bench model at the
+typical corner on a patched copy of the same tree.
 
 .. list-table::
    :header-rows: 1
@@ -1895,9 +1941,9 @@ layout.
        ``signoff sim`` of bench model on the patched copy); 0
    * - rx_sampler_layout_vss_via
      - the via stack joining the vss stripe to the track that holds the
-       gates of xsw_p, xref_p and xrefpad_p left out
+       gates of xsw_p and xref_p left out
      - LVS of rx_sampler
-     - no match (port vss lacks three pfet gates); 65 devices and 15
+     - no match (port vss lacks two pfet gates); 71 devices and 15
        ports match
 
 The CPU time of the benches, as measured in the ``signoff sim`` runs that
@@ -1925,8 +1971,9 @@ time at the end of its output.
      - about 100
      - one run, no corner, mostly the Verilator build
    * - rx_sampler
-     - about 190
-     - run again at -40 C for the cold rows
+     - about 540 to 600
+     - run at -40 and 125 C at each of five corners; measured on a 60 ns
+       servo, the 120 ns servo was not timed alone
    * - rx_sampler_ripple
      - about 300
      -
@@ -1940,9 +1987,10 @@ time at the end of its output.
      - about 20
      - on the extracted sampler
    * - signoff/rx_sampler.toml
-     - about 40 s of wall time in all
-     - DRC, LVS, extraction, rx_sampler_drawn and the layout fault, one run
-       on a copy of commit 6ffb61a
+     - about 60 minutes of wall time
+     - DRC, LVS, extraction, the rx_sampler, hold and ripple decks at ten
+       corner and temperature pairs and the layout fault, on four cores of
+       the loaded machine
    * - other block decks
      - under 60 each
      - tx_mux4, tx_driver and tx_clkbuf run again at -40 C
@@ -1972,17 +2020,13 @@ reason.
 
    * - Part
      - State
-   * - Split tie and pad switches
-     - the open switches of the calibration path couple the pad onto vref
-       on the extraction, so the lane's vref ripple, the ripple deck and
-       the calibration deck's PRBS7 case miss their rows (Sections 4.2
-       and 5)
+   * - Calibration with PRBS7 on the pad
+     - the open pad switch couples inp to gp_in by 1.79 fF, so PRBS7 on
+       the pad moves vref by 6.5 to 10.0 mV and the code found by 2 codes
+       in the calibration deck (Section 4.2)
    * - Sampler at -40 C and 1.71 V
-     - the decision misses 400 ps at code 127 with the slow nfet (ss and
-       fs) and does not resolve at code 0 at ss (Section 4.3)
-   * - Settled threshold searches
-     - the searches read the second decision, about 10 mV from the
-       settled threshold (Section 4.3)
+     - the decision misses 400 ps at code 127 with the slow nfet, 464 ps
+       at ss and 461 ps at fs (Section 4.3)
    * - OpenROAD flow
      - not run, so the flow rows have no figure
    * - Receive pad peak

@@ -400,12 +400,18 @@ and the test or run that covers each.
        ss, -40 C read 18.5 mV at the second decision and 27.5 mV at the
        thirtieth.
      - medium
-     - The searches still read the second decision, because a 60 ns run
-       per probe would cost about twenty times the CPU. The rx_sampler
-       deck holds the input 10 mV above and below the mid-code threshold
-       for 30 decisions each and counts the settled decisions that go the
-       wrong way.
-     - Row settled_errors of signoff/rx_sampler.toml.
+     - The rx_sampler deck searches each code in one 104 ns run by a
+       servo that reads only decisions after a forced one, and takes the
+       timed decisions and a settled check (input held 10 mV above and
+       below the mid-code threshold for 30 decisions each) in the same
+       runs once the servo is frozen (design failure note on the servo
+       search). The calibration and mismatch decks still read the second
+       or fifth decision after the operating point, so the settled shift
+       of gt is in neither of their readings, and a settled reading of the
+       offset after trim is not built.
+     - Rows trim_range, trim_step, decision_low, decision_mid,
+       decision_high and settled_errors of signoff/rx_sampler.toml, and
+       tests/test_rx_sampler_deck.py.
      - yes
    * - V4
      - With the 20 fF that the plan allows on x1 and x2, the decision at
@@ -443,9 +449,11 @@ and the test or run that covers each.
      - None yet. Trimmed codes now sit near the mid code, so the mismatch
        bench holds the step on each side of the final code at every seed.
        A segmented top of the ladder or four times the resistor area is
-       the way forward if that row misses.
+       the way forward, and the row now misses: on the layout with the
+       split tie, seed 29 at tt settles on code 63 and steps 3.29 mV to
+       code 64. The row stands in the pending list.
      - Row trim_step_final of bench sampler, 30 seeds at three corners.
-     - yes
+     - no
    * - V8
      - The plan stated a settle wait of 4 lines, where a 64 to 32 step at
        ss, -40 C leaves 6.8 mV after 16 ns.

@@ -15,17 +15,18 @@ drc off
 
 # Widths and lengths in um, as in spice/rx_sampler.spice. Multi-finger
 # devices divide their width over a fixed finger count: tail 10, pair 4,
-# latches 2, the 6 and 12 um calibration devices 2.
+# latches 2, the 6 and 12 um calibration devices and switch halves 2.
 set size [dict create {*}{
     tail_w      40
     pair_w      10
     latn_w      2       latp_w      2
     pre_w       1.5
     sqp_w       2       sqn_w       1
-    padn_w      6       padp_w      12
+    padn_w      12      padp_w      12
     tien_w      6       tiep_w      12
     caln_w      6       calp_w      12
     swn_w       3       swp_w       4
+    shunt_w     1
     dn_w        1       dp_w        2
     res_w       0.35
     res2_l      40      res1_l      20      div_l       4.5
@@ -206,15 +207,19 @@ set wPp [expr {[size_of padp_w] / 2.0}]
 set wTp [expr {[size_of tiep_w] / 2.0}]
 set wCp [expr {[size_of calp_w] / 2.0}]
 set wSp [size_of swp_w]
-set wNmax [tcl::mathfunc::max $wPn $wTn $wCn $wSn]
+set wNrow [tcl::mathfunc::max $wTn $wCn $wSn]
+set wNmax [tcl::mathfunc::max $wPn $wNrow]
 set wPmax [tcl::mathfunc::max $wPp $wTp $wCp $wSp]
 
 set cCp      -0.85
 set cCn      [expr {$cCp - 1.2}]
 set eCp      [expr {$cCn - 0.8}]
 set bCp      [expr {$eCp - $wPmax}]
-set inp_y    [expr {($cCp + $cCn) / 2.0}]
-set vddg_y   [expr {$wNmax + 0.9}]
+set bank_half 7.2
+set mid_y    [expr {($cCp + $cCn) / 2.0}]
+set link_y   [expr {$cCn + 0.1}]
+set gpin_y   [expr {$wNmax + 0.45}]
+set vddg_y   [expr {$gpin_y + 0.45}]
 set cal_top  [expr {$vddg_y + 0.5}]
 set calb_top [expr {$cal_top + 0.5}]
 set jog_y    [expr {$calb_top + 0.5}]
@@ -222,8 +227,9 @@ set vssg_y   [expr {$bCp - 0.95}]
 set cal_bot  [expr {$vssg_y - 0.5}]
 set calb_bot [expr {$cal_bot - 0.5}]
 set vref_y   [expr {$calb_bot - 0.5}]
-set gpin_n   [expr {$wTn / 2.0 - 0.22}]
-set gpin_p   [expr {$eCp - $wTp / 2.0 - 0.4}]
+set inp_y    $vssg_y
+set wSh      [size_of shunt_w]
+if {$wPp != $wTp} { error "pad and tie pfet fingers must match, they share gate bars" }
 
 # gt block under the calibration path
 set wd    [size_of cdec_w]
@@ -258,11 +264,15 @@ set yBv [expr {$tBp + 0.8}]
 proc column {col} { global pitch; return [expr {$col * $pitch}] }
 
 # frame origins
-set xa  6.8
-set xr0 14.2
+set xa  $bank_half
+set xr0 [expr {$xa + $bank_half + 0.75}]
 set yr0 0.9
 set yc  [expr {$yr0 + $hf - $gt_y}]
 set ya  [expr {$yc + $jog_y + 0.55 - $cPB}]
+
+# Step the comparator up when its vdd ring row comes within 1.1 um of the
+# trim switches' vss tap, because their supply stripes would merge.
+if {abs($ya + $cNT - $yr0 - $yBt) < 1.1} { set ya [expr {$yr0 + $yBt + 1.1 - $cNT}] }
 set xd  [expr {($xr1x + 0.925 + $xr0 - $xa - 0.925) / 2.0}]
 set xds [expr {$ld / 2.0 + 0.145}]
 
@@ -567,105 +577,134 @@ for {set x -2.3} {$x < 2.4} {set x [expr {$x + 0.46}]} { mcon $x $cST }
 # across the channel between them.
 origin $xa $yc
 
-# The tie switches carry contacts over the middle 30 % of each finger
-# only, so that vref and gp_in face each other over that short length.
-set tie {diffcov 30 viasrc 30 viadrn 30}
-nlvt xpad_n    -5.52 [expr {$wPn / 2.0}] $wPn 2
-nlvt xtie_n    -4.0  [expr {$wTn / 2.0}] $wTn 2 0 $tie
-nlvt xsw_n     -2.72 [expr {$wSn / 2.0}] $wSn 1
-nfet xcal_n     0.0  [expr {$wCn / 2.0}] $wCn 2
-nlvt xref_n     2.72 [expr {$wSn / 2.0}] $wSn 1 1
-nlvt xreftie_n  4.0  [expr {$wTn / 2.0}] $wTn 2 1 $tie
-nlvt xrefpad_n  5.52 [expr {$wPn / 2.0}] $wPn 2 1
-pfet xpad_p    -5.52 [expr {$eCp - $wPp / 2.0}] $wPp 2
-pfet xtie_p    -4.0  [expr {$eCp - $wTp / 2.0}] $wTp 2 0 $tie
-pfet xsw_p     -2.72 [expr {$eCp - $wSp / 2.0}] $wSp 1
-pfet xcal_p     0.0  [expr {$eCp - $wCp / 2.0}] $wCp 2
-pfet xref_p     2.72 [expr {$eCp - $wSp / 2.0}] $wSp 1 1
-pfet xreftie_p  4.0  [expr {$eCp - $wTp / 2.0}] $wTp 2 1 $tie
-pfet xrefpad_p  5.52 [expr {$eCp - $wPp / 2.0}] $wPp 2 1
+# On each side the pad switch stands outside the tie, with strips gp_in
+# inp gp_in, then gp_in tm vref tm gp_in, from the left. inp faces only
+# gp_in, and vref only the tie's middle node. The pad switch carries
+# contacts over the middle 30 % of each finger only, to shorten the length
+# over which inp faces gp_in while it is open in calibration. With full
+# contacts the extraction showed 3.9 fF between them, with these 1.8 fF.
+# The pad nfet's fingers are twice as tall as the rest of the row, which
+# keeps its strips in line with the pad pfet's, and the tracks over the
+# row clear it.
+set pad {diffcov 30 viasrc 30 viadrn 30}
+nlvt xpad_n       -6.36 [expr {$wPn / 2.0}] $wPn 2 0 $pad
+nlvt xtie_n       -4.36 [expr {$wTn / 2.0}] $wTn 4
+nlvt xsw_n        -2.60 [expr {$wSn / 2.0}] $wSn 1
+nfet xtie_sh      -1.56 [expr {$wNrow - $wSh / 2.0}] $wSh 1
+nfet xcal_n        0.0  [expr {$wCn / 2.0}] $wCn 2
+nfet xreftie_sh    1.56 [expr {$wNrow - $wSh / 2.0}] $wSh 1 1
+nlvt xref_n        2.60 [expr {$wSn / 2.0}] $wSn 1 1
+nlvt xreftie_n     4.36 [expr {$wTn / 2.0}] $wTn 4 1
+nlvt xrefpad_n     6.36 [expr {$wPn / 2.0}] $wPn 2 1 $pad
+pfet xpad_p       -6.36 [expr {$eCp - $wPp / 2.0}] $wPp 2 0 $pad
+pfet xtie_p       -4.36 [expr {$eCp - $wPp / 2.0}] $wPp 4
+pfet xsw_p        -2.60 [expr {$eCp - $wSp / 2.0}] $wSp 1
+pfet xcal_p        0.0  [expr {$eCp - $wCp / 2.0}] $wCp 2
+pfet xref_p        2.60 [expr {$eCp - $wSp / 2.0}] $wSp 1 1
+pfet xreftie_p     4.36 [expr {$eCp - $wPp / 2.0}] $wPp 4 1
+pfet xrefpad_p     6.36 [expr {$eCp - $wPp / 2.0}] $wPp 2 1 $pad
 
 # strips straight across the channel
-foreach x {-6.0 -5.52 -5.04 -2.96 -2.48 0.0 2.48 2.96 5.04 5.52 6.0} {
-    vwire m1 $x [expr {$eCp - 0.1}] 0.1 0.23
+foreach s {-1 1} {
+    foreach x {5.32 4.84 4.36 3.88 3.40 2.84 2.36} {
+        vwire m1 [expr {$s * $x}] [expr {$eCp - 0.1}] 0.1 0.23
+    }
+}
+vwire m1 0.0 [expr {$eCp - 0.1}] 0.1 0.23
+
+# gp_in and gn_in over the nfet row and on bars across the pad switch's
+# contacts, and the series gate's strip through the channel
+foreach s {-1 1} {
+    foreach x {5.32 3.40} {
+        vwire m1 [expr {$s * $x}] [expr {$wTn - 0.1}] $gpin_y 0.23
+        via1 [expr {$s * $x}] $gpin_y
+    }
+    hwire m2 [expr {$s * 5.48}] [expr {$s * 3.24}] $gpin_y
+    foreach y [list [expr {$wPn / 2.0}] [expr {$eCp - $wPp / 2.0}]] {
+        foreach x {5.32 5.88 6.84} { via1 [expr {$s * $x}] $y }
+        hwire m2 [expr {$s * 5.16}] [expr {$s * 7.0}] $y
+    }
+    foreach x {3.40 2.84} { via1 [expr {$s * $x}] $link_y }
+    hwire m2 [expr {$s * 3.56}] [expr {$s * 2.68}] $link_y
 }
 
-# gp_in and gn_in bars over both rows, just under the middle of each tie
-# switch, and vref and gt just over it, taken down on metal 3
+# Middle nodes across the channel to their shunts. The shunts' vss
+# strips end on the tap stacks at 1.8 um each side of the axis, placed
+# with the supplies.
 foreach s {-1 1} {
-    foreach {y dy} [list $gpin_n 0.49 $gpin_p 0.85] {
-        foreach x {5.52 4.48 3.52 2.96} { via1 [expr {$s * $x}] $y }
-        hwire m2 [expr {$s * 5.68}] [expr {$s * 2.8}] $y
-        via1 [expr {$s * 4.0}] [expr {$y + $dy}]
-        via2 [expr {$s * 4.0}] [expr {$y + $dy}]
-    }
-    vwire m3 [expr {$s * 4.0}] $vref_y [expr {$gpin_n + 0.49}]
-    via1 [expr {$s * 4.0}] $vref_y
-    via2 [expr {$s * 4.0}] $vref_y
+    foreach x {4.84 3.88 1.32} { via1 [expr {$s * $x}] $mid_y }
+    hwire m2 [expr {$s * 5.0}] [expr {$s * 1.16}] $mid_y
+    vwire m1 [expr {$s * 1.32}] $mid_y [expr {$wNrow - $wSh + 0.1}] 0.23
+    vwire m1 [expr {$s * 1.80}] $cCp [expr {$wNrow - $wSh + 0.1}] 0.23
 }
 
 # taps between the rows, cal inverter sources to them
-tap p -6.4 6.4 $cCp
-tap n -6.4 6.4 $cCn
+tap p [expr {0.15 - $bank_half}] [expr {$bank_half - 0.15}] $cCp
+tap n [expr {0.3 - $bank_half}] [expr {$bank_half - 0.3}] $cCn
 foreach x {-0.48 0.48} {
     vwire m1 $x $cCp 0.1 0.23
     mcon $x $cCp
     vwire m1 $x [expr {$eCp - 0.1}] $cCn 0.23
     mcon $x $cCn
 }
-rect nwell -6.8 [expr {$bCp - 0.7}] 6.8 [expr {$cCn + 0.365}]
+rect nwell [expr {-$bank_half}] [expr {$bCp - 0.7}] $bank_half [expr {$cCn + 0.365}]
 
-# inp from the left edge, and the outer strips of the pad copy to gt
-foreach x {-6.0 -5.04 5.04 6.0} { via1 $x $inp_y }
-hwire m2 -6.8 -4.88 $inp_y
-hwire m2 3.84 6.16 $inp_y
-via2 4.0 $inp_y
+# inp and gt run from the pad switch's nfet contacts through its pfet
+# contacts to their tracks under the pfet row. vref and gt leave the
+# tie's centre strips there.
+set contact_y [expr {$wPn / 2.0}]
+set row_foot [expr {$bCp + 0.1}]
+foreach {x y top} [list -6.36 $inp_y $contact_y 6.36 $vref_y $contact_y -4.36 $vref_y $row_foot 4.36 $vref_y $row_foot] {
+    vwire m1 $x $y $top 0.23
+    via1 $x $y
+}
+hwire m2 [expr {-$bank_half}] -6.2 $inp_y
+hwire m2 4.2 6.52 $vref_y
 
 # ---------------------------------------------------------------------------
 # Calibration path: gates
 # ---------------------------------------------------------------------------
 
 # nfet gates over the row, picked up on tracks under the comparator. The
-# copies' gates take vdd and vss on tracks that mirror cal and calb.
+# copies share the cal and calb tracks of the originals across the axis.
 foreach s {-1 1} {
-    foreach {x1 x2 w} [list 5.835 5.115 $wPn 4.315 3.595 $wTn] {
+    foreach {x1 x2 w} [list 6.675 5.955 $wPn 5.155 3.475 $wTn 1.725 1.395 $wNrow] {
         gatebar [expr {$s * $x1}] [expr {$s * $x2}] [expr {$w + 0.275}]
     }
-    rect li [expr {$s * 3.185}] [expr {$wSn + 0.19}] [expr {$s * 2.555}] [expr {$wSn + 0.36}]
+    rect li [expr {$s * 3.065}] [expr {$wSn + 0.19}] [expr {$s * 2.435}] [expr {$wSn + 0.36}]
 }
 gatebar -0.315 0.405 [expr {$wCn + 0.275}]
 rect li 0.405 [expr {$wCn + 0.19}] 0.585 [expr {$wCn + 0.36}]
-foreach {x w y} [list -5.52 $wPn $calb_top -4.0 $wTn $cal_top -3.1 $wSn $vddg_y \
-                      0.5 $wCn $cal_top 3.1 $wSn $vddg_y 4.0 $wTn $cal_top 5.52 $wPn $calb_top] {
+foreach {x w y} [list -6.36 $wPn $calb_top -4.36 $wTn $cal_top -2.98 $wSn $vddg_y \
+                      -1.56 $wNrow $calb_top 0.5 $wCn $cal_top 1.56 $wNrow $calb_top \
+                      2.98 $wSn $vddg_y 4.36 $wTn $cal_top 6.36 $wPn $calb_top] {
     mcon $x [expr {$w + 0.3}]
     vwire m1 $x [expr {$w + 0.3}] $y 0.23
     via1 $x $y
 }
-via1 5.52 $vddg_y
-hwire m2 -3.26 5.68 $vddg_y
-hwire m2 -4.16 1.06 $cal_top
-hwire m2 -5.68 0.16 $calb_top
-hwire m2  2.32 6.66 $cal_top
-hwire m2  2.32 5.68 $calb_top
+hwire m2 -3.14 6.52 $vddg_y
+hwire m2 -4.52 4.52 $cal_top
+hwire m2 -6.52 6.52 $calb_top
 vwire m1 0.0 [expr {$wCn - 0.1}] $calb_top 0.23
 via1 0.0 $calb_top
 
 # gp and gn come down outside the comparator and step in to their strips
 foreach s {-1 1} {
-    vwire m1 [expr {$s * 2.48}] [expr {$wSn - 0.1}] $jog_y 0.23
-    via1 [expr {$s * 2.48}] $jog_y
+    vwire m1 [expr {$s * 2.36}] [expr {$wSn - 0.1}] $jog_y 0.23
+    via1 [expr {$s * 2.36}] $jog_y
 }
-hwire m2 -4.64 -2.32 $jog_y
-hwire m2  2.32  4.64 $jog_y
+hwire m2 -4.64 -2.2 $jog_y
+hwire m2  2.2  4.64 $jog_y
 
 # pfet gates under the row
 foreach s {-1 1} {
-    foreach {x1 x2 w} [list 5.925 5.205 $wPp 4.405 3.685 $wTp] {
-        set b [expr {$eCp - $w}]
+    set b [expr {$eCp - $wPp}]
+    foreach {x1 x2} {7.005 6.045 5.245 3.565} {
         gatebar [expr {$s * $x1}] [expr {$s * $x2}] [expr {$b - 0.32}]
-        rect poly [expr {$s * $x2}] [expr {$b - 0.32}] [expr {$s * ($x2 + 0.15)}] [expr {$b - 0.12}]
     }
-    rect li [expr {$s * 4.785}] [expr {$eCp - $wTp - 0.405}] [expr {$s * 4.405}] [expr {$eCp - $wTp - 0.235}]
+    foreach x {6.12 4.60 3.64} {
+        rect poly [expr {$s * ($x - 0.075)}] [expr {$b - 0.32}] [expr {$s * ($x + 0.075)}] [expr {$b - 0.12}]
+    }
 }
 set b [expr {$eCp - $wCp}]
 gatebar -0.405 0.315 [expr {$b - 0.32}]
@@ -673,22 +712,21 @@ rect poly 0.165 [expr {$b - 0.32}] 0.315 [expr {$b - 0.12}]
 rect li 0.315 [expr {$b - 0.405}] 0.585 [expr {$b - 0.235}]
 foreach s {-1 1} {
     set y [expr {$eCp - $wSp - 0.345}]
-    rect li [expr {$s * 2.885}] [expr {$y - 0.06}] [expr {$s * 2.315}] [expr {$y + 0.11}]
-    mcon [expr {$s * 2.4}] $y
-    vwire m1 [expr {$s * 2.4}] $vssg_y $y 0.23
-    via1 [expr {$s * 2.4}] $vssg_y
+    rect li [expr {$s * 2.765}] [expr {$y - 0.06}] [expr {$s * 2.195}] [expr {$y + 0.11}]
+    mcon [expr {$s * 2.28}] $y
+    vwire m1 [expr {$s * 2.28}] $vssg_y $y 0.23
+    via1 [expr {$s * 2.28}] $vssg_y
 }
-foreach {x w y} [list -5.52 $wPp $cal_bot -4.62 $wTp $calb_bot 0.5 $wCp $cal_bot \
-                      4.62 $wTp $calb_bot 5.52 $wPp $vssg_y] {
+foreach {x w y} [list -6.84 $wPp $cal_bot -3.88 $wPp $calb_bot 0.5 $wCp $cal_bot \
+                      3.88 $wPp $calb_bot 6.84 $wPp $cal_bot] {
     set yp [expr {$eCp - $w - 0.345}]
     mcon $x $yp
     vwire m1 $x $y $yp 0.23
     via1 $x $y
 }
-hwire m2 -2.56 5.68 $vssg_y
-hwire m2 -6.8 1.06 $cal_bot
-hwire m2 -4.78 0.16 $calb_bot
-hwire m2 4.46 6.66 $calb_bot
+hwire m2 -2.44 7.0 $vssg_y
+hwire m2 [expr {-$bank_half}] 7.0 $cal_bot
+hwire m2 -4.04 4.04 $calb_bot
 vwire m1 0.0 $calb_bot [expr {$eCp - $wCp + 0.1}] 0.23
 via1 0.0 $calb_bot
 
@@ -696,14 +734,14 @@ via1 0.0 $calb_bot
 foreach y [list $cal_bot $cal_top] { via2 0.9 $y }
 vwire m3 0.9 $cal_bot $cal_top
 
-# The copies' vss track over the nfets and vdd track under the pfets
-# reach the stripes over the taps on metal 3, at the right edge.
-via2 6.5 $cal_top
-vwire m3 6.5 $cCp $cal_top
-via3 6.5 $cCp
-via2 6.5 $calb_bot
-vwire m3 6.5 $calb_bot $cCn
-via3 6.5 $cCn
+# Supply risers on metal 3 cross the copies' pad bars at the right edge,
+# as the spines cross the originals' bars at the left edge. They stay so
+# that gn_in keeps that loading.
+set x [expr {$bank_half - 0.3}]
+vwire m3 $x $cCp $cal_top
+via3 $x $cCp
+vwire m3 $x $calb_bot $cCn
+via3 $x $cCn
 
 # ---------------------------------------------------------------------------
 # gt: decoupling and divider
@@ -713,8 +751,8 @@ via3 6.5 $cCn
 # copies of the pad switch and tie to the top of the decoupling gate, and
 # leaves from its bottom to the divider and the ladder.
 device xcdec sky130_fd_pr__nfet_01v8 $xd $yd [list w $wd l $ld nf 1]
-vwire m1 4.0 $gnd_t $vref_y 0.23
-mcon 4.0 $gnd_t
+vwire m1 4.36 $gnd_t $vref_y 0.23
+mcon 4.36 $gnd_t
 mcon $xd $gnd_b
 vwire m1 $xd $gt_y $gnd_b 0.23
 via1 $xd $gt_y
@@ -728,7 +766,7 @@ foreach s {-1 1} {
 
 # divider strip: vref at its upper head, gt at its lower one
 res xr1 $xr1x [expr {$r1top - $r1len / 2.0}] [size_of div_l]
-hwire m2 -6.8 [expr {$xr1x + 0.16}] $vref_y
+hwire m2 [expr {-$bank_half}] [expr {$xr1x + 0.16}] $vref_y
 via1 $xr1x $vref_y
 vwire m1 $xr1x $vref_y [expr {$r1top - 1.0}] 0.25
 vwire m1 $xr1x $gt_y $r1ft 0.25
@@ -890,12 +928,14 @@ foreach {x y} [list -4.48 $gp_y 4.48 $gn_y] {
 # Metal 4 stripes over every tap row run the whole width and meet a vss
 # and a vdd spine on metal 3 at each edge, so each row is fed from both
 # ends. Stacks take them down to the rails. The left spines stop short of
-# the comparator, whose sides carry the mirrored clk feeds there.
+# the comparator, whose sides carry the mirrored clk feeds there. The
+# upper vdd spine is placed from the comparator's axis, so it keeps its
+# distance from the clk riser whatever the width of the switch bank.
 origin 0 0
 set spines [list \
     vss 0.2                    0.4 $bot_y                        [expr {$ya + $cPB + 0.25}] \
     vdd 1.3                    0.6 $bot_y                        [expr {$yc + $vddg_y + 0.25}] \
-    vdd 1.9                    0.6 [expr {$ya + $cNT - 0.25}]    $top_y \
+    vdd [expr {$xa - 5.0}]     0.6 [expr {$ya + $cNT - 0.25}]    $top_y \
     vss 0.2                    0.4 [expr {$yr0 + $yBt - 0.25}]   $top_y \
     vdd [expr {$edge_r - 1.2}] 0.6 $bot_y                        $top_y \
     vss [expr {$edge_r - 0.3}] 0.6 $bot_y                        $top_y]
@@ -986,9 +1026,11 @@ foreach {net x y layer} [list \
     gn     [expr {$xa + 3.0}]      [expr {$ya + $gn_y}]      metal2 \
     sq     [expr {$xa - 1.68}]     [expr {$ya + $yS2}]       metal1 \
     sqb    [expr {$xa + 1.68}]     [expr {$ya + $yS2}]       metal1 \
-    gp_in  [expr {$xa - 5.0}]      [expr {$yc + $gpin_n}]    metal2 \
+    gp_in  [expr {$xa - 5.0}]      [expr {$yc + $gpin_y}]    metal2 \
+    tm     [expr {$xa - 3.0}]      [expr {$yc + $mid_y}]     metal2 \
     calb   $xa                     [expr {$yc + $calb_top}]  metal2 \
-    gn_in  [expr {$xa + 5.0}]      [expr {$yc + $gpin_n}]    metal2 \
+    gn_in  [expr {$xa + 5.0}]      [expr {$yc + $gpin_y}]    metal2 \
+    rtm    [expr {$xa + 3.0}]      [expr {$yc + $mid_y}]     metal2 \
     gt     [expr {$xr0 - 0.6}]     [expr {$yc + $gt_y}]      metal2 \
     m0     [expr {$xr0 + [column 14]}] [expr {$yr0 + $hf}]       metal1 \
     m1     [expr {$xr0 + [column 12]}] [expr {$yr0 + $hf}]       metal1 \
@@ -1006,7 +1048,7 @@ foreach {bit col s} $bits {
 
 set port(inp)  [list 0.2 [expr {$yc + $inp_y}] metal2]
 set port(vref) [list 0.2 [expr {$yc + $vref_y}] metal2]
-set port(cal)  [list 0.2 [expr {$yc + $cal_bot}] metal2]
+set port(cal)  [list 1.8 [expr {$yc + $cal_bot}] metal2]
 set port(vss)  [list [expr {$edge_r / 2.0}] [expr {$ya + $cPB}] metal4]
 set port(vdd)  [list [expr {$edge_r / 2.0}] [expr {$ya + $cNT}] metal4]
 set index 1

@@ -17,25 +17,39 @@ xcal_p    calb  cal   vdd   vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.
 * carries its previous decision on gp and gn.
 
 * pad switch, open while cal is high
-xpad_n    inp   calb  gp_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ low resistance against the series gate
+xpad_n    inp   calb  gp_in vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ at 6 um gp_in lagged the input by half its step at ss, -40 C
 xpad_p    inp   cal   gp_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ flat resistance near the rails
 
 * tie to vref while cal is high
-xtie_n    vref  cal   gp_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xpad_n
-xtie_p    vref  calb  gp_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p
+* The tie is two halves in series with their middle node grounded in
+* operation. A single tie coupled gp_in, which follows the pad, to vref by
+* 1.3 fF through its drawn source and drain strips, and twelve samplers
+* put the pad's edges on vref. Each half is as wide as the single tie
+* was, so gp_in carries the same diffusion.
+xtie_na   vref  cal   tm    vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ as wide as the single tie was
+xtie_nb   tm    cal   gp_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xtie_na
+xtie_pa   vref  calb  tm    vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p
+xtie_pb   tm    calb  gp_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xtie_pa
+xtie_sh   tm    calb  vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds tm against the pad edges in operation
 
 * series gate, always on, the one path to gp in both modes
 xsw_n     gp_in vdd   gp    vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ about 3 kohm with the pfet at mid-rail, wide enough to damp the kick at cold
 xsw_p     gp_in vss   gp    vdd sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ flat resistance near the rails
 
-* Copy of the pad switch and tie on the reference side, so gn settles
-* from each kick through the same path as gp. With gn_in tied straight to
-* the DAC the gp side kept 50 to 60 mV more of the precharge kick at
-* ss, -40 C and code 0, which bent the threshold against the code.
-xrefpad_n gt    vdd   gn_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xpad_n, always on
-xrefpad_p gt    vss   gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p, always on
-xreftie_n gt    vss   gn_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xtie_n, always off
-xreftie_p gt    vdd   gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xtie_p, always off
+* Copy of the pad switch and tie on the reference side, switched by cal
+* as the originals are, so gn settles from each kick through the same path
+* as gp in both modes. With gn_in tied straight to the DAC the gp side kept
+* 50 to 60 mV more of the precharge kick at ss, -40 C and code 0, which
+* bent the threshold against the code. With the copies fixed in their
+* operating states, the split tie's higher resistance in calibration left
+* the offset after trim 9 mV low on average at tt.
+xrefpad_n gt    calb  gn_in vss sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_n
+xrefpad_p gt    cal   gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xpad_p
+xreftie_na gt   cal   rtm   vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xtie_na
+xreftie_nb rtm  cal   gn_in vss sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ matches xtie_nb
+xreftie_pa gt   calb  rtm   vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xtie_pa
+xreftie_pb rtm  calb  gn_in vdd sky130_fd_pr__pfet_01v8     w=12    l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6   $ matches xtie_pb
+xreftie_sh rtm  calb  vss   vss sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ matches xtie_sh
 
 * copy of the series gate on the reference side
 xref_n    gn_in vdd   gn    vss sky130_fd_pr__nfet_01v8_lvt w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matches xsw_n

@@ -428,6 +428,7 @@ def test_hold_moves_only_in_precharge():
 def hold(deck, pos_ps, neg_ps):
     params = dict(standin_offset=0, standin_step=1e-3, standin_jump=0, standin_jump_code=64,
                   standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_drift_start=0,
                   standin_dead=0,
                   standin_delay_pos=pos_ps * 1e-12, standin_delay_neg=neg_ps * 1e-12,
                   standin_delay_pos_low=5e-9, standin_delay_neg_low=5e-9,
@@ -456,6 +457,7 @@ def test_hold_garbled_measure(deck):
     old = "meas tran q_high max v(q)"
     params = dict(standin_offset=0, standin_step=1e-3, standin_jump=0, standin_jump_code=64,
                   standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_drift_start=0,
                   standin_dead=0,
                   standin_delay_pos=150e-12, standin_delay_neg=150e-12,
                   standin_delay_pos_low=5e-9, standin_delay_neg_low=5e-9,

@@ -9,10 +9,11 @@ from deckrun import DeckError, standin
 
 CODES = 128
 SEARCHED = 9
-SEARCH_RUNS = 14 + 9 * (SEARCHED - 1)
+SEARCH_RUNS = SEARCHED
 MID = 64
 GROUPS = ("low", "mid", "high")
 DELAYS_PS = (150, 300, 200, 220, 260, 120)
+DRIFT_START = 128e-9
 
 
 def sampler(folder, offset_mv=3.0, step_mv=1.0, jump_mv=0.0, jump_code=MID, dead=0,
@@ -24,7 +25,7 @@ def sampler(folder, offset_mv=3.0, step_mv=1.0, jump_mv=0.0, jump_code=MID, dead
     params = dict(standin_offset=offset_mv * 1e-3, standin_step=step_mv * 1e-3,
                   standin_jump=jump_mv * 1e-3, standin_jump_code=jump_code, standin_dead=dead,
                   standin_hidden=hidden_mv * 1e-3, standin_hidden_code=hidden_code,
-                  standin_drift=drift_mv_per_ns * 1e6,
+                  standin_drift=drift_mv_per_ns * 1e6, standin_drift_start=DRIFT_START,
                   standin_delay_pos_low=pos_low, standin_delay_neg_low=neg_low,
                   standin_delay_pos=pos, standin_delay_neg=neg,
                   standin_delay_pos_high=pos_high, standin_delay_neg_high=neg_high)
@@ -48,10 +49,9 @@ def trim_figures(offset_mv, step_mv, jump_mv=0.0, jump_code=MID):
 # ---------------------------------------------------------------------------
 
 # The trim voltage of every code comes from an operating point, and the
-# threshold is searched at every sixteenth code to 0.012 mV, so a step is
-# known within about 0.03 mV and the stand-in's delays come out within
-# 1 ps. A jump of -1.5 mV makes one step 2.5 mV and a jump of +1.5 mV one
-# step of -0.5 mV; both show on gn, so no search leaves its window.
+# servo ends each search in a 0.1 mV dither, so a threshold is known within
+# about 0.05 mV and the stand-in's delays come out within 2 ps. A jump of
+# -1.5 mV makes one step 2.5 mV and a jump of +1.5 mV one step of -0.5 mV.
 CASES = {
     "uniform": dict(offset_mv=3.0, step_mv=1.0, delays_ps=(150, 300, 200, 220, 260, 120)),
     "negative offset": dict(offset_mv=-4.0, step_mv=0.9, delays_ps=(300, 150, 220, 200, 120, 260)),
@@ -93,14 +93,14 @@ def test_known_cases_cover_both_orders():
     assert trim_figures(3.0, 1.0, 1.5, 100)["trim_reversals"] == 1
 
 
-# A step of the comparator's own offset does not show on gn. Where it is
-# larger than the 3 mV window, the next searched code is found again in the
-# whole window, and the searched thresholds carry it into the range. Between
-# searched codes it is spread over the sixteen steps, which is the deck's
-# resolution for such a step.
+# A step of the comparator's own offset does not show on gn, so the servo
+# starts 5 mV off and still settles within its run. The searched
+# thresholds carry the step into the range. Between searched codes it is
+# spread over the sixteen steps, which is the deck's resolution for such
+# a step.
 def test_offset_step_off_the_prediction(tmp_path):
     run = sampler(tmp_path, 3.0, 1.0, hidden_mv=5.0, hidden_code=120)
-    assert run.figure("trim_search_runs") == SEARCH_RUNS + 14
+    assert run.figure("trim_search_runs") == SEARCH_RUNS
     assert run.figure("trim_clipped_searches") == 0
     assert run.figure("trim_range_mv") == pytest.approx(58.0, abs=0.04)
     assert run.figure("trim_step_mv") == pytest.approx(1.0, abs=0.04)
@@ -108,14 +108,24 @@ def test_offset_step_off_the_prediction(tmp_path):
     assert run.figure("trim_offset_spread_mv") == pytest.approx(5.0, abs=0.04)
 
 
-# A threshold that walks up by 0.5 mV/ns has moved 20 to 30 mV by decisions
-# 20 to 30, so every settled decision above the threshold goes low and
-# every one below it stays low, while the short searches move by under
-# 2 mV.
+# A threshold that starts to walk up by 0.5 mV/ns once the servo is frozen
+# has moved 19 to 29 mV by decisions 20 to 30 of the run, so every settled
+# decision above the threshold goes low and every one below it stays low.
 def test_settled_drift_counted(tmp_path):
     run = sampler(tmp_path, 3.0, 1.0, drift_mv_per_ns=0.5)
     assert run.figure("sampler_settled_errors") == 11
     assert run.figure("sampler_settled_decisions") == 22
+
+
+# A 55 mV step is beyond what one servo run reaches, so that code is run
+# again from where the first run ended, and the step then shows in the
+# range of the codes above the middle.
+def test_large_offset_step_run_again(tmp_path):
+    run = sampler(tmp_path, 3.0, 1.0, hidden_mv=55.0, hidden_code=120)
+    assert run.figure("trim_search_runs") == SEARCH_RUNS + 1
+    assert run.figure("trim_clipped_searches") == 0
+    assert run.figure("trim_range_mv") == pytest.approx(8.0, abs=0.04)
+    assert run.figure("trim_reversals") == 15
 
 
 # ---------------------------------------------------------------------------
@@ -124,15 +134,18 @@ def test_settled_drift_counted(tmp_path):
 
 # A polarity that never decides within the clock period leaves its code
 # and the worst decision without figures, so their rows fail, whatever the
-# other decisions read. The trim figures still stand.
-@pytest.mark.parametrize("delays_ps, group, message", [
-    ((150, 300, 200, 4000, 260, 120), "mid", "clock edge 2, code 64, failed"),
-    ((150, 300, 200, 220, 4000, 120), "high", "clock edge 2, code 127, failed"),
+# other decisions read. A late qb leaves the servo's searches as they
+# were, so the trim range still stands there. A late q is the servo's own
+# input, so the range at code 127 is not a known answer.
+@pytest.mark.parametrize("delays_ps, group, message, trim_range", [
+    ((150, 300, 200, 4000, 260, 120), "mid", "clock edge 62, code 64, not timed", 63.0),
+    ((150, 300, 200, 220, 4000, 120), "high", "clock edge 62, code 127, not timed", None),
 ], ids=["neg at mid code", "pos at high code"])
-def test_decision_never_made_fails(tmp_path, delays_ps, group, message):
+def test_decision_never_made_fails(tmp_path, delays_ps, group, message, trim_range):
     run = sampler(tmp_path, delays_ps=delays_ps)
     assert f"missed: decision at {message}" in run.output
-    assert run.figures["trim_range_mv"] == pytest.approx(63.0, abs=0.04)
+    if trim_range is not None:
+        assert run.figures["trim_range_mv"] == pytest.approx(trim_range, abs=0.04)
     assert "sampler_decision_ps" not in run.figures
     assert not any(name.startswith(f"sampler_decision_{group}") for name in run.figures)
     for index, other in enumerate(GROUPS):
@@ -149,6 +162,7 @@ def test_dead_output_clips_every_search(tmp_path):
     run = sampler(tmp_path, dead=1)
     assert run.failed
     assert run.figures.get("trim_clipped_searches") == SEARCHED
+    assert run.figures.get("trim_search_runs") == 2 * SEARCHED
     assert run.figures.get("trim_step_mv") == 1000
     assert not any(name.startswith("sampler_decision") for name in run.figures)
 
@@ -159,6 +173,14 @@ def test_swapped_outputs_fail(tmp_path):
     assert run.failed
     assert run.figures.get("trim_clipped_searches", 0) > 0
     assert "sampler_decision_ps" not in run.figures
+
+
+# A trim voltage far outside the DAC's range, as a false operating point
+# gives, fails the run
+def test_trim_voltage_out_of_range_fails(tmp_path):
+    run = sampler(tmp_path, 3.0, 1.0, jump_mv=500.0, jump_code=100)
+    assert run.failed
+    assert "trim voltage at code 100 out of range" in run.output
 
 
 def test_missing_sampler_fails(tmp_path):

@@ -16,6 +16,7 @@ def drawn(tmp_path, pos_ps=200.0, neg_ps=200.0, offset_mv=0.0, dead=0, edit=None
                   standin_delay_pos_high=50e-12, standin_delay_neg_high=50e-12,
                   standin_offset=offset_mv * 1e-3, standin_step=1e-3,
                   standin_jump=0, standin_hidden=0, standin_hidden_code=64, standin_drift=0,
+                  standin_drift_start=0,
                   standin_jump_code=64, standin_dead=dead)
     return deckrun.run("rx_sampler_drawn", [standin("rx_sampler_delay")], tmp_path, params, edit)
 

@@ -18,11 +18,26 @@ cref     vref  0     5.8p
 * Data input
 * ---------------------------------------------------------------------------
 
-* vofs is moved by the threshold search. vsq puts 30 mV on the first
-* decision, which sets q whatever the first decision's own offset, and
-* then alternates between 10 mV below and above vofs in mid precharge.
-vofs     ofs   mid   dc 0
-vsq      inx   ofs   pwl(0 0.03 1.4n 0.03 1.43n -0.01 3.4n -0.01 3.43n 0.01 5.4n 0.01 5.43n -0.01)
+* A servo finds the threshold after a decision of one. Every other clock
+* edge decides with the input 30 mV up, and on the edges between acc steps
+* against the decision: 4 mV a step to 40 ns, while gt settles, 1 mV to
+* 64 ns, 0.25 mV to 88 ns and 0.05 mV to 120.4 ns, when it is frozen.
+* vpat then moves the input 10 mV below and above in mid precharge for
+* the timed decisions, and holds it 10 mV above for 60 ns and 10 mV below
+* for 60 ns for the settled ones.
+vofs     ofs    0    dc 0
+vgain    gain   0    pwl(0 0 1n 0 1.05n 3.08u 40n 3.08u 40.05n 0.77u 64n 0.77u 64.05n 0.192u
++                        88n 0.192u 88.05n 0.0385u 120.4n 0.0385u 120.45n 0)
+vgate    gate   0    pulse(0 1 3.0n 10p 10p 1.3n 4n)
+vforce   force  0    pulse(0 0.03 3.43n 30p 30p 1.97n 4n)
+vpat     pat    0    pwl(0 0 121.4n 0 121.43n -0.01 123.4n -0.01 123.43n 0.01 125.4n 0.01
++                        125.43n -0.01 127.4n -0.01 127.43n 0.01 187.4n 0.01 187.43n -0.01)
+bservo   acc    0    i = v(gain)*v(gate)*(2*v(q)/{vdd} - 1)
+cservo   acc    0    1p
+rservo   acc    0    1e12
+bsrv     srv    0    v = v(ofs) + v(acc)
+bqread   qread  0    v = v(q)*v(gate)
+binx     inx    0    v = v(mid) + v(srv) + v(force)*(time < 121.4e-9) + v(pat)
 rin      inx   inp   51
 
 * ---------------------------------------------------------------------------
@@ -45,6 +60,11 @@ xdut     inp vref clk cal t0 t1 t2 t3 t4 t5 t6 q qb vdd 0 rx_sampler
 * demux input copies
 cq       q     0     5f
 cqb      qb    0     5f
+
+* At tt and 125 C the operating point at code 33 once came out with the
+* ladder's top node at 414 V, so the ladder's top node and gt start near
+* mid-rail.
+.nodeset v(xdut.m6)=0.9 v(xdut.gt)=0.9
 
 .control
 set num_threads=1
@@ -75,6 +95,11 @@ while code < 128
   op
   let dac[code] = (v(xdut.gn) - v(vref))*1000
   destroy all
+  if abs(dac[code]) > 200
+    let bad_mv = dac[code]
+    echo "error: trim voltage at code $&code out of range, $&bad_mv mV"
+    let failed = failed + 1
+  end
   let code = code + 1
 end
 
@@ -82,17 +107,33 @@ end
 * Threshold at every sixteenth code
 * ---------------------------------------------------------------------------
 
-* The second decision of each run is the one read, at -10 mV from vofs,
-* because the first decision after the operating point sits a few mV and
-* a code-dependent amount away from every later one. It is read 0.2 ns
-* after the clock falls, when the SR latch holds whatever the comparator
-* resolved while the clock was high.
+* Each decision's kick leaves gt some mV from its DC level, and gt settles
+* through its divider and decoupling over tens of ns, so a threshold is
+* only known after that many decisions. Each code is searched in one
+* transient by the servo, which starts at the code's trim voltage plus the
+* offset found at the code before. A decision that follows the one before
+* it would trap a servo that reads every edge in long excursions, so the
+* servo reads only decisions that follow a forced one, and only from q.
+* The threshold is its mean input over the last 16 ns, where its
+* decisions must alternate. A search whose decisions still go one way there is run
+* once more from where it ended, and counts as clipped if it fails again.
 
-* Code 0 is searched over the whole window in fourteen halvings. Each
-* later code is searched within 3 mV of its trim voltage plus the offset
-* found at the code before, in nine halvings (0.012 mV), and a search that
-* ends on that window's edge is run again in the whole window, where an
-* edge counts as clipped.
+* Codes 0, 64 and 127 are timed in their search runs once the servo is
+* frozen. Clock edges 62 and 64 are timed on qb (10 mV below) and edge 63
+* on q (10 mV above), each after a decision the other way. A failed
+* measure keeps its old value, and the rising edge it finds may belong to
+* an earlier decision, so every timed output must be low with its partner
+* high when its edge starts, and high with its partner low just before
+* the next edge. A decision that fails either check is reported, and so
+* is a code whose search clipped, and their figures are not printed, so
+* their rows fail. The deck still prints the figures of every other code
+* and row, because one missed decision says nothing of them.
+
+* The servo's decisions alternate, so a threshold that follows the
+* decisions themselves would not show in the searches. The code-64 run
+* therefore goes on to hold the input 10 mV above the frozen threshold for
+* 30 decisions and 10 mV below it for 30, and decisions 20 to 30 of each
+* are read. Every one that goes the wrong way is counted.
 let searched = vector(9)
 let searched[0] = 0
 let searched[1] = 16
@@ -105,9 +146,20 @@ let searched[7] = 112
 let searched[8] = 127
 let th = vector(128)*0
 let offset = vector(9)*0
+let servo = vector(4)
 let clipped_at = vector(128)*0
 let clipped = 0
 let searches = 0
+let decision = vector(3)*0 - 1
+let decision_pos = decision
+let decision_neg = decision
+let timing = vector(6)*0
+let qrise = -1
+let isup = 1
+let iclk = 1
+let settled_errors = 0
+let settled_read = 0
+let settled_run = 0
 let index = 0
 while index < 9
   let code = searched[index]
@@ -119,60 +171,222 @@ while index < 9
     let rest = floor(rest/2)
     let bit = bit + 1
   end
-  let wide = 1
-  let lo = -0.19
-  let hi = 0.21
-  let steps = 14
-  if index > 0
-    let wide = 0
-    let predicted = (dac[code] + offset[index-1])/1000 + 0.01
-    let lo = predicted - 3e-3
-    let hi = predicted + 3e-3
-    let steps = 9
+  let group = -1
+  if code eq 0
+    let group = 0
   end
+  if code eq 64
+    let group = 1
+  end
+  if code eq 127
+    let group = 2
+  end
+  let start_level = dac[code]/1000
+  if index > 0
+    let start_level = (dac[code] + offset[index-1])/1000
+  end
+  let tries = 0
   let searching = 1
   while searching > 0
-    let floor_probe = lo
-    let ceiling_probe = hi
-    let step = 0
-    while step < steps
-      let probe = (lo + hi)/2
-      alter vofs dc = $&probe
-      tran 5p 3.3n
-      let last = length(v(q)) - 1
-      if v(q)[last] > v(qb)[last]
-        let hi = probe
-      else
-        let lo = probe
-      end
-      destroy all
-      let searches = searches + 1
-      let step = step + 1
+    alter vofs dc = $&start_level
+    if group < 0
+      tran 5p 120.4n
     end
-    let found = (lo + hi)/2
-    let at_edge = 0
-    if found < floor_probe + 0.05e-3
-      let at_edge = 1
+    if group eq 0
+      tran 5p 128.1n
     end
-    if found > ceiling_probe - 0.05e-3
-      let at_edge = 1
+    if group eq 1
+      tran 5p 247.5n
     end
+    if group eq 2
+      tran 5p 128.1n
+    end
+    let mean_in = -1
+    let mean_q = -1
+    let mean_gate = -1
+    let end_in = -1
+    meas tran mean_in avg v(srv) from=104n to=120n
+    meas tran mean_q avg v(qread) from=104n to=120n
+    meas tran mean_gate avg v(gate) from=104n to=120n
+    meas tran end_in find v(srv) at=120.35n
+    let servo[0] = mean_in
+    let servo[1] = mean_q
+    let servo[2] = mean_gate
+    let servo[3] = end_in
+    if servo[0] < -0.5
+      echo "error: servo mean at code $&code not read"
+      let failed = failed + 1
+    end
+    if servo[1] < -0.5
+      echo "error: servo decisions at code $&code not read"
+      let failed = failed + 1
+    end
+    if servo[2] < -0.5
+      echo "error: servo gate at code $&code not read"
+      let failed = failed + 1
+    end
+    if servo[3] < -0.5
+      echo "error: servo end at code $&code not read"
+      let failed = failed + 1
+    end
+    let searches = searches + 1
+    let tries = tries + 1
     let searching = 0
-    if at_edge > 0
-      if wide > 0
+    let balance = abs(2*servo[1]/vd - servo[2])
+    let settled_servo = 1
+    if balance > 0.6*servo[2]
+      let settled_servo = 0
+      if tries < 2
+        let start_level = servo[3]
+        let searching = 1
+      else
         let clipped = clipped + 1
         let clipped_at[code] = 1
+      end
+    end
+
+    * timed decisions
+    if group >= 0
+      if settled_servo > 0
+        let worst_pos = 0
+        let worst_neg = 0
+        let bad = 0
+        let edge = 62
+        while edge < 65
+          let parity = edge - 2*floor(edge/2)
+          if parity > 0
+            set rising = q
+            set falling = qb
+          else
+            set rising = qb
+            set falling = q
+          end
+          let start = 0.1e-9 + (edge - 1)*2e-9
+          let settled = start + 1.9e-9
+          let delay = -1
+          meas tran delay trig v(clk) val=$&vh rise=$&edge targ v($rising) val=$&vh rise=1 td=$&start
+          let before = (time ge (start - 0.1e-9))*(time le start)
+          let after = (time ge settled)*(time le (settled + 0.05e-9))
+          let held = 0
+          let decided = 0
+          if vecmax(before) > 0.5
+            let rising_peak = vecmax(v($rising)*before)
+            let falling_dip = vecmin(v($falling)*before + 2*vd*(1 - before))
+            if rising_peak < vh
+              if falling_dip > vh
+                let held = 1
+              end
+            end
+          end
+          if vecmax(after) > 0.5
+            let rising_dip = vecmin(v($rising)*after + 2*vd*(1 - after))
+            let falling_peak = vecmax(v($falling)*after)
+            if rising_dip > vh
+              if falling_peak < vh
+                if delay > 0
+                  let decided = 1
+                end
+              end
+            end
+          end
+          if held < 1
+            echo "missed: decision at clock edge $&edge, code $&code, not timed, $rising was not low with $falling high when the edge started"
+            let bad = bad + 1
+          else
+            if decided < 1
+              echo "missed: decision at clock edge $&edge, code $&code, failed, $rising did not rise and stay high with $falling low before the next edge"
+              let bad = bad + 1
+            else
+              if parity > 0
+                if delay > worst_pos
+                  let worst_pos = delay
+                end
+              else
+                if delay > worst_neg
+                  let worst_neg = delay
+                end
+              end
+            end
+          end
+          let edge = edge + 1
+        end
+        let timing[2*group] = -1
+        let timing[2*group+1] = -1
+        if bad < 1
+          let timing[2*group] = worst_pos
+          let timing[2*group+1] = worst_neg
+        end
+
+        * rise time, energy and clock charge at the mid code
+        if group eq 1
+          let rise_time = -1
+          let supply_charge = 1
+          let clock_charge = 1
+          meas tran rise_time trig v(q) val=0.36 rise=1 td=124.0n targ v(q) val=1.44 rise=1 td=124.0n
+          meas tran supply_charge integ i(vsup) from=122.0n to=126.0n
+          meas tran clock_charge integ i(vclk) from=122.0n to=123.0n
+          let qrise = rise_time
+          let isup = supply_charge
+          let iclk = clock_charge
+        end
+
+        * settled decisions at the mid code
+        if group eq 1
+          let settled_run = 1
+          let side = 0
+          while side < 2
+            let k = 20
+            while k <= 30
+              let read_time = 129.3e-9 + 60e-9*side + 2e-9*(k - 1)
+              let qv = -1
+              let qbv = -1
+              meas tran qv find v(q) at=$&read_time
+              meas tran qbv find v(qb) at=$&read_time
+              if qv < -0.5
+                let failed = failed + 1
+                echo "error: settled decision $&k not read"
+              end
+              let high = 0
+              if qv > qbv
+                let high = 1
+              end
+              if side > 0
+                let high = 1 - high
+              end
+              if high < 1
+                let settled_errors = settled_errors + 1
+              end
+              let settled_read = settled_read + 1
+              let k = k + 1
+            end
+            let side = side + 1
+          end
+        end
+      end
+    end
+    destroy all
+  end
+  let th[code] = (servo[0])*1000
+  let offset[index] = th[code] - dac[code]
+
+  * figures of a timed code
+  if group >= 0
+    if clipped_at[code] > 0
+      echo "missed: decisions at code $&code not timed, its threshold search clipped"
+      let missed = missed + 1
+    else
+      if timing[2*group] > 0
+        let decision_pos[group] = timing[2*group]*1e12
+        let decision_neg[group] = timing[2*group+1]*1e12
+        let decision[group] = decision_pos[group]
+        if decision_neg[group] > decision_pos[group]
+          let decision[group] = decision_neg[group]
+        end
       else
-        let lo = -0.19
-        let hi = 0.21
-        let steps = 14
-        let wide = 1
-        let searching = 1
+        let missed = missed + 1
       end
     end
   end
-  let th[code] = (found - 0.01)*1000
-  let offset[index] = th[code] - dac[code]
   let index = index + 1
 end
 
@@ -222,8 +436,8 @@ while code < 127
   let code = code + 1
 end
 
-* A clipped search means the threshold lies outside the window, so the
-* range and step are not known and are printed as failing values.
+* A clipped search means the servo did not settle, so the range and step
+* are not known and are printed as failing values.
 if clipped > 0
   let trim_range_mv = 0
   let trim_step_mv = 1000
@@ -243,136 +457,6 @@ echo "sampler_mid_code_offset_mv = $&sampler_mid_code_offset_mv"
 * ---------------------------------------------------------------------------
 * Decision time at 10 mV about the threshold
 * ---------------------------------------------------------------------------
-
-* Codes 0, 64 and 127, each in one run at its own threshold. The second
-* and fourth clock edges are timed on qb (10 mV below) and the third on q
-* (10 mV above), each after a decision the other way. A failed measure
-* keeps its old value, and the rising edge it finds may belong to an
-* earlier decision, so every timed output must be low with its partner
-* high when its edge starts, and high with its partner low just before
-* the next edge. A decision that fails either check is reported, and so
-* is a code whose threshold search clipped, and their figures are not
-* printed, so their rows fail. The deck still prints the figures of every
-* other code and row, because one missed decision says nothing of them.
-let timed = vector(3)
-let timed[0] = 0
-let timed[1] = 64
-let timed[2] = 127
-let decision = vector(3)*0 - 1
-let decision_pos = decision
-let decision_neg = decision
-let qrise = -1
-let isup = 1
-let iclk = 1
-let group = 0
-while group < 3
-  let code = timed[group]
-  if clipped_at[code] > 0
-    echo "missed: decisions at code $&code not timed, its threshold search clipped"
-    let missed = missed + 1
-  else
-    let rest = code
-    let bit = 0
-    while bit < 7
-      let level = vd*(rest - 2*floor(rest/2))
-      alter vt$&bit dc = $&level
-      let rest = floor(rest/2)
-      let bit = bit + 1
-    end
-    let centre = th[code]/1000
-    alter vofs dc = $&centre
-    tran 1p 8.05n
-
-    let worst_pos = 0
-    let worst_neg = 0
-    let bad = 0
-    let edge = 2
-    while edge < 5
-      let parity = edge - 2*floor(edge/2)
-      if parity > 0
-        set rising = q
-        set falling = qb
-      else
-        set rising = qb
-        set falling = q
-      end
-      let start = 0.1e-9 + (edge - 1)*2e-9
-      let settled = start + 1.9e-9
-      let delay = -1
-      meas tran delay trig v(clk) val=$&vh rise=$&edge targ v($rising) val=$&vh rise=1 td=$&start
-      let before = (time ge (start - 0.1e-9))*(time le start)
-      let after = (time ge settled)*(time le (settled + 0.05e-9))
-      let held = 0
-      let decided = 0
-      if vecmax(before) > 0.5
-        let rising_peak = vecmax(v($rising)*before)
-        let falling_dip = vecmin(v($falling)*before + 2*vd*(1 - before))
-        if rising_peak < vh
-          if falling_dip > vh
-            let held = 1
-          end
-        end
-      end
-      if vecmax(after) > 0.5
-        let rising_dip = vecmin(v($rising)*after + 2*vd*(1 - after))
-        let falling_peak = vecmax(v($falling)*after)
-        if rising_dip > vh
-          if falling_peak < vh
-            if delay > 0
-              let decided = 1
-            end
-          end
-        end
-      end
-      if held < 1
-        echo "missed: decision at clock edge $&edge, code $&code, not timed, $rising was not low with $falling high when the edge started"
-        let bad = bad + 1
-      else
-        if decided < 1
-          echo "missed: decision at clock edge $&edge, code $&code, failed, $rising did not rise and stay high with $falling low before the next edge"
-          let bad = bad + 1
-        else
-          if parity > 0
-            if delay > worst_pos
-              let worst_pos = delay
-            end
-          else
-            if delay > worst_neg
-              let worst_neg = delay
-            end
-          end
-        end
-      end
-      let edge = edge + 1
-    end
-
-    if bad > 0
-      let missed = missed + bad
-    else
-      let decision_pos[group] = worst_pos*1e12
-      let decision_neg[group] = worst_neg*1e12
-      let decision[group] = worst_pos*1e12
-      if worst_neg > worst_pos
-        let decision[group] = worst_neg*1e12
-      end
-    end
-
-    * rise time, energy and clock charge at the mid code
-    if group eq 1
-      let rise_time = -1
-      let supply_charge = 1
-      let clock_charge = 1
-      meas tran rise_time trig v(q) val=0.36 rise=1 td=4.0n targ v(q) val=1.44 rise=1 td=4.0n
-      meas tran supply_charge integ i(vsup) from=2.0n to=6.0n
-      meas tran clock_charge integ i(vclk) from=2.0n to=3.0n
-      let qrise = rise_time
-      let isup = supply_charge
-      let iclk = clock_charge
-    end
-    destroy all
-  end
-  let group = group + 1
-end
 
 * figures of the decisions that passed their checks
 let group = 0
@@ -420,63 +504,12 @@ end
 * Settled decisions at the mid code
 * ---------------------------------------------------------------------------
 
-* The kick of each decision leaves the reference side a few mV off its DC
-* level, and that level builds up over some tens of ns, longer than the
-* searches run. Here the input is held 10 mV above and then 10 mV below the
-* mid-code threshold for 30 decisions, and decisions 20 to 30 are read.
-* Every one that goes the wrong way is counted.
-if clipped_at[64] > 0
-  echo "error: settled decisions not run, the mid-code search clipped"
-  let failed = failed + 1
-else
-  let rest = 64
-  let bit = 0
-  while bit < 7
-    let level = vd*(rest - 2*floor(rest/2))
-    alter vt$&bit dc = $&level
-    let rest = floor(rest/2)
-    let bit = bit + 1
-  end
-  let settled_errors = 0
-  let settled_read = 0
-  let side = 0
-  while side < 2
-    * vsq ends at -10 mV after 5.4 ns
-    let level = th[64]/1000 + 0.02
-    if side > 0
-      let level = th[64]/1000
-    end
-    alter vofs dc = $&level
-    tran 5p 61.4n
-    let k = 20
-    while k <= 30
-      let read_time = 1.3e-9 + 2e-9*k
-      let qv = -1
-      let qbv = -1
-      meas tran qv find v(q) at=$&read_time
-      meas tran qbv find v(qb) at=$&read_time
-      if qv < -0.5
-        let failed = failed + 1
-        echo "error: settled decision $&k not read"
-      end
-      let high = 0
-      if qv > qbv
-        let high = 1
-      end
-      if side > 0
-        let high = 1 - high
-      end
-      if high < 1
-        let settled_errors = settled_errors + 1
-      end
-      let settled_read = settled_read + 1
-      let k = k + 1
-    end
-    destroy all
-    let side = side + 1
-  end
+if settled_run > 0
   echo "sampler_settled_errors = $&settled_errors"
   echo "sampler_settled_decisions = $&settled_read"
+else
+  echo "error: settled decisions not run, the mid-code search clipped or its decisions failed"
+  let failed = failed + 1
 end
 
 * ---------------------------------------------------------------------------
@@ -495,16 +528,15 @@ alter vt4 dc = $&level
 alter vt5 dc = $&level
 alter vt6 dc = $&vd
 alter rref = 1e-3
-alter vsq dc = 0
 alter vofs dc = 0
 alter vofs acmag = 1
 alter vclk dc = 0
 ac lin 1 100meg 100meg
-let iin = vofs#branch
+let iin = binx#branch
 let cin[0] = abs(imag(iin))/6.283185e8*1e15
 alter vclk dc = $&vd
 ac lin 1 100meg 100meg
-let iin = vofs#branch
+let iin = binx#branch
 let cin[1] = abs(imag(iin))/6.283185e8*1e15
 let sampler_cin_ff = cin[0]
 if cin[1] > cin[0]

@@ -72,3 +72,83 @@ to 667 ps after the sampler's clock. The final sizes keep the input
 capacitance and the pad's load of the lane as they were. The rows
 decision_low and decision_high stand in the pending list with these
 figures.
+
+Input tracking
+--------------
+
+With the thresholds read after the reference side settles (design
+failure note on the servo search), the same extraction failed its code-0
+decisions at ss, -40 C once more: the decision 10 mV above the threshold,
+taken after one 10 mV below it, went low. A waveform of that run showed
+the cause on the input side. The kick of each precharge lifts gp and gp_in
+by 50 to 180 mV, and at that corner the pad switch's 6 um low-threshold
+nfet, with its gate at vdd and its source near mid-rail, barely conducts,
+while its pfet is off. gp_in then followed a 10 mV input step by about
+half within the clock period, and the reference side's gt, behind its own
+switch copy, rippled by 6 mV a cycle with the last decision. Each attempt
+below changed a copy of the extraction of commit bd1cbd8 and ran the
+rx_sampler deck's code-0 search and timed decisions at ss, -40 C, 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change to the extraction (pad switch and tie single)
+     - Code-0 decisions
+   * - none
+     - failed
+   * - series-gate pfets 4 to 12 um
+     - failed
+   * - series-gate pfets 12 um, nfets 3 to 6 um
+     - failed
+   * - series-gate pfets 12 um, pad pfets 12 to 24 um
+     - failed
+   * - gt decoupling three and six times
+     - search did not settle
+   * - pad nfets and their copy 6 to 12 um
+     - 359, 308 ps
+   * - pad nfets and their copy 18 um
+     - 344, 309 ps
+
+On the split layout of the pad switch (two 6/12 um halves in series,
+built for the calibration coupling) the same corner failed at codes 0 and
+64, and doubling the halves, the series gates or the x precharge did not
+restore them. The pad switch and its copy are now single, with 12 um
+nfets.
+
+Code 127 at ss, -40 C
+---------------------
+
+With the 12 um pad nfets the code-0 and code-64 decisions meet 400 ps at
+ss, -40 C, and code 127 is left. Each attempt below ran the code-127
+search and timed decisions of the rx_sampler deck at ss, -40 C, 1.71 V
+(pos, neg in ps), on a scaled copy of the extraction with the 12 um pad
+nfets unless it says drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change
+     - Code 127
+   * - none (pair 10 um), drawn
+     - 500, 545
+   * - pair 20 um
+     - 379, 407 (fs: 372, 390)
+   * - pair 24 um, drawn
+     - 383, 407 (fs: 380, 398)
+   * - pair 28 um, on the drawn 24 um layout
+     - 382, 402
+   * - pair 24 um drawn, SR latch nfets 1 to 0.5 um
+     - 376, 401
+   * - pair 24 um drawn, latch pfets 2 to 1.5 um
+     - 378, 402
+   * - pair 24 um drawn, SR latch pfets 2 to 1.5 um
+     - 397, 423
+
+The wider pair also kicks its gates harder. With the drawn 24 um pair the
+reference node gt settled 33 mV above its operating point at tt, 125 C,
+against about 15 mV with the 10 um pair, which takes half the trim range
+on one side, and the deck's servo, then 104 ns long, did not settle at
+most codes within its run. The pair therefore stays at 10 um, and row
+decision_high stands in the pending list with these figures.

@@ -14,8 +14,9 @@
 * whatever the input. held keeps the input difference of the last
 * decision. standin_hidden moves the threshold from standin_hidden_code on
 * without showing on gn, as a step of the comparator's own offset would.
-* standin_drift raises the threshold in proportion to time, as a reference
-* side that walks off over many decisions would.
+* standin_drift raises the threshold in proportion to the time after
+* standin_drift_start, as a reference side that walks off over many
+* decisions would.
 
 * The delays are taken from the time since the last rising clock edge,
 * held on capacitors. Lossless lines are not used, because ngspice 45
@@ -37,7 +38,8 @@ Bcode code vss V = (v(trim0) > v(vdd)/2 ? 1 : 0) + (v(trim1) > v(vdd)/2 ? 2 : 0)
 Bgn  gn   vss V = v(vref) - {standin_step}*(v(code) - 64)
 + + (v(code) > {standin_jump_code} - 0.5 ? {standin_jump} : 0)
 Bdiff diff vss V = ({standin_dead} > 0.5) ? -1 : (v(inp) - v(gn) - {standin_offset}
-+ - (v(code) > {standin_hidden_code} - 0.5 ? {standin_hidden} : 0) - {standin_drift}*time)
++ - (v(code) > {standin_hidden_code} - 0.5 ? {standin_hidden} : 0)
++ - {standin_drift}*max(time - {standin_drift_start}, 0))
 Rclk clk vss 1meg
 
 * clocked hold, and the input difference held the same way for probes
