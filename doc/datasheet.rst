@@ -870,18 +870,28 @@ compares the logic's output words with the bits sent, independently of the
 logic's own checker, and folds the model's waveform on the same bits with
 the same aggressor patterns for the model eye.
 
-The figures are defined as follows. The eye is taken at the sampler input
-(the RX pad against vref) over the PRBS parts, centred between the
-crossings. The gate eye is the same fold of sampler 0's comparator gate
-against its vref gate, behind the series calibration gate, where the
-decision is made. The model eye error is the difference of the model's eye
-height and the transistor eye height on the same bits, over the transistor
-eye height. The energy is the supply energy of every group over one PRBS7
-period (127 UI) of the checked part, divided by 127. The latency runs from
-the start of a bit's UI at the RX pad to the rx clk250 edge that loads its
-word into the aligner's output register, for the worst bit of each word
-and the worst word. The pad peak and trough are the extremes of the RX pad
-over the whole PRBS run.
+The figures are defined as follows. The eye is folded at one UI at the
+sampler input (the RX pad against vref) over the PRBS parts, and the UI of
+the fold is centred between the crossings. The eye height is the tallest
+opening at any phase of that UI, the lowest one less the highest zero at
+the same phase, and in this channel that phase lies late in the UI, after
+the centre between the crossings. The phase pick places the deciding
+sampler near that centre, where the opening is smaller than the eye height
+given here. The eye width is the share of the UI in which every one lies
+above vref and every zero below it. The gate eye is the same fold and rule
+on sampler 0's comparator gate against its vref gate, behind the series
+calibration gate, where the decision is made. The model eye error is the
+difference of the model's eye height and the transistor eye height on the
+same bits, over the transistor eye height. The energy is the supply energy
+of every group over one PRBS7 period (127 UI) of the checked part, divided
+by 127. The latency runs from the start of a bit's UI at the RX pad to the
+rx clk250 edge that loads its word into the aligner's output register, for
+the worst bit of each word and the worst word, on one lane at the word
+rotation on which the run aligns. The word reaches ``rx_data`` later, by
+the registered word tick and the ``rx_data`` register, by one more word of
+deskew on a lane that is early against the latest lane, and by up to 15 UI
+more at a non-zero word rotation, none of which the latency holds. The pad
+peak and trough are the extremes of the RX pad over the whole PRBS run.
 
 The results of the lane bench are given below. They come from the
 schematic with estimated wire loads, through ``signoff sim`` of the bench
@@ -918,7 +928,7 @@ counts prove no error rate.
      - 31
      - 31
      - 31
-   * - Eye height at the sampler input, mV
+   * - Eye height at the sampler input, tallest phase, mV
      - 1580
      - 1416
      - 1698
@@ -942,7 +952,7 @@ counts prove no error rate.
      - 1389, 4.0
      - 1163, 9.5
      - 1620, 0.7
-   * - Latency, pad to word, ns
+   * - Latency, pad to the aligner's output register, ns
      - 20.98
      - 21.15
      - 20.86
@@ -1004,7 +1014,7 @@ extracted layout).
      - -1, 65
      - 1, 62 to 63
      - -1, 70
-   * - Eye height and width at the sampler input
+   * - Eye height (tallest phase) and width at the sampler input
      - 1473 mV, 0.93 UI
      - 1280 mV, 0.85 UI
      - 1629 mV, 0.93 UI
@@ -1016,7 +1026,7 @@ extracted layout).
      - 2.6
      - 1.5
      - 2.6
-   * - Latency, pad to word, ns
+   * - Latency, pad to the aligner's output register, ns
      - 20.98
      - 21.14
      - 20.85

@@ -262,7 +262,7 @@ built, into their description and the pending list.
 ===========================
 
 The first lane, as it landed, was read against the specification, the plan
-and its own runs. The findings L1 to L6 below were fixed in this design,
+and its own runs. The findings L1 to L7 below were fixed in this design,
 each with the test or run named.
 
 .. list-table::
@@ -346,6 +346,13 @@ each with the test or run named.
        and pad_overshoot_trough of bench pad_overshoot at the three
        corners.
      - rows yes, peak missed at the fast corner
+   * - L7
+     - The latency and eye height were named pad to word and centred, but
+       end at the aligner's register and take the tallest phase.
+     - low
+     - Datasheet and README name each by its rule.
+     - Bench lane figures latency_ns and eye_height_mv.
+     - yes
 
 5. Review of the voltage-domain trim
 ====================================

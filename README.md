@@ -21,9 +21,9 @@ The table below gives the specification's rows and the main project rows. "Extra
 | Row | Limit | tt_025C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Bench, source |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 160 | 0 of 160 | 0 of 160 | `lane`, extracted layout |
-| Eye height at the sampler input | at least 120 mV (slow) | 1473 mV | 1280 mV | 1629 mV | `lane`, extracted layout |
+| Eye height at the sampler input, tallest opening at any phase of the UI | at least 120 mV (slow) | 1473 mV | 1280 mV | 1629 mV | `lane`, extracted layout |
 | Eye width at the sampler input | at least 0.5 UI (slow), 0.65 UI stretch | 0.93 UI | 0.85 UI | 0.93 UI | `lane`, extracted layout |
-| Pad-to-word latency | at most 48 ns | 20.98 ns | 21.14 ns | 20.85 ns | `lane`, extracted layout and RTL |
+| Latency, pad to the aligner's output register at the run's word rotation | at most 48 ns, pad to word | 20.98 ns | 21.14 ns | 20.85 ns | `lane`, extracted layout and RTL |
 | Energy | at most 30 pJ/bit (typical) | 8.62 pJ/bit | 7.89 pJ/bit | 9.47 pJ/bit | `lane`, extracted layout |
 | Model eye against the transistor eye | within 20 % | 2.6 % | 1.5 % | 2.6 % | `lane`, model and extracted layout |
 | Sampler offset after trim, worst of 30 seeds | at most 10 mV | 2.45 mV | 3.33 mV | 5.09 mV | `sampler`, extracted layout |
